@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------
+# Makefile   bakquad build, benches and sign-off
+# ----------------------------------------------------------------------
+PYTHON  ?= python3
+SPEED   ?= fast
+CONFIG  := signoff/bakquad.toml
+export TMPDIR ?= /tmp
+
+speed_fast := 1
+speed_slow := 0
+speed      := $(speed_$(SPEED))
+
+.PHONY: all clkctl benches tables typical test signoff model datasheet layout clean
+
+all: clkctl benches
+
+# ----------------------------------------------------------------------
+# Generated views
+# ----------------------------------------------------------------------
+build/clkctl/clkctl_synth.v: rtl/clkctl.sv scripts/synth_clkctl.tcl
+	yosys -q -c scripts/synth_clkctl.tcl
+
+build/clkctl/clkctl.sp: build/clkctl/clkctl_synth.v scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py $< $@
+
+build/clkctl/clkctl_cosim.sp: build/clkctl/clkctl_synth.v scripts/cosim_clkctl.py
+	$(PYTHON) scripts/cosim_clkctl.py $< build/clkctl
+
+clkctl: build/clkctl/clkctl.sp build/clkctl/clkctl_cosim.sp
+
+build/benches/stability.sp: scripts/stability_deck.py circuits/integrator.sp circuits/damped.sp
+	$(PYTHON) scripts/stability_deck.py $@
+
+benches: build/benches/stability.sp
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+tables:
+	$(PYTHON) tables/sweep.py --out build/tables
+
+typical: all
+	@test -n "$(speed)" || { echo "SPEED is fast or slow"; exit 2; }
+	signoff sim $(CONFIG) notch supply --corner tt --at speed=$(speed) --out build/typical-$(SPEED)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+# not built yet: each stands in signoff/pending
+model datasheet layout:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,158 @@
+# ----------------------------------------------------------------------
+# deck.py   whole-filter transient decks and their runs
+# ----------------------------------------------------------------------
+import os
+import re
+import resource
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from bakquad import biquad
+
+MASTER_HZ = 5.12e6
+AGND = 0.35
+
+# internal nodes preset at agnd before the first edge
+PRESET = ["v1", "xint.sn", "xint.b", "xint.a1", "xint.a2", "xint.q", "xint.o1", "xint.o2",
+          "xdamp.sn", "xdamp.x", "xdamp.ab", "xdamp.ae"]
+
+
+class RunError(RuntimeError):
+    """A simulation did not run or left no usable record."""
+
+
+def filter_clock(speed):
+    return MASTER_HZ if int(speed) else MASTER_HZ / 4
+
+
+def ring_period():
+    """Ring period of the poles, in filter clock periods."""
+    return 1 / biquad.poles()[0]
+
+
+# Clock phase after reset, as the clock controller sets it. Reset is
+# released at 300 ns. In slow mode the divided clock rises on the fifth
+# master edge after that and then every fourth. In fast mode the filter
+# clock is the master clock (phase 1 while it is high) from about 5 us on.
+FIRST_FAST_CYCLE = 36
+FIRST_SLOW_CYCLE = 2
+
+
+def mid_phase(speed, cycle, phase):
+    """Time of the middle of phase 1 or 2 in a filter clock cycle."""
+    master = 1 / MASTER_HZ
+    if int(speed):
+        return (FIRST_FAST_CYCLE + cycle) * master + (master / 2 if phase == 1 else 0.0)
+    return master / 4 + (8 + 4 * (FIRST_SLOW_CYCLE + cycle)) * master + (2 * master if phase == 1 else 0.0)
+
+
+@dataclass
+class Transient:
+    speed: int
+    cycles: int
+    vin: str = f"dc {AGND}"
+    preset: dict = field(default_factory=dict)
+    save: tuple = ("vout", "phi2", "vin")
+    reset_ns: float = 300.0
+    reltol: float = 1e-4
+
+    @property
+    def stop(self):
+        return mid_phase(self.speed, self.cycles, 2)
+
+    def text(self, header, netlist):
+        period = 1 / MASTER_HZ
+        width = period / 2 - 1e-9
+        lines = [
+            "* bakquad whole-filter transient",
+            f'.include "{header}"',
+            f'.include "{netlist}"',
+            "",
+            "* supplies and analog ground through its 100 ohm source",
+            "vdd    vdd    0      {vdd}",
+            f"vag    agsrc  0      {AGND}",
+            "rag    agsrc  agnd   100",
+            "",
+            "* master clock through 50 ohm, 1 ns edges",
+            f"vclk   clksrc 0      pulse(0 {{vdd}} {period / 4:.6e} 1n 1n {width:.6e} {period:.6e})",
+            "rclk   clksrc clk    50",
+            "",
+            "* mode and reset",
+            f"vspd   spdsrc 0      {{{int(self.speed)}*vdd}}",
+            "rspd   spdsrc speed  1k",
+            f"vrst   rstsrc 0      pwl(0 0 {self.reset_ns}n 0 {self.reset_ns + 1}n {{vdd}})",
+            "rrst   rstsrc rst_n  1k",
+            "",
+            "* input through 1 kohm",
+            f"vsig   insrc  0      {self.vin}",
+            "rin    insrc  vin    1k",
+            "",
+            "xdut   vin vout phi2 agnd clk speed rst_n vdd 0 bakquad",
+            "",
+            "* next-stage loads: 1 pF on vout, 200 fF on phi2",
+            "xcl    vout   0      cap_cmim w=25.8u l=25.8u",
+            "xcphi  phi2   0      cap_cmim w=11.5u l=11.5u",
+            "",
+        ]
+        preset = {node: AGND for node in PRESET} | {"vout": AGND} | self.preset
+        lines.append(".ic " + " ".join(f"v({'xdut.' + node if node != 'vout' else node})={value:.6g}" for node, value in preset.items()))
+        lines += [
+            f".option method=gear reltol={self.reltol:g}",
+            # A longer step ceiling stalls on the clock edges.
+            f".tran {1 / filter_clock(self.speed) / 50:.4e} {self.stop:.6e} 0 2n",
+            ".control",
+            "save " + " ".join(f"v({node})" for node in self.save) + " i(vdd)",
+            "run",
+            "rusage totiter traniter tranpoints accept rejected",
+            "wrdata wave.txt " + " ".join(f"v({node})" for node in self.save) + " i(vdd)",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+
+def run(transient, folder, name="run"):
+    """Run one transient in folder with the sign-off header and netlist;
+    return the waveform columns and the run's CPU seconds and points."""
+    folder = Path(folder)
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise RunError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and cells")
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "deck.sp").write_text(transient.text(header, netlist))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = done.stdout + done.stderr
+    (work / "ngspice.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
+        raise RunError(f"ngspice failed in {work}; see ngspice.log")
+    points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", log) or re.search(r"(?i)tranpoints\s*=\s*(\d+)", log)
+    columns = read_wrdata(work / "wave.txt", len(transient.save) + 1)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return columns, seconds, int(points[1]) if points else -1
+
+
+def read_wrdata(path, count):
+    """Time and count value columns of an ngspice wrdata file."""
+    path = Path(path)
+    if not path.exists():
+        raise RunError(f"{path} is missing")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * count or data.shape[0] < 2:
+        raise RunError(f"{path} holds {data.shape[1]} columns, not {2 * count}")
+    return data[:, 0], [data[:, 2 * i + 1] for i in range(count)]
+
+
+def phase2_samples(t, vout, phi2, vdd, skip=0):
+    """vout at each falling edge of phi2, after skip edges."""
+    from bakquad import measure
+
+    edges = measure.crossings(t, phi2, vdd / 2, falling=True)[skip:]
+    if edges.size < 4:
+        raise RunError("fewer than four phase-2 edges in the run")
+    return edges, measure.sample(t, vout, edges)

@@ -1,0 +1,207 @@
+# ----------------------------------------------------------------------
+# measure.py   measurements on simulated waveforms
+# ----------------------------------------------------------------------
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """The input can't give the figure asked for."""
+
+
+def _series(*arrays):
+    out = [np.asarray(array, dtype=float) for array in arrays]
+    if any(array.ndim != 1 for array in out) or len({array.size for array in out}) != 1:
+        raise MeasureError("waveforms must be one-dimensional and of equal length")
+    if out[0].size < 2 or not all(np.all(np.isfinite(array)) for array in out):
+        raise MeasureError("waveforms must hold two or more finite points")
+    return out
+
+
+# ---------------------------------------------------------------------
+# Sampling
+# ---------------------------------------------------------------------
+
+def crossings(t, v, level, falling=True):
+    """Times at which v crosses level in one direction, linearly interpolated."""
+    t, v = _series(t, v)
+    above = v > level
+    index = np.nonzero(above[:-1] & ~above[1:])[0] if falling else np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def sample(t, v, times):
+    """v at the given times, each of which must lie inside the run."""
+    t, v = _series(t, v)
+    times = np.asarray(times, dtype=float)
+    if times.size == 0:
+        raise MeasureError("no sampling instants")
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise MeasureError("a sampling instant lies outside the run")
+    return np.interp(times, t, v)
+
+
+# ---------------------------------------------------------------------
+# Tones and responses
+# ---------------------------------------------------------------------
+
+def tone(samples, cycles_per_sample):
+    """Amplitude and phase (radians, cosine reference) of one tone, by a
+    least-squares fit of a cosine, a sine and a constant."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 8 or not np.all(np.isfinite(samples)):
+        raise MeasureError("a tone needs eight or more finite samples")
+    if not 0 < cycles_per_sample < 0.5:
+        raise MeasureError("tone frequency must lie between 0 and half the sample rate")
+    n = np.arange(samples.size)
+    basis = np.column_stack([np.cos(2 * np.pi * cycles_per_sample * n), np.sin(2 * np.pi * cycles_per_sample * n), np.ones(n.size)])
+    (a, b, _), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return float(np.hypot(a, b)), float(np.arctan2(-b, a))
+
+
+def fit_second_order(u, y):
+    """Numerator and denominator (descending powers of z, denominator monic)
+    of the second-order system that maps the samples u onto y, by the
+    equation error y[n] + a1 y[n-1] + a2 y[n-2] = b0 u[n] + b1 u[n-1] + b2 u[n-2] + c.
+    The constant c takes up any output offset."""
+    u, y = _series(u, y)
+    if u.size < 12:
+        raise MeasureError("a second-order fit needs twelve or more samples")
+    rows = np.column_stack([-y[1:-1], -y[:-2], u[2:], u[1:-1], u[:-2], np.ones(u.size - 2)])
+    (a1, a2, b0, b1, b2, _), *_ = np.linalg.lstsq(rows, y[2:], rcond=None)
+    return np.array([b0, b1, b2]), np.array([1.0, a1, a2])
+
+
+def fit_half_sample(u, uh, y):
+    """Second-order fit of a sampled-data stage whose input also acts at the
+    half period: uh[n] is the input at the end of the phase before sample n.
+    y[n] + a1 y[n-1] + a2 y[n-2] = b0 u[n] + b1 u[n-1] + b2 u[n-2] + h0 uh[n] + h1 uh[n-1] + c.
+    Returns (b0, b1, b2), (h0, h1) and (1, a1, a2)."""
+    u, uh, y = _series(u, uh, y)
+    if u.size < 16:
+        raise MeasureError("a half-sample fit needs sixteen or more samples")
+    rows = np.column_stack([-y[1:-1], -y[:-2], u[2:], u[1:-1], u[:-2], uh[2:], uh[1:-1], np.ones(u.size - 2)])
+    if np.linalg.matrix_rank(rows) < rows.shape[1]:
+        raise MeasureError("the input does not tell the sample and half-sample paths apart")
+    (a1, a2, b0, b1, b2, h0, h1, _), *_ = np.linalg.lstsq(rows, y[2:], rcond=None)
+    return np.array([b0, b1, b2]), np.array([h0, h1]), np.array([1.0, a1, a2])
+
+
+def half_sample_response(numerator, half, denominator, cycles_per_sample):
+    """Response of a fit_half_sample model to a continuous tone."""
+    z = np.exp(2j * np.pi * np.asarray(cycles_per_sample, dtype=float))
+    top = numerator[0] + numerator[1] / z + numerator[2] / z**2 + (half[0] + half[1] / z) / np.sqrt(z)
+    return top / (1 + denominator[1] / z + denominator[2] / z**2)
+
+
+def response_notch(response, guess, span=0.2):
+    """Frequency of the deepest point of response within guess (1 +/- span)."""
+    grid = np.linspace(guess * (1 - span), guess * (1 + span), 4001)
+    for _ in range(3):
+        best = grid[np.argmin(np.abs(response(grid)))]
+        step = grid[1] - grid[0]
+        if best in (grid[0], grid[-1]):
+            raise MeasureError("no notch inside the searched band")
+        grid = np.linspace(best - step, best + step, 401)
+    return float(grid[np.argmin(np.abs(response(grid)))])
+
+
+def tone_beside_ringing(samples, cycles_per_sample, pole):
+    """Amplitude of a tone in samples that also hold a constant and the free
+    ringing of a known pole (complex, per sample)."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 12 or not np.all(np.isfinite(samples)):
+        raise MeasureError("a tone needs twelve or more finite samples")
+    n = np.arange(samples.size)
+    ring = pole ** n
+    basis = np.column_stack([np.cos(2 * np.pi * cycles_per_sample * n), np.sin(2 * np.pi * cycles_per_sample * n),
+                             ring.real, ring.imag, np.ones(n.size)])
+    (a, b, *_), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return float(np.hypot(a, b))
+
+
+def constant_beside_ringing(samples, pole):
+    """The constant under the free ringing of a known pole."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 6 or not np.all(np.isfinite(samples)):
+        raise MeasureError("a constant needs six or more finite samples")
+    ring = pole ** np.arange(samples.size)
+    basis = np.column_stack([ring.real, ring.imag, np.ones(samples.size)])
+    (*_, constant), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return float(constant)
+
+
+def notch_of(numerator):
+    """Notch frequency (fraction of the sample rate) and zero radius of a
+    second-order numerator with complex zeros."""
+    zeros = np.roots(numerator)
+    if zeros.size != 2 or abs(zeros[0].imag) < 1e-12:
+        raise MeasureError("the numerator has no complex zero pair")
+    zero = zeros[np.argmax(zeros.imag)]
+    return float(np.angle(zero) / (2 * np.pi)), float(abs(zero))
+
+
+def depth_db(numerator, denominator, cycles_per_sample):
+    """Gain at a frequency below the DC gain, in dB (positive is below)."""
+    z = np.exp(2j * np.pi * cycles_per_sample)
+    dc = np.polyval(numerator, 1.0) / np.polyval(denominator, 1.0)
+    at = np.polyval(numerator, z) / np.polyval(denominator, z)
+    if dc == 0:
+        raise MeasureError("zero DC gain")
+    return float(20 * np.log10(abs(dc) / max(abs(at), 1e-300)))
+
+
+# ---------------------------------------------------------------------
+# Settling windows
+# ---------------------------------------------------------------------
+
+def window_means(samples, period, periods=1, count=2):
+    """Means of the last count windows, each periods ring periods long
+    (period in samples), oldest first."""
+    samples = np.asarray(samples, dtype=float)
+    if period <= 0 or periods < 1:
+        raise MeasureError("ring period and window must be positive")
+    length = int(round(periods * period))
+    if length < 1 or samples.size < count * length or not np.all(np.isfinite(samples)):
+        raise MeasureError(f"{count} windows of {length} samples need more than the {samples.size} samples given")
+    ends = samples.size - length * np.arange(count)[::-1]
+    return np.array([samples[end - length:end].mean() for end in ends])
+
+
+# ---------------------------------------------------------------------
+# Loop gain
+# ---------------------------------------------------------------------
+
+def phase_margin(freq, loop_gain):
+    """Phase margin in degrees of a loop gain T (closed loop 1/(1 + T)),
+    given as complex values over rising frequencies. T must start above
+    one and cross one exactly once."""
+    freq = np.asarray(freq, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if freq.ndim != 1 or freq.size != loop_gain.size or freq.size < 3:
+        raise MeasureError("loop gain needs three or more points, one for each frequency")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop_gain))) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("loop gain needs finite values over rising frequencies")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below one at the lowest frequency")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls to one")
+    if np.any(magnitude[below[0]:] > 1):
+        raise MeasureError("loop gain crosses one more than once")
+    phase = np.unwrap(np.angle(loop_gain))
+    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
+    i = below[0]
+    x0, x1 = np.log(magnitude[i - 1]), np.log(magnitude[i])
+    weight = x0 / (x0 - x1)
+    crossing = phase[i - 1] + weight * (phase[i] - phase[i - 1])
+    return float(180 + np.degrees(crossing)), float(np.exp(np.log(freq[i - 1]) + weight * (np.log(freq[i]) - np.log(freq[i - 1]))))
+
+
+def worst(values, lowest=True):
+    """Worst of several figures: the lowest, or the highest."""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise MeasureError("no finite figure to choose from")
+    return min(values) if lowest else max(values)

@@ -1,0 +1,130 @@
+.. ----------------------------------------------------------------------
+.. design_notes.rst   design failures met, with cause and fix
+.. ----------------------------------------------------------------------
+
+============
+Design notes
+============
+
+Each failure met during the design is listed with its cause and its fix.
+An entry whose fix is still open says so, and its row stands in
+``signoff/pending``.
+
+1 Circuits
+==========
+
+1.1 Signal switches at minimum length
+-------------------------------------
+
+A first cut of the signal switches at L = 0.13 um reached 32 kohm at 0.55 V
+and slow_cold, with 14 mV of overdrive. The cause is the reverse short-channel
+effect of the sg13_lv NMOS, whose threshold at slow_cold falls from 0.514 V at
+0.13 um to 0.364 V at 0.5 um. The signal switches (C1 plate A, Cb, Ce) were
+moved to L = 0.5 um, which gives 0.161 V of overdrive at agnd + 0.2 V.
+
+1.2 Cb plate-B switch
+---------------------
+
+A 0.3 um switch on the shared B plate of Cb and Ce took 39 ns to settle
+against a 30 ns target. Its width was scaled with the capacitance to 1.2 um.
+
+1.3 OTA gain with a plain mirror load
+-------------------------------------
+
+The NMOS of this kit reaches an intrinsic gain of only 20 to 30, and about 15
+at 0.15 V of drain voltage. A plain mirror load gave about 67 dB open loop at
+tt, so the first stage got a cascoded NMOS mirror and PMOS cascodes above the
+pair. At fast_hot the cascodes are left with 0.12 to 0.15 V, and the loop gain
+at 1 kHz is still only 58.5 dB at full bias and 46 dB at quarter bias. This is
+open.
+
+1.4 Clock generator operating point at slow_cold
+------------------------------------------------
+
+The operating point of the clock generator failed at ss and -20 C, with every
+node NaN after gmin and source stepping. Its testbench gives a nodeset for the
+ck-low state of the phases.
+
+1.5 Notch moved by the unswitched Ci
+------------------------------------
+
+Because Ci is unswitched while Ce damps vout only in phase 1, the input also
+acts on vout at the end of phase 1, half a clock period before each sample.
+The charge equations then hold a term Ci (Ce / D) (1 - z^-1/2) (1 - z^-1)
+beside the sampled-data numerator. For a continuous input the model puts the
+notch at fclk/75.78 (-0.63 %) with a depth of 67 dB, where the sampled-data
+transfer function alone gives fclk/75.33. The notch bench measures the
+continuous-input notch. The unit counts are not changed yet.
+
+2 Benches and simulation
+========================
+
+2.1 Single input step in phase 2
+--------------------------------
+
+The first notch bench fitted a second-order system to the response to one
+step. The step fell in phase 2, where Ce is disconnected, so the fit saw
+Ci (1 + Ce / D) in place of Ci and put the notch 1.6 % low. The bench now
+makes one step in the middle of phase 2 and one in the middle of phase 1,
+samples vin at the ends of both phases, and fits a model with a half-sample
+path, which gives the response to a continuous tone.
+
+2.2 Loose tolerance and the offset
+----------------------------------
+
+With reltol = 1e-3 the output of the whole filter drifted by 0.19 mV per
+clock period more than with reltol = 1e-4, over 20 periods at tt. Every
+whole-filter run therefore keeps reltol = 1e-4.
+
+2.3 Step ceiling on the clock edges
+-----------------------------------
+
+The whole filter stopped with "timestep too small" on node clk at 830 ns,
+the first edge on which the divider counts, whenever the step ceiling was
+the default of a fiftieth of a filter period. A ceiling of 2 ns fixed it at
+tt, where 5 ns did not.
+
+2.4 Clock controller at transistor level
+----------------------------------------
+
+With the synthesised clock controller as transistor-level kit cells, an
+iteration cost about 4 ms against 1 ms without it, and a filter period in
+slow mode about 20 s of CPU. The whole-filter benches therefore run the same
+synthesised netlist of kit cells as a gate-level co-simulation in Icarus
+(d_cosim), with its three outputs driven through transistor-level kit
+buffers (sg13g2_buf_2). The transistor-level netlist of the controller is
+still built (``build/clkctl/clkctl.sp``).
+
+2.5 Operating point of the held loops
+-------------------------------------
+
+A 1 Tohm DC path from each OTA output to its summing node railed the output,
+because the input pair's gate leakage is about 30 pA at tt. A 1 MH choke in
+its place kept its flux through ngspice's transient operating point. The
+stability bench uses 1 Mohm. Its operating point still converges only by the
+transient fallback for the integrator copies, and the loop gains read from
+that point are wrong (23 dB at 100 Hz). This is open.
+
+2.6 Start-up measure
+--------------------
+
+A start-up time taken with "meas ... cross=last" failed when the current
+never entered its band, which voided the run. The bench takes the last time
+outside the band from the samples and prints 1e6 us when the current never
+settles.
+
+3 Logic
+=======
+
+3.1 Pin directions after mapping
+--------------------------------
+
+Yosys reported the outputs as undriven after dfflibmap, because the liberty
+had not been read as cell views. ``read_liberty -lib`` before ``read_slang``
+fixed it.
+
+3.2 Missed zero-length pulses
+-----------------------------
+
+The first clock monitor of the RTL testbench waited before each check and
+missed two changes of ck in one time step. The monitor now never waits.

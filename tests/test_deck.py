@@ -1,0 +1,65 @@
+# ----------------------------------------------------------------------
+# test_deck.py   whole-filter deck helpers and bench checks
+# ----------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from bakquad import bench, deck
+
+MASTER = 1 / deck.MASTER_HZ
+
+
+def test_phase_instants_of_both_speeds():
+    assert deck.mid_phase(1, 0, 2) == pytest.approx(36 * MASTER)
+    assert deck.mid_phase(1, 3, 1) == pytest.approx(39.5 * MASTER)
+    assert deck.mid_phase(0, 0, 2) == pytest.approx(MASTER / 4 + 16 * MASTER)
+    assert deck.mid_phase(0, 1, 1) - deck.mid_phase(0, 1, 2) == pytest.approx(2 * MASTER)
+    assert deck.filter_clock(0) * 4 == deck.filter_clock(1)
+
+
+def test_deck_text_carries_speed_and_loads():
+    text = deck.Transient(0, 10).text("h.spice", "c.spice")
+    assert "{0*vdd}" in text and ".ic v(xdut.v1)=0.35" in text
+    assert "xcl    vout" in text and "xcphi  phi2" in text
+    assert "{1*vdd}" in deck.Transient(1, 10).text("h", "c")
+
+
+def test_wrdata_reader(tmp_path):
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, [[0, 1, 0, 2], [1e-9, 1.5, 1e-9, 2.5]])
+    t, (a, b) = deck.read_wrdata(path, 2)
+    assert np.allclose(t, [0, 1e-9]) and np.allclose(b, [2, 2.5])
+    with pytest.raises(deck.RunError):
+        deck.read_wrdata(path, 3)
+    with pytest.raises(deck.RunError):
+        deck.read_wrdata(tmp_path / "missing.txt", 2)
+    path.write_text("0 1 0\nnot numbers\n")
+    with pytest.raises(ValueError):
+        deck.read_wrdata(path, 2)
+
+
+def test_phase2_samples_at_falling_edges():
+    t = np.linspace(0, 9.9e-6, 99001)
+    phi2 = np.where((t % 1e-6) >= 0.5e-6, 1.2, 0.0)
+    vout = t * 1e3
+    edges, samples = deck.phase2_samples(t, vout, phi2, 1.2)
+    assert np.allclose(edges, np.arange(1, 10) * 1e-6, atol=2e-10)
+    assert np.allclose(samples, edges * 1e3, rtol=1e-6)
+
+
+@pytest.mark.parametrize("corner,volts,passes", [("tt", 4.964e-6 * 19.4e3, True), ("slow_cold", 4.964e-6 * 19.4e3, False),
+                                                 ("slow_cold", 3.826e-6 * 19.4e3, True), ("tt", 0.0, False)])
+def test_bias_check_against_the_corner_design(monkeypatch, corner, volts, passes):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    t = np.linspace(0, 1e-6, 101)
+    if passes:
+        assert bench.check_bias(t, np.full(101, volts)) == pytest.approx(volts / 19.4e3)
+    else:
+        with pytest.raises(deck.RunError):
+            bench.check_bias(t, np.full(101, volts))
+
+
+def test_bias_check_refuses_an_unknown_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit_corner")
+    with pytest.raises(deck.RunError):
+        bench.check_bias(np.linspace(0, 1, 11), np.ones(11))

@@ -1,0 +1,202 @@
+# ----------------------------------------------------------------------
+# test_measure.py   known answers for the waveform measurements
+# ----------------------------------------------------------------------
+import numpy as np
+import pytest
+from scipy import signal
+
+from bakquad import biquad, measure
+
+
+# crossings and sampling
+def test_falling_crossings_of_a_square_wave():
+    t = np.linspace(0, 3.9e-6, 3901)
+    v = np.where((t % 1e-6) < 0.5e-6, 1.2, 0.0)
+    edges = measure.crossings(t, v, 0.6, falling=True)
+    assert np.allclose(edges, [0.5e-6, 1.5e-6, 2.5e-6, 3.5e-6], atol=2e-9)
+    rising = measure.crossings(t, v, 0.6, falling=False)
+    assert np.allclose(rising, [1e-6, 2e-6, 3e-6], atol=2e-9)
+
+
+def test_sample_interpolates_and_refuses_outside():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 2.0, 6.0])
+    assert np.allclose(measure.sample(t, v, [0.5, 1.5]), [1.0, 4.0])
+    with pytest.raises(measure.MeasureError):
+        measure.sample(t, v, [2.5])
+
+
+@pytest.mark.parametrize("bad", [([0, 1, 2], [0, 1]), ([0, np.nan, 2], [0, 1, 2]), ([], [])])
+def test_garbled_waveforms_fail(bad):
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(bad[0], bad[1], 0.5)
+
+
+# tones
+def test_tone_amplitude_and_sign():
+    n = np.arange(400)
+    x = 0.3 + 0.05 * np.cos(2 * np.pi * 0.0133 * n + 0.4)
+    amplitude, phase = measure.tone(x, 0.0133)
+    assert amplitude == pytest.approx(0.05, rel=1e-9)
+    assert phase == pytest.approx(0.4, abs=1e-9)
+    amplitude, phase = measure.tone(-x, 0.0133)
+    assert phase == pytest.approx(0.4 - np.pi, abs=1e-9)
+
+
+def test_tone_refuses_short_or_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.tone([1.0, 2.0, 3.0], 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.tone(np.ones(100), 0.7)
+
+
+# second-order fit and notch
+def test_fit_recovers_the_biquad_from_its_step_response():
+    numerator, denominator = biquad.coefficients()
+    u = np.r_[np.zeros(5), np.full(300, 0.01)]
+    y = signal.lfilter(numerator / denominator[0], denominator / denominator[0], u)
+    b, a = measure.fit_second_order(u, y)
+    frequency, radius = measure.notch_of(b)
+    assert frequency == pytest.approx(biquad.notch(), rel=1e-6)
+    assert radius == pytest.approx(1.0, abs=1e-6)
+    assert measure.depth_db(b, a, frequency) > 80
+    assert measure.depth_db(b, a, 0.5 * frequency) < 5
+
+
+def test_depth_of_a_shallow_notch():
+    # zeros at radius 0.99 give a finite, known depth
+    theta = 2 * np.pi / 75.3
+    b = np.poly([0.99 * np.exp(1j * theta), 0.99 * np.exp(-1j * theta)]).real
+    a = np.array([1.0, -1.9, 0.92])
+    z = np.exp(1j * theta)
+    expected = 20 * np.log10(abs(np.polyval(b, 1) / np.polyval(a, 1)) / abs(np.polyval(b, z) / np.polyval(a, z)))
+    assert measure.depth_db(b, a, 1 / 75.3) == pytest.approx(expected, rel=1e-9)
+    assert measure.notch_of(b) == pytest.approx((1 / 75.3, 0.99), rel=1e-9)
+
+
+def test_notch_needs_complex_zeros():
+    with pytest.raises(measure.MeasureError):
+        measure.notch_of([1.0, -3.0, 2.0])
+
+
+# windows
+def test_windows_of_a_ringing_record():
+    n = np.arange(900)
+    x = 1e-3 + 1e-3 * np.cos(2 * np.pi * n / 90)
+    means = measure.window_means(x, 90, periods=2, count=2)
+    assert np.allclose(means, 1e-3, atol=1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.window_means(x[:100], 90, periods=2, count=2)
+
+
+# phase margin
+def test_phase_margin_of_two_poles():
+    f = np.logspace(2, 10, 4001)
+    s = 2j * np.pi * f
+    gain, p1, p2 = 1e4, 2 * np.pi * 1e3, 2 * np.pi * 20e6
+    loop = gain / ((1 + s / p1) * (1 + s / p2))
+    margin, crossing = measure.phase_margin(f, loop)
+    w = 2 * np.pi * crossing
+    expected = 180 - np.degrees(np.arctan(w / p1) + np.arctan(w / p2))
+    assert margin == pytest.approx(expected, abs=0.05)
+    assert 40 < margin < 70
+    unity = np.sqrt((-p2**2 + np.sqrt(p2**4 + 4 * (gain * p1 * p2) ** 2)) / 2) / (2 * np.pi)
+    assert crossing == pytest.approx(unity, rel=0.01)
+
+
+def test_phase_margin_of_a_sign_swapped_loop_is_far_off():
+    f = np.logspace(2, 10, 2001)
+    loop = 1e4 / (1 + 2j * np.pi * f / (2 * np.pi * 1e3))
+    margin, _ = measure.phase_margin(f, loop)
+    assert margin == pytest.approx(90, abs=0.5)
+    swapped, _ = measure.phase_margin(f, -loop)
+    assert abs(swapped - margin) > 150 or abs(swapped + 90) < 1
+
+
+def test_phase_margin_refuses_loops_without_one_crossing():
+    f = np.logspace(2, 6, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(f, np.full(50, 10.0 + 0j))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(f, np.full(50, 0.5 + 0j))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(f[::-1], 1e3 / (1 + 1j * f / 1e3))
+
+
+@pytest.mark.parametrize("values", [[61.0, 57.5], [57.5, 61.0]])
+def test_worst_margin_in_either_order(values):
+    assert measure.worst(values) == 57.5
+    assert measure.worst(values, lowest=False) == 61.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+    with pytest.raises(measure.MeasureError):
+        measure.worst([1.0, float("nan")])
+
+
+# tone and constant beside free ringing
+def test_tone_beside_ringing_removes_the_pole():
+    pole = 0.988 * np.exp(2j * np.pi / 90)
+    n = np.arange(300)
+    ring = 0.02 * (pole ** n).real
+    x = 0.35 + 1e-3 * np.cos(2 * np.pi * n / 75.3 + 0.3) + ring
+    assert measure.tone_beside_ringing(x, 1 / 75.3, pole) == pytest.approx(1e-3, rel=1e-6)
+    # the plain fit is misled by the ringing
+    assert abs(measure.tone(x, 1 / 75.3)[0] - 1e-3) > 2e-4
+
+
+def test_constant_beside_ringing():
+    pole = 0.988 * np.exp(2j * np.pi / 90)
+    n = np.arange(200)
+    x = -1.5e-3 + 5e-3 * (pole ** n * np.exp(0.7j)).real
+    assert measure.constant_beside_ringing(x, pole) == pytest.approx(-1.5e-3, abs=1e-12)
+    assert measure.constant_beside_ringing(-x, pole) == pytest.approx(1.5e-3, abs=1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.constant_beside_ringing([1.0, 2.0], pole)
+
+
+# half-sample fit
+def simulate_half_sample(vin, vin_half, caps):
+    """Charge equations of the biquad, phase by phase, for an input that
+    also moves between the samples."""
+    d, ce, ci, cb = caps["D"], caps["Ce"], caps["Ci"], caps["Cb"]
+    a1, b1 = caps["C1a"] / caps["C2"], caps["C1b"] / caps["C2"]
+    v1, vout, previous, out = 0.0, 0.0, 0.0, []
+    for now, half in zip(vin, vin_half):
+        vout_half = (d * vout + cb * v1 - ci * (half - previous)) / (d + ce)
+        vout = vout_half - ci * (now - half) / d
+        v1 = v1 - a1 * now - b1 * vout
+        previous = now
+        out.append(vout)
+    return np.array(out)
+
+
+def test_half_sample_fit_finds_the_continuous_notch():
+    from bakquad.capacitors import COUNTS
+    n = np.arange(300)
+    # one step lands in phase 2 of sample 40, the other in phase 1 of sample 150
+    u = np.where(n >= 40, 0.01, 0.0) + np.where(n >= 150, 0.01, 0.0)
+    uh = np.where(n >= 41, 0.01, 0.0) + np.where(n >= 150, 0.01, 0.0)
+    y = simulate_half_sample(u, uh, COUNTS) + 0.002
+    b, h, a = measure.fit_half_sample(u, uh, y)
+    notch = measure.response_notch(lambda f: measure.half_sample_response(b, h, a, f), 1 / 75.3)
+    assert 1 / notch == pytest.approx(75.78, abs=0.02)
+    # against a tone run of the same equations
+    f = notch
+    tone = simulate_half_sample(0.1 * np.sin(2 * np.pi * f * n), 0.1 * np.sin(2 * np.pi * f * (n - 0.5)), COUNTS)
+    pole = np.roots(a)[np.argmax(np.roots(a).imag)]
+    expected = 0.1 * abs(measure.half_sample_response(b, h, a, f))
+    assert measure.tone_beside_ringing(tone[20:], f, pole) == pytest.approx(expected, rel=0.05)
+    assert expected < 1e-4
+    assert abs(measure.half_sample_response(b, h, a, 0.0)) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_half_sample_fit_refuses_a_single_step():
+    n = np.arange(100)
+    u = np.where(n >= 40, 0.01, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.fit_half_sample(u, u, np.cumsum(u))
+    with pytest.raises(measure.MeasureError):
+        measure.fit_half_sample(u, np.r_[0.0, u[:-1]], np.cumsum(u))
