@@ -28,10 +28,10 @@ build/clkctl/clkctl_cosim.sp: build/clkctl/clkctl_synth.v scripts/cosim_clkctl.p
 
 clkctl: build/clkctl/clkctl.sp build/clkctl/clkctl_cosim.sp
 
-build/benches/stability.sp: scripts/stability_deck.py circuits/integrator.sp circuits/damped.sp
-	$(PYTHON) scripts/stability_deck.py $@
+build/benches/stability/integrator_phase1.sp: scripts/stability_deck.py circuits/integrator.sp circuits/damped.sp
+	$(PYTHON) scripts/stability_deck.py build/benches/stability
 
-benches: build/benches/stability.sp
+benches: build/benches/stability/integrator_phase1.sp
 
 # ----------------------------------------------------------------------
 # Runs

@@ -172,6 +172,19 @@ def window_means(samples, period, periods=1, count=2):
 # Loop gain
 # ---------------------------------------------------------------------
 
+def tian_loop_gain(first, second):
+    """Loop gain from the two injections of a Tian probe: a voltage source
+    between the driver node x and the load node y (first run, 1 V), and a
+    current into x (second run, 1 A). Each run gives (v(x), v(y), i), with i
+    the current that flows through the voltage source from x to y."""
+    vx1, vy1, i1 = (np.asarray(part, dtype=complex) for part in first)
+    vx2, _, i2 = (np.asarray(part, dtype=complex) for part in second)
+    gain = (vx1 * (i2 - 1) - vx2 * i1) / (vx2 * i1 - vy1 * (i2 - 1))
+    driver = -(gain * vy1 + vx1) / i1
+    load = vy1 / i1
+    return gain * load / (load + driver)
+
+
 def phase_margin(freq, loop_gain):
     """Phase margin in degrees of a loop gain T (closed loop 1/(1 + T)),
     given as complex values over rising frequencies. T must start above

@@ -101,9 +101,13 @@ still built (``build/clkctl/clkctl.sp``).
 A 1 Tohm DC path from each OTA output to its summing node railed the output,
 because the input pair's gate leakage is about 30 pA at tt. A 1 MH choke in
 its place kept its flux through ngspice's transient operating point. The
-stability bench uses 1 Mohm. Its operating point still converges only by the
-transient fallback for the integrator copies, and the loop gains read from
-that point are wrong (23 dB at 100 Hz). This is open.
+stability bench uses 1 Mohm. With all six held loops in one deck, and with
+the next stage's load behind a switch that is open, the operating point had
+no solution and the loop gain read 23 dB at 100 Hz. Each loop is now a deck of
+its own, and each load is tied on only in the phase that closes its switch.
+The copied cells also brought their OTA output out on a port named x, which
+is the name of the damped integrator's shared B plate, and shorted the two.
+The ports are now ota_out and sum_tap.
 
 2.6 Start-up measure
 --------------------

@@ -65,8 +65,8 @@ or not yet measured at every corner, as listed in ``signoff/pending``.
        and fails unless every OTA output is within agnd +/- 20 mV and the loop
        gain at 1 kHz is 60 dB or more. The path is 1 Mohm, not 1 Tohm,
        because the input pair's gate leakage (30 pA at tt) rails a 1 Tohm path.
-     - ``stability`` bench (pending: its operating point does not converge
-       without ngspice's transient fallback).
+     - ``stability`` bench, one deck a loop (pending at fast_hot speed 0,
+       where the loop gain at 1 kHz is 54.4 dB).
    * - R6
      - A start-up judged against its own final current passes a bias stuck at
        zero.

@@ -200,3 +200,28 @@ def test_half_sample_fit_refuses_a_single_step():
         measure.fit_half_sample(u, u, np.cumsum(u))
     with pytest.raises(measure.MeasureError):
         measure.fit_half_sample(u, np.r_[0.0, u[:-1]], np.cumsum(u))
+
+
+# Tian probe
+def tian_runs(gain, beta, driver, load):
+    """Node voltages and probe current of a loop x -> probe -> y -> load,
+    v(s) = beta v(y), and x driven by -gain v(s) through the driver impedance."""
+    runs = []
+    for vac, iac in ((1.0, 0.0), (0.0, 1.0)):
+        # unknowns vx, vy, i (probe current from x to y): vy = vx + vac,
+        # (vx + gain beta vy) / driver + i = iac, i = vy / load
+        matrix = np.array([[-1, 1, 0], [1 / driver, gain * beta / driver, 1], [0, 1 / load, -1]], dtype=complex)
+        vx, vy, i = np.linalg.solve(matrix, np.array([vac, iac, 0], dtype=complex))
+        runs.append((vx, vy, i))
+    return runs
+
+
+@pytest.mark.parametrize("driver,load", [(1e3, 1e5), (1e5, 1e3)])
+def test_tian_probe_known_loop(driver, load):
+    gain, beta = 3000.0, 0.4
+    first, second = tian_runs(gain, beta, driver, load)
+    expected = gain * beta * load / (load + driver)
+    assert measure.tian_loop_gain(first, second) == pytest.approx(expected, rel=1e-9)
+    # a positive-feedback loop reads with the other sign
+    first, second = tian_runs(-gain, beta, driver, load)
+    assert measure.tian_loop_gain(first, second) == pytest.approx(-expected, rel=1e-9)
