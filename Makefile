@@ -10,7 +10,7 @@ speed_fast := 1
 speed_slow := 0
 speed      := $(speed_$(SPEED))
 
-.PHONY: all clkctl benches tables typical test signoff model datasheet layout clean
+.PHONY: all clkctl benches tables typical balance test signoff model datasheet layout clean
 
 all: clkctl benches
 
@@ -42,6 +42,10 @@ tables:
 typical: all
 	@test -n "$(speed)" || { echo "SPEED is fast or slow"; exit 2; }
 	signoff sim $(CONFIG) notch supply --corner tt --at speed=$(speed) --out build/typical-$(SPEED)
+
+# CA sweep against a forced OTA1 offset, at the typical corner
+balance: all
+	signoff sim $(CONFIG) balance --corner tt --out build/balance
 
 test:
 	$(PYTHON) -m pytest -q tests

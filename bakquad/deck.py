@@ -98,6 +98,9 @@ class Transient:
             "",
         ]
         preset = {node: AGND for node in PRESET} | {"vout": AGND} | self.preset
+        # The clock generator's operating point diverges at ss and -20 C
+        # without a first guess. This is its state while reset holds ck low.
+        lines.append(".nodeset v(xdut.p1)=0 v(xdut.p1e)=0 v(xdut.p2)={vdd} v(xdut.p2e)={vdd} v(phi2)={vdd}")
         lines.append(".ic " + " ".join(f"v({'xdut.' + node if node != 'vout' else node})={value:.6g}" for node, value in preset.items()))
         lines += [
             f".option method=gear reltol={self.reltol:g}",
@@ -114,24 +117,35 @@ class Transient:
         return "\n".join(lines) + "\n"
 
 
-def run(transient, folder, name="run"):
-    """Run one transient in folder with the sign-off header and netlist;
-    return the waveform columns and the run's CPU seconds and points."""
-    folder = Path(folder)
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise RunError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and cells")
-    work = folder / name
+def ngspice(text, work):
+    """Run one deck in its own folder and return its log; a failed run raises."""
+    work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    (work / "deck.sp").write_text(transient.text(header, netlist))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (work / "deck.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = done.stdout + done.stderr
     (work / "ngspice.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
         raise RunError(f"ngspice failed in {work}; see ngspice.log")
-    points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", log) or re.search(r"(?i)tranpoints\s*=\s*(\d+)", log)
+    return log
+
+
+def signoff_files():
+    """The models and cells that signoff hands to a command bench."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise RunError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and cells")
+    return header, netlist
+
+
+def run(transient, folder, name="run"):
+    """Run one transient in folder with the sign-off header and netlist;
+    return the waveform columns and the run's CPU seconds and points."""
+    work = Path(folder) / name
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = ngspice(transient.text(*signoff_files()), work)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", log)
     columns = read_wrdata(work / "wave.txt", len(transient.save) + 1)
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return columns, seconds, int(points[1]) if points else -1

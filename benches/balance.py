@@ -8,7 +8,6 @@ per cycle, taken between +X0 and -X0 so that charge injection drops out,
 gives the filter's output offset per volt of OTA1 offset at each CA."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -65,14 +64,9 @@ def drift(units, ref, vdd, folder):
     """Mean change of v1 per cycle, at phase-2 ends."""
     period = 1 / deck.MASTER_HZ
     work = folder / f"ca{units}_{'plus' if ref > 0.35 else 'minus'}"
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "deck.sp").write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                              ref=ref, units=units, width=period / 2 - 1e-9, period=period,
-                                              step=period / 50, stop=(CYCLES + 0.5) * period))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True)
-    (work / "ngspice.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "simulation(s) aborted" in done.stdout + done.stderr:
-        raise deck.RunError(f"ngspice failed in {work}")
+    header, netlist = deck.signoff_files()
+    deck.ngspice(DECK.format(header=header, netlist=netlist, ref=ref, units=units, width=period / 2 - 1e-9,
+                             period=period, step=period / 50, stop=(CYCLES + 0.5) * period), work)
     t, (v1, phi2) = deck.read_wrdata(work / "wave.txt", 2)
     edges = measure.crossings(t, phi2, vdd / 2, falling=True)[SETTLE:]
     samples = measure.sample(t, v1, edges)

@@ -5,8 +5,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from bakquad import bench, deck, measure  # noqa: E402
 

@@ -2,9 +2,7 @@
 # ----------------------------------------------------------------------
 # stability.py   phase margin of each OTA loop with the phases held
 # ----------------------------------------------------------------------
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -34,17 +32,14 @@ speed, _, folder = bench.environment()
 margins = []
 for name in LOOPS:
     work = folder / name
-    work.mkdir(parents=True, exist_ok=True)
+    header, netlist = deck.signoff_files()
     text = (DECKS / f"{name}.sp").read_text()
-    for key, value in (("header", os.environ["SIGNOFF_HEADER"]), ("netlist", os.environ["SIGNOFF_NETLIST"]), ("speed", str(speed))):
+    for key, value in (("header", header), ("netlist", netlist), ("speed", str(speed))):
         text = text.replace("{" + key + "}", value)
-    (work / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (work / "ngspice.log").write_text(log)
+    log = deck.ngspice(text, work)
     offset = re.search(r"output_offset_v = (\S+)", log)
-    if done.returncode != 0 or not offset or re.search(r"(?m)^\s*Error\b", log):
-        raise deck.RunError(f"ngspice failed in {work}")
+    if not offset:
+        raise deck.RunError(f"{name}: no operating point was printed; see {work}/ngspice.log")
 
     # The loop is only measured about an operating point that holds the output at agnd.
     if abs(float(offset[1])) > MAX_OFFSET_V:

@@ -56,6 +56,21 @@ notch at fclk/75.78 (-0.63 %) with a depth of 67 dB, where the sampled-data
 transfer function alone gives fclk/75.33. The notch bench measures the
 continuous-input notch. The unit counts are not changed yet.
 
+1.6 Output offset
+-----------------
+
+The whole filter shows an output offset of 19.9 mV at tt and speed 1 (one
+mismatch sample, model bench, schematic), against 3 mV. The spread between
+samples is small (0.25 mV sigma over two samples), so the offset is
+systematic. It corresponds to about 2 fC per clock period left on sn, which
+the loop returns through C1b (1 mV for each 0.1 fC).
+
+Attempt 1 added half-size dummies on every floating plate that later
+carries its charge into sn (b, q, o1 and o2), beside the three on sn. The
+offset rose to 24 mV (two samples, same bench), so the dummies were taken
+out again and the charge is not from those switches alone. The cause is
+open.
+
 2 Benches and simulation
 ========================
 
@@ -109,7 +124,15 @@ The copied cells also brought their OTA output out on a port named x, which
 is the name of the damped integrator's shared B plate, and shorted the two.
 The ports are now ota_out and sum_tap.
 
-2.6 Start-up measure
+2.6 Whole-filter operating point at slow_cold
+---------------------------------------------
+
+The whole-filter transients stopped at slow_cold with "Transient op failed,
+timestep too small". The clock generator's operating point diverges at ss and
+-20 C, as in its own testbench. The decks now give a nodeset for the state
+that reset holds (ck low: p1 and p1e low, p2, p2e and phi2 high).
+
+2.7 Start-up measure
 --------------------
 
 A start-up time taken with "meas ... cross=last" failed when the current

@@ -80,7 +80,8 @@ sample in phase 2 with no step.
 With the unit of 50.86 fF (5.77 um square, area and perimeter), C1 = 4,
 C2 = 39 and CP = 129 units, the balance without strays is 126.7 units. The
 stray estimates in the following table move it to 128.2 units. The drawn
-value is 127 units, for each of CA1 and CA2.
+value is 128 units, for each of CA1 and CA2, the null that the balance
+testbench finds (section 4).
 
 =========  ===========  ==========================================
 Stray      Estimate     Made of
@@ -105,5 +106,23 @@ reference input is forced to agnd + 5 mV and agnd - 5 mV, and the drift of
 v1 at the end of phase 2 is fitted over 18 cycles. The difference of the two
 drifts removes charge injection and leaves the drift per volt of offset,
 which is scaled by C2 / C1b to the filter's output offset per volt of OTA1
-offset. CA is swept over 112 to 142 units and the null is interpolated. The
-result is recorded in section 5 of the datasheet.
+offset. CA is swept over 112 to 142 units and the null is interpolated
+(``make balance``).
+
+The run at tt and speed 1, on the schematic and with the dummies on sn only,
+is given in the following table.
+
+==========================================  ===============
+Figure                                      Value
+==========================================  ===============
+CA at the null                              127.7 units
+CA derived with the estimated strays        128.2 units
+Null against the derived value              -0.33 %
+Output offset per mV of OTA1 offset, 127    0.099 mV/mV
+Same at the drawn 128 units, interpolated   -0.035 mV/mV
+Output offset per mV of OTA1 offset, 120    1.04 mV/mV
+Output offset per mV of OTA1 offset, 134    -0.84 mV/mV
+==========================================  ===============
+
+The slope, 0.135 mV/mV per unit, is 0.17 mV/mV per % of CA, as the charge
+model predicts. Other corners and speed 0 have not been run.
