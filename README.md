@@ -28,27 +28,46 @@ rst_n ─►└────────┘     └────────┘   
 
 The figures below are from the schematic (every analog block as
 transistors, the clock controller as its synthesised netlist of kit cells
-in a gate-level co-simulation), at the typical corner. Each was printed by
-`signoff sim signoff/bakquad.toml BENCH --corner tt` with the bench named in
-the table, with CA at 127 units before it moved to the 128 units that the
-balance testbench found. `signoff run` in CI prints every figure again at
-every corner, and the rows not met yet are listed in `signoff/pending`.
+in a gate-level co-simulation). Each was printed by
+`signoff sim signoff/bakquad.toml BENCH --corner CORNER` with the bench
+named in the table. The notch and model runs had CA at 127 units, before it
+moved to the 128 units that the balance testbench found. `signoff run` in
+CI prints every figure again, and the rows not met yet are listed with their
+reasons in `signoff/pending`.
 
-| Figure | Speed 1 (5.12 MHz) | Speed 0 (1.28 MHz) | Limit | Bench |
-|--------|--------------------|--------------------|-------|-------|
-| Notch depth, tone at the notch | 48.4 dB | 52.1 dB | 35 dB or more | notch |
-| Notch depth, step fit | 45.2 dB | 36.8 dB | 35 dB or more | notch |
-| Notch frequency error against fclk/75.3 | -0.37 % | -0.46 % | ±1.5 % | notch |
-| DC gain | -1.0006 | -1.0011 | -1 | notch |
-| Supply current | 0.428 mA | 0.123 mA | 0.7 mA, 0.2 mA | supply |
-| Bias start-up after the worst ramp | 0.47 us | 0.66 us | 2 us | startup |
-| Output offset, one mismatch sample | 19.9 mV | not run | 3 mV, \|mean\| + 3 sigma | model |
-| CPU time of the notch bench | 928 s | 955 s | about 360 s aimed | notch |
+The filter function at each corner is given in the following table (speed 1
+is 5.12 MHz, speed 0 is 1.28 MHz). Depth is given from the step fit and from
+a tone at the measured notch, and the row takes the lower.
 
-The balance testbench (bench `balance`, speed 1) finds the null of output
+| Corner, speed | Depth, step fit | Depth, tone | Notch error | DC gain | Bench |
+|---------------|-----------------|-------------|-------------|---------|-------|
+| tt, 1 | 45.2 dB | 48.4 dB | -0.37 % | -1.0006 | notch |
+| tt, 0 | 36.8 dB | 52.1 dB | -0.46 % | -1.0011 | notch |
+| slow_cold, 1 | 30.5 dB | 31.6 dB | +0.42 % | -1.0016 | notch |
+| slow_cold, 0 | 34.1 dB | 45.3 dB | -0.64 % | -0.9979 | notch |
+| fast_hot, 1 | 35.8 dB | 50.1 dB | -0.59 % | -0.9998 | notch |
+| fast_hot, 0 | 34.6 dB | 67.6 dB | -0.86 % | -0.9987 | notch |
+| Limit | 35 dB or more | 35 dB or more | ±1.5 % (tt) | -1 | |
+
+The other figures are given in the following table.
+
+| Figure | Value | Limit | Bench |
+|--------|-------|-------|-------|
+| Supply current, tt, speed 1 | 0.428 mA | 0.7 mA | supply |
+| Supply current, tt, speed 0 | 0.123 mA | 0.2 mA | supply |
+| Bias start-up after the worst ramp, tt | 0.47 us (speed 1), 0.66 us (speed 0) | 2 us | startup |
+| Worst phase margin, tt | 72.9 deg | 55 deg | stability |
+| Worst phase margin, slow_cold and fast_hot speed 1 | 72.8 deg | 55 deg | stability |
+| Phase margin, fast_hot speed 0 | not measured (loop gain 54.4 dB at 1 kHz) | 55 deg | stability |
+| Output offset, tt, speed 1, one mismatch sample | 19.9 mV | 3 mV, \|mean\| + 3 sigma | model |
+| CPU time of one notch bench (two transients) | 928 to 978 s | about 360 s aimed | notch |
+| CPU time of one model run, tt, speed 1 | 409 s | about 360 s aimed | model |
+
+The balance testbench (`make balance`, tt, speed 1) finds the null of output
 offset per volt of OTA1 offset at 127.7 units of CA, 0.3 % below the 128.2
-units derived from charge conservation with the estimated strays, and reads
-0.099 mV per mV at 127 units.
+units derived from charge conservation with the estimated strays. It reads
+0.099 mV per mV at 127 units and -0.035 mV per mV at the drawn 128 units,
+interpolated.
 
 ## Use
 
@@ -68,7 +87,8 @@ The tests:
 
 Other targets are `make tables` (device tables of the sg13_lv devices at
 each corner), `make all` (the synthesised clock controller and the
-generated stability deck) and `make signoff`. `make model`, `make datasheet`
+generated stability decks), `make balance` (the CA sweep) and
+`make signoff`. `make model`, `make datasheet`
 and `make layout` are not built yet and fail with a message.
 
 ## Contents
