@@ -5,12 +5,12 @@ import os
 import re
 import resource
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from bakquad import biquad
+from bakquad import measure
 
 MASTER_HZ = 5.12e6
 AGND = 0.35
@@ -26,11 +26,6 @@ class RunError(RuntimeError):
 
 def filter_clock(speed):
     return MASTER_HZ if int(speed) else MASTER_HZ / 4
-
-
-def ring_period():
-    """Ring period of the poles, in filter clock periods."""
-    return 1 / biquad.poles()[0]
 
 
 # Clock phase after reset, as the clock controller sets it. Reset is
@@ -54,7 +49,6 @@ class Transient:
     speed: int
     cycles: int
     vin: str = f"dc {AGND}"
-    preset: dict = field(default_factory=dict)
     save: tuple = ("vout", "phi2", "vin")
     reset_ns: float = 300.0
     reltol: float = 1e-4
@@ -97,11 +91,11 @@ class Transient:
             "xcphi  phi2   0      cap_cmim w=11.5u l=11.5u",
             "",
         ]
-        preset = {node: AGND for node in PRESET} | {"vout": AGND} | self.preset
+        preset = {"xdut." + node: AGND for node in PRESET} | {"vout": AGND}
         # The clock generator's operating point diverges at ss and -20 C
         # without a first guess. This is its state while reset holds ck low.
         lines.append(".nodeset v(xdut.p1)=0 v(xdut.p1e)=0 v(xdut.p2)={vdd} v(xdut.p2e)={vdd} v(phi2)={vdd}")
-        lines.append(".ic " + " ".join(f"v({'xdut.' + node if node != 'vout' else node})={value:.6g}" for node, value in preset.items()))
+        lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in preset.items()))
         lines += [
             f".option method=gear reltol={self.reltol:g}",
             # A longer step ceiling stalls on the clock edges.
@@ -164,8 +158,6 @@ def read_wrdata(path, count):
 
 def phase2_samples(t, vout, phi2, vdd, skip=0):
     """vout at each falling edge of phi2, after skip edges."""
-    from bakquad import measure
-
     edges = measure.crossings(t, phi2, vdd / 2, falling=True)[skip:]
     if edges.size < 4:
         raise RunError("fewer than four phase-2 edges in the run")
