@@ -40,7 +40,7 @@ save time v(vdd) v(xbias.nr)
 set worst = 0
 set ramps  = ( 1e-6 10e-6 1e-3 2e-6 )
 set pauses = ( 0    0     0    5e-6 )
-set steps  = ( 2e-9 10e-9 1e-6 5e-9 )
+set steps  = ( 2e-9 10e-9 0.2e-6 5e-9 )
 foreach k 1 2 3 4
   let r = $ramps[$k]
   let p = $pauses[$k]

@@ -35,8 +35,10 @@ The NMOS of this kit reaches an intrinsic gain of only 20 to 30, and about 15
 at 0.15 V of drain voltage. A plain mirror load gave about 67 dB open loop at
 tt, so the first stage got a cascoded NMOS mirror and PMOS cascodes above the
 pair. At fast_hot the cascodes are left with 0.12 to 0.15 V, and the loop gain
-at 1 kHz is still only 58.5 dB at full bias and 46 dB at quarter bias. This is
-open.
+at 1 kHz is still only 58.5 dB at full bias and 46 dB at quarter bias in the
+ota_ac testbench (feedback factor 0.4). In the stability bench, where the DC
+path makes the feedback factor near one at 1 kHz, it is 66.8 dB and 54.4 dB.
+This is open.
 
 1.4 Clock generator operating point at slow_cold
 ------------------------------------------------
@@ -132,7 +134,16 @@ timestep too small". The clock generator's operating point diverges at ss and
 -20 C, as in its own testbench. The decks now give a nodeset for the state
 that reset holds (ck low: p1 and p1e low, p2, p2e and phi2 high).
 
-2.7 Start-up measure
+2.7 Start-up bench under the planted fault
+------------------------------------------
+
+With the start-up device disconnected, the 1 ms ramp at slow_cold and speed 0
+stopped with "timestep too small" on node agnd, so the faulted run gave no
+figure instead of a failing one. The step ceiling of that ramp was lowered
+from 1 us to 0.2 us, after which the faulted run prints 1e6 us and the
+unfaulted runs keep their figures.
+
+2.8 Start-up measure
 --------------------
 
 A start-up time taken with "meas ... cross=last" failed when the current

@@ -24,6 +24,21 @@ rst_n ─►└────────┘     └────────┘   
            └───────────────── Ci (unswitched) ──────────────► damped        │
 ```
 
+## Ports
+
+The top cell (`circuits/bakquad.sp`) has the ports in the following table.
+
+| Port | Direction | Description |
+|------|-----------|-------------|
+| vdd, vss | supply | 1.14 to 1.26 V |
+| vin | input | signal centred on agnd, 300 mVpp full scale |
+| vout | output | OTA2 output, valid at the falling edge of phi2, 1 pF load |
+| phi2 | output | buffered phase 2 for the next stage's sampler, 200 fF load at most; phase 1 starts only after phi2 has fallen |
+| agnd | input | analog ground, 0.35 V from a 100 ohm source |
+| clk | input | master clock, 5.12 MHz, CMOS levels |
+| speed | input | 1 selects 5.12 MHz and full bias, 0 selects 1.28 MHz and quarter bias, asynchronous |
+| rst_n | input | active-low reset of the clock controller, asserted asynchronously; ck is held low and full bias is off while it is low |
+
 ## Results
 
 The figures below are from the schematic (every analog block as
