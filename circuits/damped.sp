@@ -28,7 +28,7 @@ xdx  sn sn   p1eb p1e vdd vss tgate w=0.6u l=0.13u
 
 * Wire estimates
 cwsn  sn  vss 10f
-cwout out vss 20f
+cwout out vss 40f   $ with OTA2's own output wire
 cwx   x   vss 4f
 cwab  ab  vss 3f
 cwae  ae  vss 3f

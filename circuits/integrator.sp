@@ -40,14 +40,4 @@ xdb  sn sn   p2eb p2e vdd vss tgate w=0.15u l=0.13u
 xdq  sn sn   p1eb p1e vdd vss tgate w=2u   l=0.13u
 xdo2 sn sn   p1eb p1e vdd vss tgate w=2u   l=0.13u
 
-* Wire estimates
-cwsn  sn  vss 10f
-cwout out vss 20f
-cwb   b   vss 4f
-cwa1  a1  vss 3f
-cwa2  a2  vss 3f
-cwq   q   vss 12f
-cwo1  o1  vss 12f
-cwo2  o2  vss 12f
-
 .ends integrator

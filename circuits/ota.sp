@@ -62,7 +62,4 @@ xsl3   out    fullb  l3   vdd  sg13_lv_pmos w=8u l=0.13u ng=2
 xcc    out    nz     cap_cmim w=30.6u l=30.6u                      $ 1.4 pF, gm1/Cc near 30 MHz
 xrz    nz     out1   vss  rppd w=1u l=4u b=0                         $ about 1 kOhm, zero beyond the second pole
 
-* Wire loads
-cwo1   out1   vss    5f                                             $ wire estimate
-cwo    out    vss    20f                                            $ wire estimate
 .ends ota
