@@ -121,6 +121,9 @@ def ngspice(text, work):
     (work / "ngspice.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
         raise RunError(f"ngspice failed in {work}; see ngspice.log")
+    # A co-simulated cell that did not load leaves only this warning.
+    if re.search(r"(?i)mismatched xspice/co-simulator", log):
+        raise RunError(f"the co-simulated clock controller did not load in {work}; see ngspice.log")
     return log
 
 

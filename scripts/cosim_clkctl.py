@@ -8,7 +8,9 @@ clkctl that runs it through d_cosim. The three outputs leave through
 transistor-level kit buffers, so the analog blocks see real drivers."""
 
 import argparse
+import hashlib
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -38,6 +40,23 @@ xbfullb fullb afullb vdd vss sg13g2_buf_2
 """
 
 
+def lowercase_path(vvp):
+    """A path to the compiled model that survives ngspice's lowercasing.
+
+    ngspice lowercases the whole netlist, sim_args included, so a model in a
+    folder with capital letters would silently never load. Such a model is
+    copied to a lowercase folder under the temporary directory."""
+    if str(vvp) == str(vvp).lower():
+        return vvp
+    digest = hashlib.sha1(str(vvp).encode()).hexdigest()[:12]
+    copy = Path(os.environ.get("TMPDIR", "/tmp"), f"bakquad-cosim-{digest}", vvp.name).resolve()
+    if str(copy) != str(copy).lower():
+        sys.exit(f"cosim_clkctl: no lowercase path for the compiled model ({copy}); ngspice would not load it")
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy2(vvp, copy)
+    return copy
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", type=Path, help="synthesised gate-level Verilog")
@@ -56,7 +75,7 @@ def main():
     errors = [line for line in (done.stdout + done.stderr).splitlines() if line and "sorry: ifnone" not in line]
     if done.returncode != 0 or errors:
         sys.exit("cosim_clkctl: iverilog failed:\n" + "\n".join(errors))
-    (args.out / "clkctl_cosim.sp").write_text(CELL.format(netlist=args.netlist, vvp=vvp))
+    (args.out / "clkctl_cosim.sp").write_text(CELL.format(netlist=args.netlist, vvp=lowercase_path(vvp)))
 
 
 if __name__ == "__main__":

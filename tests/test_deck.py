@@ -63,3 +63,11 @@ def test_bias_check_refuses_an_unknown_corner(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "nokit_corner")
     with pytest.raises(deck.RunError):
         bench.check_bias(np.linspace(0, 1, 11), np.ones(11))
+
+
+def test_cosim_that_did_not_load_fails(tmp_path, monkeypatch):
+    log = "Warning: mismatched XSPICE/co-simulator input counts: 3/0\n"
+    done = type("Done", (), {"returncode": 0, "stdout": log, "stderr": ""})()
+    monkeypatch.setattr(deck.subprocess, "run", lambda *args, **kwargs: done)
+    with pytest.raises(deck.RunError, match="did not load"):
+        deck.ngspice("* deck\n.end\n", tmp_path)
