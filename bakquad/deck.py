@@ -49,6 +49,7 @@ class Transient:
     speed: int
     cycles: int
     vin: str = f"dc {AGND}"
+    tone: str = ""
     save: tuple = ("vout", "phi2", "vin")
     reset_ns: float = 300.0
     reltol: float = 1e-4
@@ -81,7 +82,8 @@ class Transient:
             "rrst   rstsrc rst_n  1k",
             "",
             "* input through 1 kohm",
-            f"vsig   insrc  0      {self.vin}",
+            *([f"vsig   insrc  tone   {self.vin}", f"vtone  tone   0      {self.tone}"] if self.tone else
+              [f"vsig   insrc  0      {self.vin}"]),
             "rin    insrc  vin    1k",
             "",
             "xdut   vin vout phi2 agnd clk speed rst_n vdd 0 bakquad",

@@ -72,18 +72,27 @@ def fit_second_order(u, y):
     return np.array([b0, b1, b2]), np.array([1.0, a1, a2])
 
 
-def fit_half_sample(u, uh, y):
+def fit_half_sample(u, uh, y, drift=False, tones=()):
     """Second-order fit of a sampled-data stage whose input also acts at the
     half period: uh[n] is the input at the end of the phase before sample n.
-    y[n] + a1 y[n-1] + a2 y[n-2] = b0 u[n] + b1 u[n-1] + b2 u[n-2] + h0 uh[n] + h1 uh[n-1] + c.
+    y[n] + a1 y[n-1] + a2 y[n-2] = b0 u[n] + b1 u[n-1] + b2 u[n-2] + h0 uh[n] + h1 uh[n-1] + c (+ d n) (+ tones),
+    where d n takes up a slow drift of the output when asked for, and a
+    sine and cosine at each of tones (cycles per sample) take up output
+    tones that the input does not explain, such as its harmonics.
     Returns (b0, b1, b2), (h0, h1) and (1, a1, a2)."""
     u, uh, y = _series(u, uh, y)
     if u.size < 16:
         raise MeasureError("a half-sample fit needs sixteen or more samples")
-    rows = np.column_stack([-y[1:-1], -y[:-2], u[2:], u[1:-1], u[:-2], uh[2:], uh[1:-1], np.ones(u.size - 2)])
+    columns = [-y[1:-1], -y[:-2], u[2:], u[1:-1], u[:-2], uh[2:], uh[1:-1], np.ones(u.size - 2)]
+    n = np.arange(u.size - 2, dtype=float)
+    if drift:
+        columns.append(n)
+    for frequency in tones:
+        columns += [np.cos(2 * np.pi * frequency * n), np.sin(2 * np.pi * frequency * n)]
+    rows = np.column_stack(columns)
     if np.linalg.matrix_rank(rows) < rows.shape[1]:
         raise MeasureError("the input does not tell the sample and half-sample paths apart")
-    (a1, a2, b0, b1, b2, h0, h1, _), *_ = np.linalg.lstsq(rows, y[2:], rcond=None)
+    (a1, a2, b0, b1, b2, h0, h1, *_), *_ = np.linalg.lstsq(rows, y[2:], rcond=None)
     return np.array([b0, b1, b2]), np.array([h0, h1]), np.array([1.0, a1, a2])
 
 
@@ -118,6 +127,43 @@ def tone_beside_ringing(samples, cycles_per_sample, pole):
                              ring.real, ring.imag, np.ones(n.size)])
     (a, b, *_), *_ = np.linalg.lstsq(basis, samples, rcond=None)
     return float(np.hypot(a, b))
+
+
+def tone_phasor(samples, cycles_per_sample, pole=None, harmonics=1, drift=False):
+    """Complex amplitude X of a tone, samples = Re(X exp(2j pi f n)) + ...,
+    fitted beside a constant, the tone's harmonics up to the given order,
+    when a pole (complex, per sample) is given its free ringing, and when
+    asked for a slow linear drift."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 12 or not np.all(np.isfinite(samples)):
+        raise MeasureError("a tone needs twelve or more finite samples")
+    if not 0 < cycles_per_sample * harmonics < 0.5:
+        raise MeasureError("the tone and its harmonics must lie between 0 and half the sample rate")
+    n = np.arange(samples.size)
+    columns = []
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(2 * np.pi * order * cycles_per_sample * n), np.sin(2 * np.pi * order * cycles_per_sample * n)]
+    if pole is not None:
+        ring = complex(pole) ** n
+        columns += [ring.real, ring.imag]
+    columns.append(np.ones(n.size))
+    if drift:
+        columns.append(n.astype(float))
+    (a, b, *_), *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
+    return complex(a, -b)
+
+
+def corrected_notch(response, measured, cycles_per_sample):
+    """Notch of a fitted response corrected by a tone measured near it. The
+    fit's error at the tone is taken as constant across the notch, so the
+    floor is the least |response(f) + error|. Returns the floor and its
+    frequency."""
+    error = complex(measured) - complex(response(cycles_per_sample))
+    if not np.isfinite(error):
+        raise MeasureError("the measured tone or the fitted response is not finite")
+    shifted = lambda f: response(f) + error  # noqa: E731
+    notch = response_notch(shifted, cycles_per_sample)
+    return float(abs(shifted(notch))), notch
 
 
 def constant_beside_ringing(samples, pole):

@@ -8,8 +8,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from bakquad import bench, deck, measure  # noqa: E402
 
-WINDOW = 30
-SETTLE = 5
+WINDOW = 8
+SETTLE = 1
 AGREE_V = 0.05e-3
 
 speed, vdd, folder = bench.environment()

@@ -225,3 +225,86 @@ def test_tian_probe_known_loop(driver, load):
     # a positive-feedback loop reads with the other sign
     first, second = tian_runs(-gain, beta, driver, load)
     assert measure.tian_loop_gain(first, second) == pytest.approx(-expected, rel=1e-9)
+
+
+# notch floor from a tone near the notch
+def test_tone_phasor_sign_and_harmonics():
+    n = np.arange(60)
+    pole = 0.988 * np.exp(2j * np.pi / 90)
+    x = 0.2 + 2e-3 * np.cos(2 * np.pi * n / 75.3 - 0.8) + 5e-4 * np.cos(4 * np.pi * n / 75.3) + 0.03 * (pole ** n).real
+    phasor = measure.tone_phasor(x, 1 / 75.3, pole, harmonics=2)
+    assert abs(phasor) == pytest.approx(2e-3, rel=1e-6)
+    assert np.angle(phasor) == pytest.approx(-0.8, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_phasor(x[:8], 1 / 75.3)
+
+
+def test_corrected_notch_takes_the_fit_error_across():
+    zero = 1 / 75.3
+    fitted = lambda f: 3.0 * np.exp(0.4j) * (f - zero)  # noqa: E731
+    error = 2e-3 * np.exp(0.4j + 0.5j * np.pi)
+    for measured_at in (zero * 1.004, zero * 0.996):
+        floor, notch = measure.corrected_notch(fitted, fitted(measured_at) + error, measured_at)
+        assert floor == pytest.approx(2e-3, rel=1e-6)
+        assert notch == pytest.approx(zero, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.corrected_notch(fitted, np.nan, zero)
+
+
+def simulate_uneven_halves(vin, vin_half, caps, uneven):
+    """As simulate_half_sample, with the unswitched Ci acting (1 + uneven)
+    times as strongly in the half period after the sample, which floors the
+    notch."""
+    d, ce, ci, cb = caps["D"], caps["Ce"], caps["Ci"], caps["Cb"]
+    a1, b1 = caps["C1a"] / caps["C2"], caps["C1b"] / caps["C2"]
+    v1, vout, previous, out = 0.0, 0.0, 0.0, []
+    for now, half in zip(vin, vin_half):
+        vout_half = (d * vout + cb * v1 - ci * (1 + uneven) * (half - previous)) / (d + ce)
+        vout = vout_half - ci * (now - half) / d
+        v1 = v1 - a1 * now - b1 * vout
+        previous = now
+        out.append(vout)
+    return np.array(out)
+
+
+def test_notch_depth_of_a_tone_beside_the_notch():
+    """Ringing of a step and a tone that start together, a half-sample
+    path with a floored notch, a slow drift and a second harmonic: the
+    estimate must find the floor that the tone alone, 0.6 % away from the
+    notch, does not show."""
+    from bakquad.capacitors import COUNTS
+    uneven = 0.2
+
+    # the answer, from a fit of a long two-step record of the same equations
+    m = np.arange(400)
+    steps = np.where(m >= 40, 0.01, 0.0) + np.where(m >= 150, 0.01, 0.0)
+    steps_half = np.where(m >= 41, 0.01, 0.0) + np.where(m >= 150, 0.01, 0.0)
+    exact = measure.fit_half_sample(steps, steps_half, simulate_uneven_halves(steps, steps_half, COUNTS, uneven))
+    true = lambda f: measure.half_sample_response(*exact, f)  # noqa: E731
+    grid = np.linspace(0.95 / 75.78, 1.05 / 75.78, 40001)
+    deepest = grid[np.argmin(np.abs(true(grid)))]
+    expected = 20 * np.log10(abs(true(0.0)) / abs(true(deepest)))
+    assert 35 < expected < 55
+
+    # a 63-sample record with the tone 0.6 % above the notch
+    start, tone = 3, deepest * 1.006
+    n = np.arange(63)
+    wave = lambda k: np.where(k >= start, 0.01 + 0.1 * np.sin(2 * np.pi * tone * (k - start)), 0.0)  # noqa: E731
+    u, uh = wave(n), wave(n - 0.5)
+    y = (simulate_uneven_halves(u, uh, COUNTS, uneven) + 0.35 + 2e-5 * (1 - np.exp(-n / 400))
+         + 1e-5 * np.cos(4 * np.pi * tone * n))
+
+    b, h, a = measure.fit_half_sample(u, uh, y, drift=True, tones=(2 * tone,))
+    response = lambda f: measure.half_sample_response(b, h, a, f)  # noqa: E731
+    pole = np.roots(a)[np.argmax(np.roots(a).imag)]
+    at_tone = measure.tone_phasor(y[6:], tone, pole, harmonics=2, drift=True) / measure.tone_phasor(u[6:], tone)
+    floor, notch = measure.corrected_notch(response, at_tone, tone)
+    depth = 20 * np.log10(abs(response(0.0)) / floor)
+    assert depth == pytest.approx(expected, abs=0.5)
+    assert notch / deepest == pytest.approx(1.0, abs=5e-4)
+    assert 20 * np.log10(abs(response(0.0)) / abs(at_tone)) < expected - 5
+
+    # without the harmonic in the fit, 10 uV of it throws the floor off
+    b, h, a = measure.fit_half_sample(u, uh, y, drift=True)
+    misled = lambda f: measure.half_sample_response(b, h, a, f)  # noqa: E731
+    assert abs(20 * np.log10(abs(misled(0.0)) / abs(misled(measure.response_notch(misled, tone)))) - expected) > 3
