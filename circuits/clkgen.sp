@@ -30,11 +30,10 @@ xl1ap  l1a  e1n  vdd vdd sg13_lv_pmos w=0.7u  l=1.2u  ng=1
 xl1bn  e1dn l1a  vss vss sg13_lv_nmos w=0.3u  l=1.2u  ng=1
 xl1bp  e1dn l1a  vdd vdd sg13_lv_pmos w=0.7u  l=1.2u  ng=1
 
-* main phase: rises with e1, falls after the lead delay
-xm1na  m1   e1n  y1s  vss sg13_lv_nmos w=1u    l=0.13u ng=1
-xm1nb  y1s  e1dn vss  vss sg13_lv_nmos w=1u    l=0.13u ng=1
-xm1pa  m1   e1n  vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
-xm1pb  m1   e1dn vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
+* main phase: e1 after the lead delay, so that p1 rises and falls 1 ns
+* after p1e and the dummies on sn switch clear of the plates' edges
+xm1n   m1   e1dn vss  vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xm1p   m1   e1dn vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
 xm1nn  m1n  m1   vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
 xm1np  m1n  m1   vdd  vdd sg13_lv_pmos w=1.4u  l=0.13u ng=1
 
