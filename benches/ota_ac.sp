@@ -1,15 +1,16 @@
-ota_ac: OTA loop gain, crossover and phase margin
+ota_ac: OTA open-loop gain, loop gain, crossover and phase margin
 * ------------------------------------------------------------------
-* ota_ac.sp   OTA loop gain with a Tian probe
+* ota_ac.sp   OTA open-loop gain and Tian-probe loop gain
 * ------------------------------------------------------------------
 .param speed = 1
 .param vagnd = 0.35
+.param acol = 0
 
 * ------------------------------------------------------------------
 * Supplies, analog ground and mode
 * ------------------------------------------------------------------
 vvdd   vdd    0      {vdd}
-vref   ref    0      {vagnd}
+vref   ref    0      dc {vagnd} ac {acol}
 ragnd  ref    agnd   100
 vfull  fullsrc  0    {speed*vdd}
 vfullb fullbsrc 0    {(1-speed)*vdd}
@@ -38,6 +39,22 @@ vprobe y      x      dc 0 ac {vac}
 iprobe 0      x      dc 0 ac {iac}
 .param vac = 1
 .param iac = 0
+
+* ------------------------------------------------------------------
+* Open-loop copy
+* ------------------------------------------------------------------
+* A second OTA is closed at DC through a 1 GH choke and opened above
+* 1 mHz by 1 F on its inverting input, so the AC source on agnd sees the
+* open-loop gain at 1 Hz. vshift in the choke path sets its output at
+* agnd + vshift while both inputs stay at agnd. It has its own supply
+* so that idd_ua counts one OTA.
+.param vshift = 0
+vvddol vddol  0      {vdd}
+xol    agnd   olinn  olout vbp  vbn  full fullb vddol 0 ota
+lol    olinn  olfb   1e9
+vshift olout  olfb   {vshift}
+col    olinn  0      1
+xcol   olout  0      cap_cmim w=73u l=73u
 
 .option method=gear reltol=1e-4
 
@@ -93,5 +110,24 @@ end
 let crossover_mhz = fcross_hz/1e6
 echo "crossover_mhz = $&crossover_mhz"
 echo "pm_deg = $&pm_deg"
+
+* ------------------------------------------------------------------
+* Open-loop DC gain at agnd - 0.2 V, agnd and agnd + 0.2 V
+* ------------------------------------------------------------------
+* Each level prints gain_db, so every level is judged.
+alterparam vac = 0
+alterparam iac = 0
+alterparam acol = 1
+foreach level -0.2 0 0.2
+  alterparam vshift = $level
+  reset
+  op
+  let ol_out_v = v(olout)
+  echo "ol_out_v = $&ol_out_v"
+  ac lin 1 1 1
+  let ol_gain = db(v(olout)/(v(agnd) - v(olinn)))
+  let gain_db = real(ol_gain)
+  echo "gain_db = $&gain_db"
+end
 .endc
 .end

@@ -3,9 +3,6 @@
 * ------------------------------------------------------------------
 .subckt ota inp inn out vbp vbn full fullb vdd vss
 
-* vbn and full have no load inside. Only PMOS sources and PMOS
-* switches are used, which need vbp and fullb alone.
-
 * ------------------------------------------------------------------
 * Tail, four groups of two 5 uA units
 * ------------------------------------------------------------------
@@ -21,32 +18,59 @@ xmt3   t3     vbp    vdd  vdd  sg13_lv_pmos w=10u l=1u ng=2 m=2
 xst3   tail   fullb  t3   vdd  sg13_lv_pmos w=2u l=0.13u
 
 * ------------------------------------------------------------------
-* Input pair and cascoded mirror load
+* Input pair and PMOS cascodes
 * ------------------------------------------------------------------
-xm1    p1     inn    tail tail sg13_lv_pmos w=64u l=1u ng=8         $ gm/ID near 18, offset sigma 0.4 mV
+xm1    p1     inn    tail tail sg13_lv_pmos w=64u l=1u ng=8         $ gm/ID 13 to 30, offset sigma 0.4 mV
 xm2    p2     inp    tail tail sg13_lv_pmos w=64u l=1u ng=8
 
-* PMOS cascodes with their gates on vss
-* Their sources settle near 0.45 V, which keeps the pair in
-* saturation and leaves room for out1 up to about 0.35 V.
-xm1c   d1     vss    p1   p1   sg13_lv_pmos w=16u l=0.5u ng=2
-xm2c   out1   vss    p2   p2   sg13_lv_pmos w=16u l=0.5u ng=2
+* The cascode bulks sit on vdd, not on their sources. The body effect
+* lifts p1 and p2 by 0.09 V (ss) to 0.13 V (ff), which moves the spare
+* headroom of the pair up to the cascodes.
+xm1c   d1     vss    p1   vdd  sg13_lv_pmos w=16u l=1u ng=2
+xm2c   out1   vss    p2   vdd  sg13_lv_pmos w=16u l=1u ng=2
 
-xm3    s3     d1     vss  vss  sg13_lv_nmos w=24u l=1u ng=4         $ area for about 1 mV of offset sigma
-xm3c   d1     vcas   s3   vss  sg13_lv_nmos w=24u l=0.5u ng=4
+* ------------------------------------------------------------------
+* Bleed sinks
+* ------------------------------------------------------------------
+* They take about 60 % of each pair current before the cascodes, so the
+* NMOS load carries less current at the same Vds and its output
+* resistance rises by 2.5 times. Every finger is the 4 um bias unit,
+* because narrower NMOS fingers carry up to 20 % less per micron. The
+* two-high stack is half a unit and stays on; the switched pair adds
+* two units per side at full bias.
+xb1a   p1     vbn    bm1  vss  sg13_lv_nmos w=4u l=1u
+xb1c   bm1    vbn    vss  vss  sg13_lv_nmos w=4u l=1u
+xb1b   p1     vbn    bs   vss  sg13_lv_nmos w=8u l=1u ng=2
+xb2a   p2     vbn    bm2  vss  sg13_lv_nmos w=4u l=1u
+xb2c   bm2    vbn    vss  vss  sg13_lv_nmos w=4u l=1u
+xb2b   p2     vbn    bs   vss  sg13_lv_nmos w=8u l=1u ng=2
+xsb    bs     full   vss  vss  sg13_lv_nmos w=4u l=0.13u         $ carries both switched sinks
+
+* ------------------------------------------------------------------
+* NMOS load, cascoded on the output side
+* ------------------------------------------------------------------
+* The diode side has no cascode. Vgs of xm3 is only 0.09 to 0.13 V at
+* fast_hot, too little for a second device, and s4 sits near it anyway.
+xm3    d1     d1     vss  vss  sg13_lv_nmos w=24u l=1u ng=4         $ weak inversion, needs only 0.12 V
 xm4    s4     d1     vss  vss  sg13_lv_nmos w=24u l=1u ng=4
-xm4c   out1   vcas   s4   vss  sg13_lv_nmos w=24u l=0.5u ng=4       $ cascode lifts the first-stage gain past the NMOS DIBL limit
+xm4c   out1   vcas   s4   vss  sg13_lv_nmos w=48u l=2u ng=8         $ L=2 for gm/gds near 20 at 0.14 V
 
-* Cascode bias
-* The narrow diode runs at a much higher current density than the
-* cascodes, which leaves about 0.13 V across xm3 and xm4.
+* Cascode bias, two weak-inversion diodes on one unit
+* vcas follows the NMOS threshold: 0.28 V at fast_hot, 0.38 V at tt and
+* 0.48 V at slow_cold, which centres s4 and out1 - s4 in their room.
 xmcb   vcas   vbp    vdd  vdd  sg13_lv_pmos w=10u l=1u ng=2
-xmb    vcas   vcas   vss  vss  sg13_lv_nmos w=0.7u l=0.5u
+xmbt   vcas   vcas   nb   vss  sg13_lv_nmos w=56u l=2u ng=8
+xmbb   nb     nb     vss  vss  sg13_lv_nmos w=40u l=2u ng=8
 
 * ------------------------------------------------------------------
 * Second stage, four groups of eight 5 uA units
 * ------------------------------------------------------------------
-xm6    out    out1   vss  vss  sg13_lv_nmos w=64u l=0.5u ng=16      $ sets out1 near 0.3 V, mid-way in the cascode headroom
+* Three quarters of the driver are switched off with the load groups,
+* so its current density and out1 stay the same at both biases.
+xm6    out    out1   vss  vss  sg13_lv_nmos w=24u l=0.5u ng=6       $ gm/ID near 14 at full bias, out1 0.26 to 0.38 V
+xm6b   out    g6     vss  vss  sg13_lv_nmos w=72u l=0.5u ng=18
+xs6    g6     full   out1 vss  sg13_lv_nmos w=2u l=0.13u
+xs6d   g6     fullb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 xml0   l0     vbp    vdd  vdd  sg13_lv_pmos w=10u l=1u ng=2 m=8
 xsl0   out    vss    l0   vdd  sg13_lv_pmos w=8u l=0.13u ng=2
 xml1   l1     vbp    vdd  vdd  sg13_lv_pmos w=10u l=1u ng=2 m=8
