@@ -56,8 +56,9 @@ xm4    s4     d1     vss  vss  sg13_lv_nmos w=24u l=1u ng=4
 xm4c   out1   vcas   s4   vss  sg13_lv_nmos w=48u l=2u ng=8         $ L=2 for gm/gds near 20 at 0.14 V
 
 * Cascode bias, two weak-inversion diodes on one unit
-* vcas follows the NMOS threshold: 0.28 V at fast_hot, 0.38 V at tt and
-* 0.48 V at slow_cold, which centres s4 and out1 - s4 in their room.
+* vcas follows the NMOS threshold (0.28 V at fast_hot, 0.42 V at tt,
+* 0.55 V at slow_cold). A single strong-inversion diode tracks the wrong
+* way with temperature and leaves xm4c in triode at fast_hot.
 xmcb   vcas   vbp    vdd  vdd  sg13_lv_pmos w=10u l=1u ng=2
 xmbt   vcas   vcas   nb   vss  sg13_lv_nmos w=56u l=2u ng=8
 xmbb   nb     nb     vss  vss  sg13_lv_nmos w=40u l=2u ng=8
@@ -67,7 +68,7 @@ xmbb   nb     nb     vss  vss  sg13_lv_nmos w=40u l=2u ng=8
 * ------------------------------------------------------------------
 * Three quarters of the driver are switched off with the load groups,
 * so its current density and out1 stay the same at both biases.
-xm6    out    out1   vss  vss  sg13_lv_nmos w=24u l=0.5u ng=6       $ gm/ID near 14 at full bias, out1 0.26 to 0.38 V
+xm6    out    out1   vss  vss  sg13_lv_nmos w=24u l=0.5u ng=6       $ gm/ID 14 to 23, out1 0.26 to 0.38 V
 xm6b   out    g6     vss  vss  sg13_lv_nmos w=72u l=0.5u ng=18
 xs6    g6     full   out1 vss  sg13_lv_nmos w=2u l=0.13u
 xs6d   g6     fullb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u

@@ -28,17 +28,87 @@ moved to L = 0.5 um, which gives 0.161 V of overdrive at agnd + 0.2 V.
 A 0.3 um switch on the shared B plate of Cb and Ce took 39 ns to settle
 against a 30 ns target. Its width was scaled with the capacitance to 1.2 um.
 
-1.3 OTA gain with a plain mirror load
--------------------------------------
+1.3 OTA gain at fast_hot and quarter bias
+-----------------------------------------
 
 The NMOS of this kit reaches an intrinsic gain of only 20 to 30, and about 15
 at 0.15 V of drain voltage. A plain mirror load gave about 67 dB open loop at
 tt, so the first stage got a cascoded NMOS mirror and PMOS cascodes above the
-pair. At fast_hot the cascodes are left with 0.12 to 0.15 V, and the loop gain
-at 1 kHz is still only 58.5 dB at full bias and 46 dB at quarter bias in the
-ota_ac testbench (feedback factor 0.4). In the stability bench, where the DC
-path makes the feedback factor near one at 1 kHz, it is 66.8 dB and 54.4 dB.
-This is open.
+pair. That design reached only 52 to 60 dB of open-loop gain at fast_hot
+(66.9 dB at agnd and full bias, 54.5 dB at quarter bias). The operating points
+showed three causes:
+
+1. The first-stage output out1 is the gate of the output driver, 0.2 to 0.29 V
+   at fast_hot, while the cascoded mirror needs about 0.13 V on each device
+   there. The NMOS cascodes were left 0.02 V at quarter bias and 0.13 V at
+   full bias.
+2. The cascode bias was one strong-inversion diode on an unswitched unit. Its
+   overdrive grows when hot, so vcas was highest, relative to the mirror, at
+   fast_hot, and it did not follow the current at quarter bias.
+3. The driver ran four times less dense at quarter bias, which dropped out1 by
+   another 0.09 V at fast_hot.
+
+The OTA was changed as follows, keeping its ports and supply current:
+
+1. Bleed sinks (NMOS copies of the 4 um bias unit on vbn) take about 60 % of
+   each pair current at p1 and p2, so the NMOS load carries less current at the
+   same drain voltage and its output resistance rises about 2.5 times. The
+   stacked half unit stays on and two units per side switch with full.
+2. The PMOS cascodes have their bulks on vdd, which lifts p1 and p2 by 0.09 to
+   0.13 V. The pair keeps 0.18 V or more.
+3. The diode side of the mirror lost its cascode, and the output-side cascode
+   is 48/2 um. vcas comes from two weak-inversion diodes in series on one unit
+   and reads 0.28, 0.42 and 0.55 V at fast_hot, tt and slow_cold.
+4. The driver is 96/0.5 um, of which three quarters are switched off at
+   quarter bias, so out1 is the same at both biases.
+
+The device count rose from 31 to 39. Note that the quarter-bias mirror keeps
+its cascode bias at the full-bias current, so s4 sits up to 0.05 V above d1 at
+fast_hot and the two sides of the mirror differ by about 7 % there. This is a
+systematic input offset of a few millivolts, which the CA pair cancels for OTA1.
+
+The results from the schematic are given in the following table. Gain is the
+open-loop DC gain at agnd − 0.2 V, agnd and agnd + 0.2 V at the output
+(ota_ac, lowest of the three). Before is the previous design in the same
+open-loop test deck, run before the bench was extended. UGF is the highest
+crossover of the held loops (the integrator in the gap, where the OTA is
+least loaded), and the margin is that of the worst held loop (stability
+bench). Supply current is one OTA with the bias (ota_ac). Each figure was printed by
+``signoff sim signoff/bakquad.toml BENCH --corner CORNER --at speed=S
+--samples 0 -j 2``.
+
+============ ===== ========= =========== ========== ============ =========
+Corner       Speed Gain (dB) Before (dB) UGF (MHz)  Worst margin Idd (µA)
+============ ===== ========= =========== ========== ============ =========
+tt           1     80.5      69.3        24.6       69.1°        216
+tt           0     81.1      73.5        10.5       66.2°        66
+slow_cold    1     84.5      74.7        20.6       71.7°        150
+slow_cold    0     86.7      79.3        8.5        67.1°        46
+fast_hot     1     70.8      59.6        28.1       66.8°        312
+fast_hot     0     71.7      52.2        12.8       63.6°        95
+============ ===== ========= =========== ========== ============ =========
+
+The phase margin of each held loop is given in the following table, in
+degrees (stability bench, schematic). Every loop's gain at 1 kHz is 74.7 dB
+or more, against the 60 dB that the bench asks of its operating point.
+
+============ ===== ========== ========== ========== ======= ======= =======
+Corner       Speed Integrator Integrator Integrator Damped  Damped  Damped
+                   φ1         φ2         gap        φ1      φ2      gap
+============ ===== ========== ========== ========== ======= ======= =======
+tt           1     72.3       73.7       69.1       76.0    75.4    75.6
+tt           0     68.3       66.2       66.8       69.1    68.4    68.8
+slow_cold    1     74.8       76.3       71.7       77.8    76.9    77.2
+slow_cold    0     70.4       67.1       69.6       71.1    70.2    70.6
+fast_hot     1     70.3       70.1       66.8       74.2    73.7    73.9
+fast_hot     0     66.2       63.6       63.6       66.9    66.2    66.5
+============ ===== ========== ========== ========== ======= ======= =======
+
+The lowest gain is at fast_hot with the output at agnd − 0.2 V, where the
+driver has 0.15 V across it and gives only about 18 dB. The margin there is
+0.8 dB at full bias. Raising the driver width further lowers out1 and costs
+more first-stage gain than it adds. The integrator gap loop takes the
+transient operating point at every corner (op_fallback 1), as before.
 
 1.4 Clock generator operating point at slow_cold
 ------------------------------------------------

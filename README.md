@@ -71,9 +71,12 @@ The other figures are given in the following table.
 | Supply current, tt, speed 1 | 0.428 mA | 0.7 mA | supply |
 | Supply current, tt, speed 0 | 0.123 mA | 0.2 mA | supply |
 | Bias start-up after the worst ramp, tt | 0.47 us (speed 1), 0.66 us (speed 0) | 2 us | startup |
-| Worst phase margin, tt | 72.9 deg | 55 deg | stability |
-| Worst phase margin, slow_cold and fast_hot speed 1 | 72.8 deg | 55 deg | stability |
-| Phase margin, fast_hot speed 0 | not measured (loop gain 54.4 dB at 1 kHz) | 55 deg | stability |
+| Worst phase margin of the six held loops, tt | 69.1 deg (speed 1), 66.2 deg (speed 0) | 55 deg | stability |
+| Worst phase margin, slow_cold | 71.7 deg (speed 1), 67.1 deg (speed 0) | 55 deg | stability |
+| Worst phase margin, fast_hot | 66.8 deg (speed 1), 63.6 deg (speed 0) | 55 deg | stability |
+| OTA open-loop gain, lowest over agnd ± 0.2 V, tt | 80.5 dB (speed 1), 81.1 dB (speed 0) | 70 dB (own row) | ota_ac |
+| OTA open-loop gain, slow_cold | 84.5 dB (speed 1), 86.7 dB (speed 0) | 70 dB (own row) | ota_ac |
+| OTA open-loop gain, fast_hot | 70.8 dB (speed 1), 71.7 dB (speed 0) | 70 dB (own row) | ota_ac |
 | Output offset, tt, speed 1, one mismatch sample | 19.9 mV | 3 mV, \|mean\| + 3 sigma | model |
 | CPU time of one notch bench (two transients) | 928 to 978 s | about 360 s aimed | notch |
 | CPU time of one model run, tt, speed 1 | 409 s | about 360 s aimed | model |
