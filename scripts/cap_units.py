@@ -19,7 +19,7 @@ END = "* end of unit capacitors"
 # capacitor, top plate, bottom plate (top plates face the switched or virtual-ground side)
 CELLS = {
     "circuits/integrator.sp": [("C2", "c2", "sn", "out"), ("C1a", "c1a", "b", "a1"), ("C1b", "c1b", "b", "a2"),
-                               ("CP", "cp", "q", "out"), ("CA", "ca1", "sn", "o1"), ("CA", "ca2", "o2", "agnd")],
+                               ("CP", "cp", "q", "out"), ("CA", "ca1", "o1", "sn"), ("CA", "ca2", "o2", "agnd")],
     "circuits/damped.sp": [("D", "d", "sn", "out"), ("Ci", "ci", "sn", "vin"), ("Cb", "cb", "x", "ab"),
                            ("Ce", "ce", "x", "ae")],
 }
