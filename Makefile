@@ -10,7 +10,7 @@ speed_fast := 1
 speed_slow := 0
 speed      := $(speed_$(SPEED))
 
-.PHONY: all clkctl benches tables typical balance test signoff model datasheet layout clean
+.PHONY: all clkctl benches tables typical balance rules test signoff model datasheet layout clean
 
 all: clkctl benches
 
@@ -46,6 +46,12 @@ typical: all
 # CA sweep against a forced OTA1 offset, at the typical corner
 balance: all
 	signoff sim $(CONFIG) balance --corner tt --out build/balance
+
+# LU.b and wide-metal spacing on the drawn integrator, beside the kit's DRC
+rules:
+	@mkdir -p build/rules
+	$(PYTHON) scripts/rules.py build/layout/integrator.gds integrator > build/rules/integrator.txt; \
+	  status=$$?; cat build/rules/integrator.txt; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests
