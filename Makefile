@@ -10,7 +10,7 @@ speed_fast := 1
 speed_slow := 0
 speed      := $(speed_$(SPEED))
 
-.PHONY: all clkctl benches tables typical balance rules test signoff model datasheet layout clean
+.PHONY: all clkctl benches tables typical balance rules crossings test signoff model datasheet layout clean
 
 all: clkctl benches
 
@@ -46,6 +46,10 @@ typical: all
 # CA sweep against a forced OTA1 offset, at the typical corner
 balance: all
 	signoff sim $(CONFIG) balance --corner tt --out build/balance
+
+# shortest block benches at the corner crossings, outside CI
+crossings: all
+	$(PYTHON) scripts/crossings.py
 
 # LU.b and wide-metal spacing on the drawn integrator, beside the kit's DRC
 rules:
