@@ -91,16 +91,16 @@ Three planted GDS files were also run through the kit's deck
 (``run_drc.py --table=metaln --table=latchup``, one thread). The results are
 given in the following table.
 
-==============================================  ===========  ===========
-Case                                            Kit's deck   This script
-==============================================  ===========  ===========
-0.2 um Metal2 line at 0.23 um beside a 1 um one M2.e         M2.e
-two 1 um Metal3 lines at 0.23 um                clean        M3.e
-two 12 um Metal2 lines at 0.5 um, 12 um run     clean        M2.f
-two 12 um Metal4 lines at 0.5 um, 12 um run     clean        M4.f
-N+ wholly 23 um from a tie                      LU.b         LU.b
-N+ strip whose far end is 24 um from a tie      clean        LU.b, 8 um2
-==============================================  ===========  ===========
+===============================================  ===========  ===========
+Case                                             Kit's deck   This script
+===============================================  ===========  ===========
+0.2 um Metal2 line at 0.23 um beside a 1 um one  M2.e         M2.e
+two 1 um Metal3 lines at 0.23 um                 clean        M3.e
+two 12 um Metal2 lines at 0.5 um, 12 um run      clean        M2.f
+two 12 um Metal4 lines at 0.5 um, 12 um run      clean        M4.f
+N+ wholly 23 um from a tie                       LU.b         LU.b
+N+ strip whose far end is 24 um from a tie       clean        LU.b, 8 um2
+===============================================  ===========  ===========
 
 The deck checks the spacing rules with a shielded separation check against
 the wide part, which is the case that section 2 turns shielding off for. Its

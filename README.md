@@ -102,8 +102,10 @@ The tests:
 
 Other targets are `make tables` (device tables of the sg13_lv devices at
 each corner), `make all` (the synthesised clock controller and the
-generated stability decks), `make balance` (the CA sweep) and
-`make signoff`. `make model`, `make datasheet`
+generated stability decks), `make balance` (the CA sweep),
+`make crossings` (each block's shortest bench at the corner crossings, outside
+CI), `make rules` (the project's own LU.b and wide-metal spacing check of the
+drawn integrator) and `make signoff`. `make model`, `make datasheet`
 and `make layout` are not built yet and fail with a message.
 
 ## Contents
@@ -117,5 +119,5 @@ and `make layout` are not built yet and fail with a message.
 | scripts | synthesis, netlist conversion and generated decks |
 | tables | device and switch tables |
 | signoff | sign-off configuration, locked limits and open items |
-| doc | design notes, review table, integrator note, device tables |
+| doc | design notes, review table, integrator note, device tables, rule check, crossings |
 | tests | pytest tests, planted faults |
