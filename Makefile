@@ -10,7 +10,7 @@ speed_fast := 1
 speed_slow := 0
 speed      := $(speed_$(SPEED))
 
-.PHONY: all clkctl benches tables typical balance rules crossings test signoff model datasheet layout clean
+.PHONY: all clkctl benches tables typical balance headroom rules crossings test signoff model datasheet layout clean
 
 all: clkctl benches
 
@@ -43,9 +43,13 @@ typical: all
 	@test -n "$(speed)" || { echo "SPEED is fast or slow"; exit 2; }
 	signoff sim $(CONFIG) notch supply --corner tt --at speed=$(speed) --out build/typical-$(SPEED)
 
-# CA sweep against a forced OTA1 offset, at the typical corner
+# output offset per volt of OTA1 offset at the drawn CA, every corner and speed
 balance: all
-	signoff sim $(CONFIG) balance --corner tt --out build/balance
+	signoff sim $(CONFIG) balance --corner tt,slow_cold,fast_hot --at speed=0,1 --samples 0 --out build/balance
+
+# full-scale tones at slow_cold and 1.14 V, both OTA outputs, outside CI
+headroom: all
+	signoff sim $(CONFIG) headroom --corner slow_cold --at speed=0,1 -j 2 --out build/headroom
 
 # shortest block benches at the corner crossings, outside CI
 crossings: all

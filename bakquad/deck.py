@@ -15,6 +15,10 @@ from bakquad import measure
 MASTER_HZ = 5.12e6
 AGND = 0.35
 
+# The top level is included by the decks, not listed to signoff: a listed
+# parent would hide the drawn integrator's extraction.
+TOP = Path(__file__).resolve().parents[1] / "circuits" / "bakquad.sp"
+
 # internal nodes preset at agnd before the first edge
 PRESET = ["v1", "xint.sn", "xint.b", "xint.a1", "xint.a2", "xint.q", "xint.o1", "xint.o2",
           "xdamp.sn", "xdamp.x", "xdamp.ab", "xdamp.ae"]
@@ -65,6 +69,7 @@ class Transient:
             "* bakquad whole-filter transient",
             f'.include "{header}"',
             f'.include "{netlist}"',
+            f'.include "{TOP}"',
             "",
             "* supplies and analog ground through its 100 ohm source",
             "vdd    vdd    0      {vdd}",

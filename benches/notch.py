@@ -2,12 +2,12 @@
 # ----------------------------------------------------------------------
 # notch.py   notch depth and frequency on phase-2 samples
 # ----------------------------------------------------------------------
-"""One run: a small step and a tone at fclk/75.3 start together in the
-middle of a phase 2. A half-sample fit of all the samples gives the DC
-gain, the poles and the shape of the response near the notch. The tone's
-own phasor, fitted beside the ringing of those poles, corrects the fit
-near the notch: the fit's error at the tone is taken as constant across
-the notch, and the least response so corrected sets the depth."""
+"""A step run gives the half-sample fit of the filter: its DC gain, poles
+and the shape of the response near the notch. A tone run at the fitted
+notch gives the tone's own phasor, fitted beside the ringing of those
+poles. The fit's error at the tone is taken as constant across the notch,
+and the least response so corrected sets the depth, so that a tone a few
+tenths of a percent from the true notch still reads its floor."""
 
 import sys
 from pathlib import Path
@@ -20,50 +20,66 @@ from bakquad import bench, deck, measure  # noqa: E402
 STEP_V = 0.01
 TONE_V = 0.1
 TONE_RATIO = 75.3
-CYCLES = 60
+SECOND_STEP = 18
+STEP_CYCLES = 40
+TONE_CYCLES = 45
 BEFORE = 3
 SETTLE = 3
 
 speed, vdd, folder = bench.environment()
 fclk = deck.filter_clock(speed)
-tone = 1 / TONE_RATIO
+save = ("vout", "phi2", "vin", "xdut." + bench.BIAS_NODE)
+cpu, points = 0.0, 0
 
-# Step and tone
-start = deck.mid_phase(speed, 0, 2)
-step = f"pwl(0 {deck.AGND} {start:.6e} {deck.AGND} {start + 1e-9:.6e} {deck.AGND + STEP_V})"
-run = deck.Transient(speed, CYCLES, step, tone=f"sin(0 {TONE_V} {tone * fclk:.6e} {start:.6e})",
-                     save=("vout", "phi2", "vin", "xdut." + bench.BIAS_NODE))
-(t, (vout, phi2, vin, vnr, _)), seconds, points = deck.run(run, folder, "notch")
+
+def samples(t, vout, phi2, vin, first):
+    """vout at phi2 falls from cycle first on, vin there and at the phi2 rise before."""
+    falls = measure.crossings(t, phi2, vdd / 2, falling=True)
+    rises = measure.crossings(t, phi2, vdd / 2, falling=False)
+    falls = falls[(falls > deck.mid_phase(speed, first, 2)) & (falls > rises[0])]
+    before = np.array([rises[rises < fall][-1] for fall in falls])
+    return measure.sample(t, vout, falls), measure.sample(t, vin, falls), measure.sample(t, vin, before)
+
+
+def in_phase2(t, phi2, when):
+    return float(np.interp(when, t, phi2)) > vdd / 2
+
+
+# Step run
+# One step lands in the middle of a phase 2 and one in the middle of a
+# phase 1, so that the fit tells the sampled C1a path from the continuous Ci.
+t_up = deck.mid_phase(speed, 0, 2)
+t_again = deck.mid_phase(speed, SECOND_STEP, 1)
+wave = (f"pwl(0 {deck.AGND} {t_up:.6e} {deck.AGND} {t_up + 1e-9:.6e} {deck.AGND + STEP_V} "
+        f"{t_again:.6e} {deck.AGND + STEP_V} {t_again + 1e-9:.6e} {deck.AGND + 2 * STEP_V})")
+run = deck.Transient(speed, STEP_CYCLES, wave, save=save)
+(t, (vout, phi2, vin, vnr, _)), seconds, count = deck.run(run, folder, "step")
+cpu, points = cpu + seconds, points + count
 bench.check_bias(t, vnr)
-if float(np.interp(start, t, phi2)) < vdd / 2:
-    raise deck.RunError("the input did not start in phase 2: the clock phase after reset has moved")
-
-# vout at phi2 falls, vin there and at the phi2 rise before
-falls = measure.crossings(t, phi2, vdd / 2, falling=True)
-rises = measure.crossings(t, phi2, vdd / 2, falling=False)
-falls = falls[(falls > deck.mid_phase(speed, -BEFORE, 2)) & (falls > rises[0])]
-before = np.array([rises[rises < fall][-1] for fall in falls])
-y, u = (measure.sample(t, wave, falls) for wave in (vout, vin))
-uh = measure.sample(t, vin, before)
-if y.size < CYCLES:
-    raise deck.RunError(f"{y.size} phase-2 samples, {CYCLES} or more expected")
-
-# Half-sample fit of the whole record
-numerator, half, denominator = measure.fit_half_sample(u, uh, y, drift=True, tones=(2 * tone,))
+if not in_phase2(t, phi2, t_up) or in_phase2(t, phi2, t_again):
+    raise deck.RunError("the steps did not land in the phases planned for them: the clock phase after reset has moved")
+y, u, uh = samples(t, vout, phi2, vin, -BEFORE)
+numerator, half, denominator = measure.fit_half_sample(u, uh, y, drift=True)
 response = lambda f: measure.half_sample_response(numerator, half, denominator, f)  # noqa: E731
+fitted_notch = measure.response_notch(response, 1 / TONE_RATIO)
 dc_gain = float(response(0.0).real)
-fitted_notch = measure.response_notch(response, tone)
 poles = np.roots(denominator)
 pole = poles[np.argmax(poles.imag)]
 
-# Tone phasors after the step and tone have started
-tail = slice(BEFORE + SETTLE, None)
-at_tone = measure.tone_phasor(y[tail], tone, pole, harmonics=2, drift=True) / measure.tone_phasor(u[tail], tone)
-floor, notch = measure.corrected_notch(response, at_tone, tone)
+# Tone run at the fitted notch
+t_tone = deck.mid_phase(speed, 0, 2)
+run = deck.Transient(speed, TONE_CYCLES, f"sin({deck.AGND} {TONE_V} {fitted_notch * fclk:.6e} {t_tone:.6e})", save=save)
+(t, (vout, phi2, vin, vnr, _)), seconds, count = deck.run(run, folder, "tone")
+cpu, points = cpu + seconds, points + count
+bench.check_bias(t, vnr)
+y, u, _ = samples(t, vout, phi2, vin, SETTLE)
+at_tone = (measure.tone_phasor(y, fitted_notch, pole, harmonics=2, drift=True)
+           / measure.tone_phasor(u, fitted_notch))
+floor, notch = measure.corrected_notch(response, at_tone, fitted_notch)
 
 bench.report(depth_db=20 * np.log10(abs(dc_gain) / floor),
              step_depth_db=20 * np.log10(abs(dc_gain) / abs(response(fitted_notch))),
+             tone_depth_db=20 * np.log10(abs(dc_gain) / abs(at_tone)),
              freq_error_pct=(notch * TONE_RATIO - 1) * 100, step_freq_error_pct=(fitted_notch * TONE_RATIO - 1) * 100,
-             tone_depth_at_ratio_db=20 * np.log10(abs(dc_gain) / abs(at_tone)), notch_hz=notch * fclk,
-             dc_gain=dc_gain, pole_ratio=2 * np.pi / abs(np.log(pole)), pole_radius=abs(pole),
-             cpu_s=seconds, points=points)
+             notch_hz=notch * fclk, dc_gain=dc_gain, pole_ratio=2 * np.pi / abs(np.log(pole)), pole_radius=abs(pole),
+             cpu_s=cpu, points=points)
