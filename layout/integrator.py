@@ -1,0 +1,652 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# integrator.py   drawing of the offset-compensated integrator
+# ----------------------------------------------------------------------
+import argparse
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ----------------------------------------------------------------------
+# Device table, from circuits/integrator.sp, tgate.sp and ota.sp
+# ----------------------------------------------------------------------
+# Capacitor units of 5.77 um cap_cmim: name, units, top plate, bottom plate
+CAPACITORS = [
+    ("c2",  39,  "sn", "out"),
+    ("c1a", 2,   "b",  "a1"),
+    ("c1b", 2,   "b",  "a2"),
+    ("cp",  129, "q",  "out"),
+    ("ca1", 128, "sn", "o1"),
+    ("ca2", 128, "o2", "agnd"),
+]
+
+# Transmission gates: name, a, b, on, onb, nmos w, l (pmos is 2 w)
+SWITCHES = [
+    ("sa1", "a1", "vin",  "p2",   "p2b",  1.0,  0.5),
+    ("ra1", "a1", "agnd", "p1e",  "p1eb", 0.5,  0.13),
+    ("sa2", "a2", "vfb",  "p2",   "p2b",  1.0,  0.5),
+    ("ra2", "a2", "agnd", "p1e",  "p1eb", 0.5,  0.13),
+    ("rb",  "b",  "agnd", "p1e",  "p1eb", 0.3,  0.13),
+    ("sb",  "b",  "sn",   "p2e",  "p2eb", 0.3,  0.13),
+    ("db",  "sn", "sn",   "p2eb", "p2e",  0.15, 0.13),
+    ("sq",  "q",  "sn",   "p1e",  "p1eb", 4.0,  0.13),
+    ("dq",  "sn", "sn",   "p1eb", "p1e",  2.0,  0.13),
+    ("rq",  "q",  "agnd", "p2e",  "p2eb", 4.0,  0.13),
+    ("ro1", "o1", "agnd", "p1e",  "p1eb", 4.0,  0.13),
+    ("so2", "o2", "sn",   "p1e",  "p1eb", 4.0,  0.13),
+    ("do2", "sn", "sn",   "p1eb", "p1e",  2.0,  0.13),
+    ("sm",  "o1", "o2",   "p2e",  "p2eb", 4.0,  0.13),
+]
+
+# OTA1 units in the OTA's own net names, each drawn as one kit device:
+# name, type, w, l, fingers, net of the even diffusion strips, of the odd
+# ones, gate. Copies with m= in the netlist are drawn as one device with
+# all their fingers, and dummies have every terminal on one net.
+OTA = {
+    "pair": [  # body tail, interdigitated ABBAABBA between dummies
+        ("dp",  "p", 16, 1.0, 2, "tail", "tail", "tail"),
+        ("m1",  "p", 16, 1.0, 2, "tail", "p1",   "inn"),
+        ("m2",  "p", 16, 1.0, 2, "tail", "p2",   "inp"),
+        ("m2",  "p", 16, 1.0, 2, "tail", "p2",   "inp"),
+        ("m1",  "p", 16, 1.0, 2, "tail", "p1",   "inn"),
+        ("m1",  "p", 16, 1.0, 2, "tail", "p1",   "inn"),
+        ("m2",  "p", 16, 1.0, 2, "tail", "p2",   "inp"),
+        ("m2",  "p", 16, 1.0, 2, "tail", "p2",   "inp"),
+        ("m1",  "p", 16, 1.0, 2, "tail", "p1",   "inn"),
+        ("dp",  "p", 16, 1.0, 2, "tail", "tail", "tail"),
+    ],
+    "cascode_p": [  # each device on its own source
+        ("m1c", "p", 16, 0.5, 2, "p1",   "d1",   "vss"),
+        ("m2c", "p", 16, 0.5, 2, "p2",   "out1", "vss"),
+    ],
+    "mirror": [  # ABBA with dummies, cascodes CDDC beside
+        ("dn",  "n", 12, 1.0, 2, "vss",  "vss",  "vss"),
+        ("m3",  "n", 12, 1.0, 2, "vss",  "s3",   "d1"),
+        ("m4",  "n", 12, 1.0, 2, "vss",  "s4",   "d1"),
+        ("m4",  "n", 12, 1.0, 2, "vss",  "s4",   "d1"),
+        ("m3",  "n", 12, 1.0, 2, "vss",  "s3",   "d1"),
+        ("dn",  "n", 12, 1.0, 2, "vss",  "vss",  "vss"),
+        ("dnc", "n", 12, 0.5, 2, "vss",  "vss",  "vss"),
+        ("m3c", "n", 12, 0.5, 2, "s3",   "d1",   "vcas"),
+        ("m4c", "n", 12, 0.5, 2, "s4",   "out1", "vcas"),
+        ("m4c", "n", 12, 0.5, 2, "s4",   "out1", "vcas"),
+        ("m3c", "n", 12, 0.5, 2, "s3",   "d1",   "vcas"),
+        ("dnc", "n", 12, 0.5, 2, "vss",  "vss",  "vss"),
+    ],
+    "second": [
+        ("m6",  "n", 64,  0.5, 16, "vss", "out",  "out1"),
+        ("mb",  "n", 0.7, 0.5, 1,  "vss", "vcas", "vcas"),
+    ],
+    "tail": [
+        ("mt0", "p", 20, 1.0, 4, "vdd", "t0",   "vbp"),
+        ("st0", "p", 2,  0.13, 1, "t0",  "tail", "vss"),
+        ("mt1", "p", 20, 1.0, 4, "vdd", "t1",   "vbp"),
+        ("st1", "p", 2,  0.13, 1, "t1",  "tail", "fullb"),
+        ("mt2", "p", 20, 1.0, 4, "vdd", "t2",   "vbp"),
+        ("st2", "p", 2,  0.13, 1, "t2",  "tail", "fullb"),
+        ("mt3", "p", 20, 1.0, 4, "vdd", "t3",   "vbp"),
+        ("st3", "p", 2,  0.13, 1, "t3",  "tail", "fullb"),
+        ("mcb", "p", 10, 1.0, 2, "vdd", "vcas", "vbp"),
+    ],
+    "load": [
+        ("ml0", "p", 80, 1.0, 16, "vdd", "l0",  "vbp"),
+        ("sl0", "p", 8,  0.13, 2, "l0",  "out", "vss"),
+        ("ml1", "p", 80, 1.0, 16, "vdd", "l1",  "vbp"),
+        ("sl1", "p", 8,  0.13, 2, "l1",  "out", "fullb"),
+        ("ml2", "p", 80, 1.0, 16, "vdd", "l2",  "vbp"),
+        ("sl2", "p", 8,  0.13, 2, "l2",  "out", "fullb"),
+        ("ml3", "p", 80, 1.0, 16, "vdd", "l3",  "vbp"),
+        ("sl3", "p", 8,  0.13, 2, "l3",  "out", "fullb"),
+    ],
+}
+BODIES = {"pair": "tail", "cascode_p": None, "mirror": "vss", "second": "vss", "tail": "vdd", "load": "vdd"}
+# OTA1 ports as the integrator connects them; other OTA nets get a prefix
+OTA_PORTS = {"inp": "ref", "inn": "sn", "out": "out", "vbp": "vbp", "vbn": "vbn", "full": "full",
+             "fullb": "fullb", "vdd": "vdd", "vss": "vss"}
+RESISTOR = ("rz", 1.0, 4.0, "nz", "out1")          # w, l, upper end, lower end
+MILLER   = ("cc", 30.6, "out", "nz")                # side, top plate, bottom plate
+
+PORTS = ["vin", "vfb", "out", "agnd", "ref", "vbp", "vbn", "full", "fullb",
+         "p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb", "vdd", "vss"]
+
+# ----------------------------------------------------------------------
+# Layers and rules
+# ----------------------------------------------------------------------
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
+VIA   = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
+VIA_SIDE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42, 6: 0.9}
+PAD_SIDE = {1: 0.40, 2: 0.40, 3: 0.40, 4: 0.40, 5: 0.62, 6: 1.90, 7: 2.0}
+
+UNIT      = 5.77     # cap_cmim unit side
+PITCH     = 7.6      # unit pitch, both ways
+PLATE     = 0.6      # Metal5 beyond the MIM
+EXIT      = 2.4      # MIM edge to the centre of a column's via stack
+TRACK     = 0.6      # Metal2 channel track pitch
+TRACK_W   = 0.3
+SPINE     = 0.6      # Metal3 spine pitch
+SPINE_W   = 0.3
+ROW_TRACK = 0.7      # Metal4 track pitch under the array
+ROW_W     = 0.38
+BUS       = 0.8      # Metal4 edge bus pitch
+BUS_W     = 0.5
+LINE_W    = 0.26     # Metal1 terminal lines
+TAP_EVERY = 15.0     # most row length between two ties
+ROUNDS    = 2        # runs of each top-plate net in a half array
+
+
+# ----------------------------------------------------------------------
+# Drawing primitives
+# ----------------------------------------------------------------------
+class Drawing:
+    def __init__(self, top):
+        self.top = top
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, side):
+        self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+    def via(self, level, x, y):
+        """Via between metal level and the one above, with pads on both."""
+        self.square(VIA[level], x, y, VIA_SIDE[level])
+        self.square(METAL[level], x, y, PAD_SIDE[level])
+        self.square(METAL[level + 1], x, y, PAD_SIDE[level + 1])
+
+    def stack(self, x, y, low, high):
+        for level in range(low, high):
+            self.via(level, x, y)
+
+    def label(self, level, x, y, text):
+        layer = METAL[level][0]
+        self.square((layer, 2), x, y, 0.2)
+        self.top.add(gdstk.Label(text, (x, y), layer=layer, texttype=25))
+        self.top.add(gdstk.Label(text, (x, y), layer=layer, texttype=2))
+
+
+# ----------------------------------------------------------------------
+# Kit cells
+# ----------------------------------------------------------------------
+def mos_name(kind, w, l, ng):
+    return f"{kind}mos_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
+
+
+def kit_cells(folder):
+    """Write the kit PCells that the drawing needs and read them back."""
+    wanted = {}
+    for rows in OTA.values():
+        for _, kind, w, l, ng, *_ in rows:
+            wanted[mos_name(kind, w, l, ng)] = [f"{kind}mos", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)}]
+    for *_, w, l in SWITCHES:
+        wanted[mos_name("n", w, l, 1)] = ["nmos", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "1"}]
+        wanted[mos_name("p", 2 * w, l, 1)] = ["pmos", {"w": f"{2 * w:g}u", "l": f"{l:g}u", "ng": "1"}]
+    wanted["unit"] = ["cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}]
+    wanted["miller"] = ["cmim", {"w": f"{MILLER[1]}u", "l": f"{MILLER[1]}u"}]
+    wanted["rz"] = ["rppd", {"w": f"{RESISTOR[1]:g}u", "l": f"{RESISTOR[2]:g}u", "b": "0"}]
+    wanted["ptap"] = ["ptap1", {"w": "1u", "l": "1u"}]
+    wanted["ntap"] = ["ntap1", {"w": "1u", "l": "1u"}]
+
+    folder.mkdir(parents=True, exist_ok=True)
+    request, out = folder / "pcells.json", folder / "pcells.gds"
+    request.write_text(json.dumps([[name, *spec] for name, spec in wanted.items()], indent=1))
+    python = os.environ.get("PYTHON_EXE", "python3")
+    env = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"),
+               PYTHONPYCACHEPREFIX=os.environ.get("TMPDIR", "/tmp"))
+    subprocess.run([python, str(ROOT / "layout/pcells.py"), str(request), str(out)], check=True, env=env)
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(out)).cells}
+    for name, cell in cells.items():
+        cell.name = f"integrator_{name}"
+    return cells
+
+
+def boxes(cell, layer):
+    found = set()
+    for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1]):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.add((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
+    return sorted(found)
+
+
+# ----------------------------------------------------------------------
+# Row elements: a kit cell with terminals led up or down on Metal1
+# ----------------------------------------------------------------------
+class Element:
+    def __init__(self, cell, body=None):
+        self.cell = cell
+        self.body = body
+        (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box()
+        self.terminals = []   # (x, y, +1 up or -1 down, net)
+        self.extra = []       # (layer, x0, y0, x1, y1) drawn beside the cell
+        self.kind = None
+
+    @property
+    def left(self):
+        return min([self.x0] + [shape[1] for shape in self.extra])
+
+    @property
+    def right(self):
+        return max([self.x1] + [shape[3] for shape in self.extra])
+
+    @property
+    def bottom(self):
+        return min([self.y0] + [shape[2] for shape in self.extra])
+
+    @property
+    def top_edge(self):
+        return max([self.y1] + [shape[4] for shape in self.extra])
+
+
+def mos(cells, kind, w, l, ng, up, down, gate):
+    """Even strips go up, odd strips and the gate go down. The gate
+    fingers are joined by a poly bar below the device, contacted at its
+    left end."""
+    element = Element(cells[mos_name(kind, w, l, ng)])
+    element.kind = kind
+    strips = [b for b in boxes(element.cell, METAL[1]) if b[1] >= -0.01]
+    fingers = [b for b in boxes(element.cell, GATPOLY)]
+    if len(strips) != ng + 1 or len(fingers) != ng:
+        raise SystemExit(f"integrator: {element.cell.name} has {len(strips)} strips and {len(fingers)} fingers")
+    for i, (x0, y0, x1, y1) in enumerate(strips):
+        element.terminals.append(((x0 + x1) / 2, y1 if i % 2 == 0 else y0, 1 if i % 2 == 0 else -1, up if i % 2 == 0 else down))
+
+    bar_top = fingers[0][1] + 0.01
+    bar_bottom = bar_top - 0.33
+    element.extra += [(GATPOLY, -0.65, bar_bottom, fingers[-1][2], bar_top),
+                      (CONT, -0.57, bar_bottom + 0.08, -0.41, bar_bottom + 0.24),
+                      (METAL[1], -0.62, bar_bottom + 0.03, -0.36, bar_bottom + 0.29)]
+    element.terminals.append((-0.49, bar_bottom + 0.03, -1, gate))
+    return element
+
+
+def ota_net(net):
+    return OTA_PORTS.get(net, f"ota_{net}")
+
+
+def tap(cells, kind, net):
+    element = Element(cells[f"{kind}tap"])
+    element.kind = "tap"
+    element.terminals.append((0.5, 0.97, 1, net))
+    return element
+
+
+def resistor(cells):
+    element = Element(cells["rz"])
+    element.kind = "res"
+    strips = boxes(element.cell, METAL[1])
+    low, high = strips[0], strips[-1]
+    element.terminals += [((high[0] + high[2]) / 2, high[3], 1, ota_net(RESISTOR[3])), ((low[0] + low[2]) / 2, low[1], -1, ota_net(RESISTOR[4]))]
+    return element
+
+
+# ----------------------------------------------------------------------
+# Rows and channels
+# ----------------------------------------------------------------------
+class Stack:
+    """Rows of devices, each between a channel of Metal2 tracks above and
+    one below, and a field of Metal3 spines on the right that joins the
+    tracks of each net."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.y = 0.0
+        self.tracks = []        # (net, y, x from)
+        self.right = 0.0
+
+    def channel(self, nets, upward):
+        order = list(dict.fromkeys(nets))
+        ys = {}
+        for i, net in enumerate(order):
+            ys[net] = self.y + (i + 1) * TRACK if upward else None
+        return order, ys
+
+    def row(self, elements, nwell=False, gap=1.2):
+        d = self.drawing
+        down = [t[3] for e in elements for t in e.terminals if t[2] < 0]
+        up = [t[3] for e in elements for t in e.terminals if t[2] > 0]
+        below = list(dict.fromkeys(down))
+        above = list(dict.fromkeys(up))
+
+        # place left to right, bottoms of the active areas on one line
+        x, placed = 0.0, []
+        for element in elements:
+            # wells on different nets keep 1.8 um of substrate between them
+            if nwell and placed and placed[-1][0].body != element.body:
+                x += 2.6
+            ox = x - element.left
+            placed.append((element, ox))
+            x = ox + element.right + gap
+        bottom = min(e.bottom for e in elements)
+        base = self.y + len(below) * TRACK + 1.0 - bottom
+        ys_below = {net: base + bottom - 0.6 - i * TRACK for i, net in enumerate(below)}
+        top = max(e.top_edge for e in elements)
+        ys_above = {net: base + top + 0.6 + i * TRACK for i, net in enumerate(above)}
+
+        for element, ox in placed:
+            self.drawing.top.add(gdstk.Reference(element.cell, (ox, base)))
+            for layer, x0, y0, x1, y1 in element.extra:
+                d.box(layer, ox + x0, base + y0, ox + x1, base + y1)
+            for tx, ty, direction, net in element.terminals:
+                target = (ys_above if direction > 0 else ys_below)[net]
+                d.box(METAL[1], ox + tx - LINE_W / 2, base + ty - 0.1 * direction, ox + tx + LINE_W / 2, target + 0.2 * direction)
+                d.square(VIA[1], ox + tx, target, VIA_SIDE[1])
+                self.tracks.append((net, target, ox + tx))
+
+        # wells, one for each run of one body net
+        if nwell:
+            runs = []
+            for element, ox in placed:
+                if runs and runs[-1][0] == element.body:
+                    runs[-1][2] = ox + element.right
+                else:
+                    runs.append([element.body, ox + element.left, ox + element.right])
+            for _, x0, x1 in runs:
+                d.box(NWELL, x0 - 0.4, base + bottom - 0.2, x1 + 0.4, base + top + 0.2)
+
+        self.right = max(self.right, x)
+        self.y = base + top + 0.6 + len(above) * TRACK + 1.5
+        return placed, base
+
+    def spines(self, x0, extra):
+        """Metal3 spines from x0, one a net, reaching every track and
+        every (net, y) in extra; returns the x of each net."""
+        points = {}
+        for net, y, _ in self.tracks:
+            points.setdefault(net, []).append(y)
+        for net, y in extra:
+            points.setdefault(net, []).append(y)
+        xs = {net: x0 + i * SPINE for i, net in enumerate(sorted(points))}
+        d = self.drawing
+        for net, ys in points.items():
+            d.box(METAL[3], xs[net] - SPINE_W / 2, min(ys) - 0.3, xs[net] + SPINE_W / 2, max(ys) + 0.3)
+
+        # tracks run from their first terminal to their spine
+        spans = {}
+        for net, y, x in self.tracks:
+            low = spans.get((net, y), x)
+            spans[(net, y)] = min(low, x)
+        for (net, y), x in spans.items():
+            d.box(METAL[2], x - 0.25, y - TRACK_W / 2, xs[net] + 0.25, y + TRACK_W / 2)
+            d.square(VIA[2], xs[net], y, VIA_SIDE[2])
+        return xs
+
+
+def with_ties(elements, kind, net, body=None):
+    """Ties at both ends and at most TAP_EVERY apart."""
+    out, run = [], TAP_EVERY
+    for element in elements:
+        width = element.right - element.left
+        if run + width > TAP_EVERY:
+            out.append(tap_for(kind, net, body))
+            run = 0.0
+        out.append(element)
+        run += width + 1.2
+    out.append(tap_for(kind, net, body))
+    return out
+
+
+CELLS = {}
+
+
+def tap_for(kind, net, body):
+    element = tap(CELLS, kind, net)
+    element.body = body
+    return element
+
+
+# ----------------------------------------------------------------------
+# Capacitor array
+# ----------------------------------------------------------------------
+def array_map(rows, columns):
+    """Top-plate and bottom-plate net of every inner unit. Each half of
+    the columns is filled top to bottom from a sequence of runs, and the
+    right half is the left half turned by 180 degrees, so each column
+    holds at most two top-plate nets, the upper leaving at the top and
+    the lower at the bottom. Spare places become dummies at the ends."""
+    plates = {name: (top, bottom) for name, _, top, bottom in CAPACITORS}
+    half = rows * columns // 2
+    odd = [name for name, count, *_ in CAPACITORS if count % 2]
+    grids = []
+    for side in (0, 1):
+        # odd counts give their extra unit to the two halves in turn
+        share = {name: count // 2 + (1 if name in odd and odd.index(name) % 2 == side else 0)
+                 for name, count, *_ in CAPACITORS}
+        tops = {}
+        for name, count in share.items():
+            tops.setdefault(plates[name][0], {})[name] = count
+
+        # capacitors that share a top plate are spread evenly along it
+        spread = {}
+        for net, counts in tops.items():
+            total, placed = sum(counts.values()), {name: 0 for name in counts}
+            order = []
+            for i in range(total):
+                name = max(counts, key=lambda n: counts[n] * (i + 1) / total - placed[n])
+                placed[name] += 1
+                order.append(name)
+            spread[net] = order
+
+        spare = half - sum(share.values())
+        if spare < 0:
+            raise SystemExit(f"integrator: {rows} x {columns} places hold too few units")
+        sequence = [("dummy", "b")] * spare + [(name, "b") for name in spread.pop("b")]
+        for turn in range(ROUNDS):
+            for net in ("sn", "q", "o2"):
+                take = len(spread[net]) // (ROUNDS - turn)
+                sequence += [(name, net) for name in spread[net][:take]]
+                spread[net] = spread[net][take:]
+        grid = [[None] * (columns // 2) for _ in range(rows)]
+        for i, place in enumerate(sequence):
+            grid[i % rows][i // rows] = place
+        grids.append(grid)
+
+    cells = [[None] * columns for _ in range(rows)]
+    for r in range(rows):
+        for c in range(columns // 2):
+            cells[r][c] = grids[0][r][c]
+            cells[rows - 1 - r][columns - 1 - c] = grids[1][r][c]
+    return cells, plates
+
+
+def draw_array(d, cells, x0, y0, rows, columns):
+    """Draw the units with a ring of dummies. Returns the (net, y) points
+    that the spines must reach and the x of their left end."""
+    grid, plates = cells
+    unit = CELLS["unit"]
+    total_rows, total_columns = rows + 2, columns + 2
+    centre = UNIT / 2
+    spine_points = []
+
+    def origin(r, c):
+        return x0 + c * PITCH, y0 - r * PITCH
+
+    # column nets at each end and the units of each column
+    columns_out = []
+    for c in range(total_columns):
+        if c in (0, total_columns - 1):
+            column = [("dummy", "vss")] * total_rows
+        else:
+            inner = [grid[r][c - 1] for r in range(rows)]
+            column = [("dummy", inner[0][1])] + inner + [("dummy", inner[-1][1])]
+        columns_out.append(column)
+
+    row_nets = {}
+    for c, column in enumerate(columns_out):
+        for r, (name, net) in enumerate(column):
+            ox, oy = origin(r, c)
+            d.top.add(gdstk.Reference(unit, (ox, oy)))
+            d.square(VIA[6], ox + centre, oy + centre, VIA_SIDE[6])
+            if name != "dummy":
+                bottom = plates[name][1]
+                row_nets.setdefault(r, {})
+                row_nets[r].setdefault(bottom, []).append(ox + centre)
+
+        # Metal5 joins a column's dummies to its via stacks
+        runs, start = [], None
+        for r, (name, net) in enumerate(column + [("end", None)]):
+            if name == "dummy" and start is None:
+                start = r
+            if name != "dummy" and start is not None:
+                runs.append((start, r - 1))
+                start = None
+        ox = origin(0, c)[0]
+        for first, last in runs:
+            top = origin(first, c)[1] + UNIT + PLATE
+            low = origin(last, c)[1] - PLATE
+            if first == 0:
+                top = origin(0, c)[1] + UNIT + EXIT + PAD_SIDE[5] / 2
+            if last == total_rows - 1:
+                low = origin(last, c)[1] - EXIT - PAD_SIDE[5] / 2
+            d.box(METAL[5], ox - PLATE, low, ox + UNIT + PLATE, top)
+
+        # Top-plate straps on TopMetal2, split where the net changes
+        segments = []
+        for r, (name, net) in enumerate(column):
+            if segments and segments[-1][0] == net:
+                segments[-1][2] = r
+            else:
+                segments.append([net, r, r])
+        if len(segments) > 2:
+            raise SystemExit(f"integrator: column {c} holds {len(segments)} top-plate nets")
+        for net, first, last in segments:
+            top = origin(first, c)[1] + centre + 1.0
+            low = origin(last, c)[1] + centre - 1.0
+            if first == 0:
+                top = origin(0, c)[1] + UNIT + EXIT + 1.0
+            if last == total_rows - 1:
+                low = origin(last, c)[1] - EXIT - 1.0
+            d.box(METAL[7], ox + centre - 1.0, low, ox + centre + 1.0, top)
+        ends = [(segments[0][0], origin(0, c)[1] + UNIT + EXIT, +1), (segments[-1][0], origin(total_rows - 1, c)[1] - EXIT, -1)]
+        for net, y, side in ends:
+            d.stack(ox + centre, y, 3, 7)
+            spine_points.append((net, side, ox + centre, y))
+
+    # Metal4 tracks under each inner row for its bottom plates
+    for r, nets in sorted(row_nets.items()):
+        oy = origin(r, 0)[1]
+        for i, (net, xs) in enumerate(sorted(nets.items())):
+            y = oy + 0.5 + i * ROW_TRACK
+            for x in xs:
+                d.square(VIA[4], x, y, VIA_SIDE[4])
+            spine_points.append((net, 0, max(xs) + 0.3, y))
+    return spine_points
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser(description="Draw the integrator cell.")
+    parser.add_argument("out", type=Path, nargs="?", default=ROOT / "build/layout/integrator.gds")
+    parser.add_argument("--rows", type=int, default=24)
+    parser.add_argument("--columns", type=int, default=18)
+    args = parser.parse_args()
+
+    CELLS.update(kit_cells(args.out.parent / "pcells"))
+    top = gdstk.Cell("integrator")
+    d = Drawing(top)
+    stack = Stack(d)
+
+    # switches first: one nmos row and one pmos row
+    nmos = [mos(CELLS, "n", w, l, 1, a, b, on) for _, a, b, on, _, w, l in SWITCHES]
+    pmos = [mos(CELLS, "p", 2 * w, l, 1, a, b, onb) for _, a, b, _, onb, w, l in SWITCHES]
+    for element in pmos:
+        element.body = "vdd"
+    stack.row(with_ties(nmos, "p", "vss"))
+    stack.row(with_ties(pmos, "n", "vdd", "vdd"), nwell=True)
+
+    # OTA1
+    def devices(group):
+        out = []
+        for name, kind, w, l, ng, up, down, gate in OTA[group]:
+            up, down, gate = (ota_net(net) for net in (up, down, gate))
+            element = mos(CELLS, kind, w, l, ng, up, down, gate)
+            element.body = ota_net(BODIES[group]) if BODIES[group] else up
+            out.append(element)
+        return out
+
+    second = devices("second") + [resistor(CELLS)]
+    stack.row(with_ties(second, "p", "vss"))
+    stack.row(with_ties(devices("mirror"), "p", "vss"))
+    stack.row(with_ties(devices("pair"), "n", "ota_tail", "ota_tail"), nwell=True)
+    cascodes = []
+    for element in devices("cascode_p"):
+        cascodes += [tap_for("n", element.body, element.body), element, tap_for("n", element.body, element.body)]
+    stack.row(cascodes, nwell=True, gap=1.2)
+    stack.row(with_ties(devices("tail"), "n", "vdd", "vdd"), nwell=True)
+    stack.row(with_ties(devices("load"), "n", "vdd", "vdd"), nwell=True)
+
+    # Miller capacitor, both plates led down into its channel
+    miller = Element(CELLS["miller"])
+    side = MILLER[1]
+    miller.kind = "cap"
+    miller.extra += [(METAL[7], 2.0, -EXIT - 1.0, 4.0, side / 2), (METAL[5], side - 3.0, -EXIT - 0.31, side - 2.0, 0.0)]
+    miller.terminals += [(3.0, -EXIT, -1, ota_net(MILLER[2])), (side - 2.5, -EXIT, -1, ota_net(MILLER[3]))]
+    placed, base = stack.row([miller])
+    ox = placed[0][1]
+    d.square(VIA[6], ox + 3.0, base + side / 2, VIA_SIDE[6])
+    d.stack(ox + 3.0, base - EXIT, 1, 7)
+    d.stack(ox + side - 2.5, base - EXIT, 1, 5)
+
+    # capacitor array to the right of the spines
+    rows, columns = args.rows, args.columns
+    cells = array_map(rows, columns)
+    spine_x0 = stack.right + 2.0
+    nets = sorted({net for net, *_ in stack.tracks} | set(PORTS) | {c[2] for c in CAPACITORS} | {c[3] for c in CAPACITORS} | {"vss"})
+    array_x0 = spine_x0 + len(nets) * SPINE + 4.0 + PLATE
+    points = draw_array(d, cells, array_x0, (rows + 1) * PITCH + EXIT + 8.0, rows, columns)
+
+    # edge buses above and below the array, and row tracks, to the spines
+    extra = []
+    for side_sign in (+1, -1):
+        ends = [(net, x, y) for net, side, x, y in points if side == side_sign]
+        bus_nets = sorted({net for net, *_ in ends})
+        edge = max(y for _, _, y in ends) if side_sign > 0 else min(y for _, _, y in ends)
+        bus_y = {net: edge + side_sign * (1.6 + i * BUS) for i, net in enumerate(bus_nets)}
+        for net, x, y in ends:
+            d.box(METAL[3], x - 0.2, y, x + 0.2, bus_y[net] + side_sign * 0.2)
+            d.square(VIA[3], x, bus_y[net], VIA_SIDE[3])
+        for net in bus_nets:
+            right = max(x for n, x, _ in ends if n == net) + 0.3
+            extra.append((net, bus_y[net], right, BUS_W))
+    for net, side, x, y in points:
+        if side == 0:
+            extra.append((net, y, x, ROW_W))
+    for net in PORTS:
+        extra.append((net, None, None, None))
+
+    xs = {}
+    points_for_spines = [(net, y) for net, y, _, _ in extra if y is not None]
+    for net in PORTS:
+        if not any(n == net for n, _ in points_for_spines) and net not in {n for n, *_ in stack.tracks}:
+            points_for_spines.append((net, 1.0))
+    xs = stack.spines(spine_x0, points_for_spines)
+    for net, y, right, width in extra:
+        if y is None:
+            continue
+        d.box(METAL[4], xs[net] - 0.25, y - width / 2, right, y + width / 2)
+        d.square(VIA[3], xs[net], y, VIA_SIDE[3])
+
+    # port labels on the spines
+    for i, net in enumerate(PORTS):
+        ys = [y for n, y in points_for_spines if n == net] + [y for n, y, _ in stack.tracks if n == net]
+        d.label(3, xs[net], min(ys), net)
+
+    library = gdstk.Library("bakquad", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(args.out))
+    (x_low, y_low), (x_high, y_high) = top.bounding_box()
+    print(f"integrator.gds: {x_high - x_low:.1f} x {y_high - y_low:.1f} um")
+
+
+if __name__ == "__main__":
+    main()
