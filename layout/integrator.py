@@ -588,13 +588,15 @@ def main():
     miller = Element(CELLS["miller"])
     side = MILLER[1]
     miller.kind = "cap"
-    miller.extra += [(METAL[7], 2.0, -EXIT - 1.0, 4.0, side / 2), (METAL[5], side - 3.0, -EXIT - 0.31, side - 2.0, 0.0)]
-    miller.terminals += [(3.0, -EXIT, -1, ota_net(MILLER[2])), (side - 2.5, -EXIT, -1, ota_net(MILLER[3]))]
+    # the plate is only 0.18 um inside this MIM, so its stack sits lower
+    drop = EXIT + 0.6
+    miller.extra += [(METAL[7], 2.0, -drop - 1.0, 4.0, side / 2), (METAL[5], side - 3.0, -drop - 0.31, side - 2.0, 0.0)]
+    miller.terminals += [(3.0, -drop, -1, ota_net(MILLER[2])), (side - 2.5, -drop, -1, ota_net(MILLER[3]))]
     placed, base = stack.row([miller])
     ox = placed[0][1]
     d.square(VIA[6], ox + 3.0, base + side / 2, VIA_SIDE[6])
-    d.stack(ox + 3.0, base - EXIT, 1, 7)
-    d.stack(ox + side - 2.5, base - EXIT, 1, 5)
+    d.stack(ox + 3.0, base - drop, 1, 7)
+    d.stack(ox + side - 2.5, base - drop, 1, 5)
 
     # capacitor array to the right of the spines
     rows, columns = args.rows, args.columns
