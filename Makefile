@@ -10,9 +10,9 @@ speed_fast := 1
 speed_slow := 0
 speed      := $(speed_$(SPEED))
 
-.PHONY: all clkctl benches tables typical balance test signoff model datasheet layout clean
+.PHONY: all clkctl benches tables typical balance test signoff model datasheet layout layout-plot clean
 
-all: clkctl benches
+all: clkctl benches build/layout/integrator.gds
 
 # ----------------------------------------------------------------------
 # Generated views
@@ -32,6 +32,10 @@ build/benches/stability/integrator_phase1.sp: scripts/stability_deck.py circuits
 	$(PYTHON) scripts/stability_deck.py build/benches/stability
 
 benches: build/benches/stability/integrator_phase1.sp
+
+# Drawn integrator, with the kit's PCells run in KLayout's Python
+build/layout/integrator.gds: layout/integrator.py layout/pcells.py
+	$(PYTHON) layout/integrator.py $@
 
 # ----------------------------------------------------------------------
 # Runs
@@ -53,8 +57,15 @@ test:
 signoff: all
 	signoff run $(CONFIG)
 
+# DRC, LVS, extraction and the extracted stability bench
+layout: build/layout/integrator.gds
+	signoff run signoff/integrator.toml
+
+layout-plot: build/layout/integrator.gds
+	$(PYTHON) layout/plot.py $< doc/integrator_layout.png
+
 # not built yet: each stands in signoff/pending
-model datasheet layout:
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -138,6 +138,7 @@ BUS       = 0.8      # Metal4 edge bus pitch
 BUS_W     = 0.5
 LINE_W    = 0.26     # Metal1 terminal lines
 TAP_EVERY = 15.0     # most row length between two ties
+ROW_WIDTH = 70.0     # longer rows are folded
 ROUNDS    = 2        # runs of each top-plate net in a half array
 
 
@@ -393,6 +394,19 @@ def with_ties(elements, kind, net, body=None):
     return out
 
 
+def folded(elements):
+    """Elements in rows of at most ROW_WIDTH."""
+    parts, width = [[]], 0.0
+    for element in elements:
+        size = element.right - element.left + 1.2
+        if parts[-1] and width + size > ROW_WIDTH:
+            parts.append([])
+            width = 0.0
+        parts[-1].append(element)
+        width += size
+    return parts
+
+
 CELLS = {}
 
 
@@ -581,8 +595,9 @@ def main():
     for element in devices("cascode_p"):
         cascodes += [tap_for("n", element.body, element.body), element, tap_for("n", element.body, element.body)]
     stack.row(cascodes, nwell=True, gap=1.2)
-    stack.row(with_ties(devices("tail"), "n", "vdd", "vdd"), nwell=True)
-    stack.row(with_ties(devices("load"), "n", "vdd", "vdd"), nwell=True)
+    for group in ("tail", "load"):
+        for part in folded(devices(group)):
+            stack.row(with_ties(part, "n", "vdd", "vdd"), nwell=True)
 
     # Miller capacitor, both plates led down into its channel
     miller = Element(CELLS["miller"])
