@@ -132,14 +132,32 @@ TRACK     = 0.6      # Metal2 channel track pitch
 TRACK_W   = 0.3
 SPINE     = 0.6      # Metal3 spine pitch
 SPINE_W   = 0.3
-ROW_TRACK = 0.7      # Metal4 track pitch under the array
+ROW_TRACK = 1.4      # Metal2 track pitch under the array
+
+# Nets that hold the summing-node charge in one phase or the other. A
+# wire beside one of them that carries a signal or a clock moves charge
+# into sn, so in every channel, row and spine field they are kept
+# together and apart from the rest by an agnd track.
+FAMILY = ["sn", "b", "q", "o2", "o1"]
 ROW_W     = 0.38
 BUS       = 0.8      # Metal4 edge bus pitch
 BUS_W     = 0.5
 LINE_W    = 0.26     # Metal1 terminal lines
 TAP_EVERY = 15.0     # most row length between two ties
 ROW_WIDTH = 70.0     # longer rows are folded
-ROUNDS    = 2        # runs of each top-plate net in a half array
+
+# Order in which a half array is filled, column by column: capacitors and
+# the part of each one's units. CA2 (on agnd) lies on both sides of CA1,
+# so that no CA1 plate (o1, floating in phase 2) sits beside a plate on
+# out. Such coupling adds to C2 and moves the notch.
+RUNS = [
+    (("c1a", "c1b"), 1),
+    (("c2",),        1),
+    (("ca2",),       0.5),
+    (("ca1",),       1),
+    (("ca2",),       1),
+    (("cp",),        1),
+]
 
 
 # ----------------------------------------------------------------------
@@ -313,8 +331,8 @@ class Stack:
         d = self.drawing
         down = [t[3] for e in elements for t in e.terminals if t[2] < 0]
         up = [t[3] for e in elements for t in e.terminals if t[2] > 0]
-        below = list(dict.fromkeys(down))
-        above = list(dict.fromkeys(up))
+        below = ordered(dict.fromkeys(down))
+        above = ordered(dict.fromkeys(up))
 
         # place left to right, bottoms of the active areas on one line
         x, placed = 0.0, []
@@ -330,6 +348,11 @@ class Stack:
         ys_below = {net: base + bottom - 0.6 - i * TRACK for i, net in enumerate(below)}
         top = max(e.top_edge for e in elements)
         ys_above = {net: base + top + 0.6 + i * TRACK for i, net in enumerate(above)}
+
+        # shield tracks, tied to agnd from the row's left end
+        for net, ys, lines in (("agnd", ys_below, down), ("agnd", ys_above, up)):
+            if net in ys and net not in lines:
+                self.tracks.append((net, ys[net], placed[0][1] + placed[0][0].left))
 
         for element, ox in placed:
             self.drawing.top.add(gdstk.Reference(element.cell, (ox, base)))
@@ -364,7 +387,8 @@ class Stack:
             points.setdefault(net, []).append(y)
         for net, y in extra:
             points.setdefault(net, []).append(y)
-        xs = {net: x0 + i * SPINE for i, net in enumerate(sorted(points))}
+        order = ["vss"] + ordered(sorted(set(points) - {"vss"}))
+        xs = {net: x0 + i * SPINE for i, net in enumerate(order)}
         d = self.drawing
         for net, ys in points.items():
             d.box(METAL[3], xs[net] - SPINE_W / 2, min(ys) - 0.3, xs[net] + SPINE_W / 2, max(ys) + 0.3)
@@ -394,6 +418,15 @@ def with_ties(elements, kind, net, body=None):
     return out
 
 
+def ordered(nets):
+    """Nets in track order: the summing-node family, agnd, the rest."""
+    nets = list(nets)
+    family = [net for net in FAMILY if net in nets]
+    rest = [net for net in nets if net not in FAMILY and net != "agnd"]
+    middle = ["agnd"] if "agnd" in nets or (family and rest) else []
+    return family + middle + rest
+
+
 def folded(elements):
     """Elements in rows of at most ROW_WIDTH."""
     parts, width = [[]], 0.0
@@ -421,10 +454,10 @@ def tap_for(kind, net, body):
 # ----------------------------------------------------------------------
 def array_map(rows, columns):
     """Top-plate and bottom-plate net of every inner unit. Each half of
-    the columns is filled top to bottom from a sequence of runs, and the
+    the columns is filled top to bottom in the order of RUNS, and the
     right half is the left half turned by 180 degrees, so each column
     holds at most two top-plate nets, the upper leaving at the top and
-    the lower at the bottom. Spare places become dummies at the ends."""
+    the lower at the bottom. Spare places become dummies at the top."""
     plates = {name: (top, bottom) for name, _, top, bottom in CAPACITORS}
     half = rows * columns // 2
     odd = [name for name, count, *_ in CAPACITORS if count % 2]
@@ -433,30 +466,27 @@ def array_map(rows, columns):
         # odd counts give their extra unit to the two halves in turn
         share = {name: count // 2 + (1 if name in odd and odd.index(name) % 2 == side else 0)
                  for name, count, *_ in CAPACITORS}
-        tops = {}
-        for name, count in share.items():
-            tops.setdefault(plates[name][0], {})[name] = count
-
-        # capacitors that share a top plate are spread evenly along it
-        spread = {}
-        for net, counts in tops.items():
-            total, placed = sum(counts.values()), {name: 0 for name in counts}
-            order = []
-            for i in range(total):
-                name = max(counts, key=lambda n: counts[n] * (i + 1) / total - placed[n])
-                placed[name] += 1
-                order.append(name)
-            spread[net] = order
-
         spare = half - sum(share.values())
         if spare < 0:
             raise SystemExit(f"integrator: {rows} x {columns} places hold too few units")
-        sequence = [("dummy", "b")] * spare + [(name, "b") for name in spread.pop("b")]
-        for turn in range(ROUNDS):
-            for net in ("sn", "q", "o2"):
-                take = len(spread[net]) // (ROUNDS - turn)
-                sequence += [(name, net) for name in spread[net][:take]]
-                spread[net] = spread[net][take:]
+        sequence = []
+        for names, part in RUNS:
+            run = {name: round(share[name] * part) if part < 1 else share[name] for name in names}
+            for name in names:
+                share[name] -= run[name]
+            total = sum(run.values())
+            placed = {name: 0 for name in names}
+            for i in range(total):
+                name = max(names, key=lambda n: run[n] * (i + 1) / total - placed[n])
+                placed[name] += 1
+                sequence.append((name, plates[name][0]))
+        if any(share.values()):
+            raise SystemExit(f"integrator: RUNS leave {share} unplaced")
+
+        # dummies on top fill the column of the first two runs, the rest go last
+        first = sum(1 for name, _ in sequence if name in RUNS[0][0] + RUNS[1][0])
+        top = min(spare, -first % rows)
+        sequence = [("dummy", sequence[0][1])] * top + sequence + [("dummy", sequence[-1][1])] * (spare - top)
         grid = [[None] * (columns // 2) for _ in range(rows)]
         for i, place in enumerate(sequence):
             grid[i % rows][i // rows] = place
@@ -543,14 +573,33 @@ def draw_array(d, cells, x0, y0, rows, columns):
             d.stack(ox + centre, y, 3, 7)
             spine_points.append((net, side, ox + centre, y))
 
-    # Metal4 tracks under each inner row for its bottom plates
+    # Bottom plates join on Metal2 tracks under each inner row, under a
+    # Metal3 sheet on agnd. Without the sheet a track under the plate of
+    # another net couples out into the CA pair, whose mid node floats in
+    # phase 2, and that charge reaches sn as if C2 were larger.
+    edge = x0 - PLATE - 1.2
+    holes, low, high = [], None, None
     for r, nets in sorted(row_nets.items()):
         oy = origin(r, 0)[1]
-        for i, (net, xs) in enumerate(sorted(nets.items())):
-            y = oy + 0.5 + i * ROW_TRACK
+        order = ordered(sorted(nets))
+        right = max(x for xs in nets.values() for x in xs)
+        for i, net in enumerate(order):
+            xs = nets.get(net, [])
+            y = oy + 0.4 + i * ROW_TRACK
             for x in xs:
-                d.square(VIA[4], x, y, VIA_SIDE[4])
-            spine_points.append((net, 0, max(xs) + 0.3, y))
+                d.stack(x, y, 2, 5)
+            d.box(METAL[2], edge - 0.25, y - ROW_W / 2, max(xs, default=right) + 0.3, y + ROW_W / 2)
+            d.stack(edge, y, 2, 4)
+            spine_points.append((net, 0, edge, y))
+            if net != "agnd":
+                holes += [gdstk.rectangle((x - 0.7, y - 0.7), (x + 0.7, y + 0.7)) for x in xs]
+            low = y if low is None else min(low, y)
+            high = y if high is None else max(high, y)
+    # the sheet starts clear of the stacks at the array edge and meets
+    # agnd at every CA2 unit
+    sheet = gdstk.rectangle((edge + 0.9, low - 1.0), (x0 + (total_columns - 1) * PITCH + UNIT + PLATE, high + 1.0))
+    for polygon in gdstk.boolean(sheet, holes, "not", layer=METAL[3][0], datatype=METAL[3][1]):
+        d.top.add(polygon)
     return spine_points
 
 
@@ -560,8 +609,8 @@ def draw_array(d, cells, x0, y0, rows, columns):
 def main():
     parser = argparse.ArgumentParser(description="Draw the integrator cell.")
     parser.add_argument("out", type=Path, nargs="?", default=ROOT / "build/layout/integrator.gds")
-    parser.add_argument("--rows", type=int, default=24)
-    parser.add_argument("--columns", type=int, default=18)
+    parser.add_argument("--rows", type=int, default=22)
+    parser.add_argument("--columns", type=int, default=20)
     args = parser.parse_args()
 
     CELLS.update(kit_cells(args.out.parent / "pcells"))
