@@ -500,6 +500,15 @@ def array_map(rows, columns):
     return cells, plates
 
 
+MAP_LETTERS = {"c2": "C", "c1a": "a", "c1b": "b", "cp": "P", "ca1": "1", "ca2": "2", "dummy": "."}
+
+
+def array_text(grid):
+    """The inner array, one letter a unit, with its ring of dummies."""
+    ring = "." * (len(grid[0]) + 2)
+    return "\n".join([ring] + ["." + "".join(MAP_LETTERS[name] for name, _ in row) + "." for row in grid] + [ring])
+
+
 def draw_array(d, cells, x0, y0, rows, columns):
     """Draw the units with a ring of dummies. Returns the (net, y) points
     that the spines must reach and the x of their left end."""
@@ -611,7 +620,12 @@ def main():
     parser.add_argument("out", type=Path, nargs="?", default=ROOT / "build/layout/integrator.gds")
     parser.add_argument("--rows", type=int, default=22)
     parser.add_argument("--columns", type=int, default=20)
+    parser.add_argument("--map", action="store_true", help="print the array map and stop")
     args = parser.parse_args()
+
+    if args.map:
+        print(array_text(array_map(args.rows, args.columns)[0]))
+        return
 
     CELLS.update(kit_cells(args.out.parent / "pcells"))
     top = gdstk.Cell("integrator")

@@ -102,9 +102,12 @@ The tests:
 
 Other targets are `make tables` (device tables of the sg13_lv devices at
 each corner), `make all` (the synthesised clock controller and the
-generated stability decks), `make balance` (the CA sweep) and
-`make signoff`. `make model`, `make datasheet`
-and `make layout` are not built yet and fail with a message.
+generated stability decks and the drawn integrator's GDS), `make balance`
+(the CA sweep), `make signoff` and `make layout`, which draws the
+integrator and runs `signoff run signoff/integrator.toml` on it (DRC, LVS,
+extraction and the extracted stability bench). The drawing needs gdstk and
+matplotlib. `make model` and `make datasheet` are not built yet and fail
+with a message.
 
 ## Contents
 
@@ -115,6 +118,7 @@ and `make layout` are not built yet and fail with a message.
 | benches | ngspice decks and the command benches |
 | bakquad | transfer function, charge balance and measurement code |
 | scripts | synthesis, netlist conversion and generated decks |
+| layout | drawing of the integrator from the kit's PCells, and its picture |
 | tables | device and switch tables |
 | signoff | sign-off configuration, locked limits and open items |
 | doc | design notes, review table, integrator note, device tables |
