@@ -6,7 +6,6 @@ import argparse
 import json
 import os
 import subprocess
-import sys
 from pathlib import Path
 
 import gdstk
@@ -118,7 +117,7 @@ PORTS = ["vin", "vfb", "out", "agnd", "ref", "vbp", "vbn", "full", "fullb",
 # ----------------------------------------------------------------------
 # Layers and rules
 # ----------------------------------------------------------------------
-ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+GATPOLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
 VIA   = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
 VIA_SIDE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42, 6: 0.9}
@@ -133,18 +132,19 @@ TRACK_W   = 0.3
 SPINE     = 0.6      # Metal3 spine pitch
 SPINE_W   = 0.3
 ROW_TRACK = 1.4      # Metal2 track pitch under the array
-
-# Nets that hold the summing-node charge in one phase or the other. A
-# wire beside one of them that carries a signal or a clock moves charge
-# into sn, so in every channel, row and spine field they are kept
-# together and apart from the rest by an agnd track.
-FAMILY = ["sn", "b", "q", "o2", "o1"]
 ROW_W     = 0.38
 BUS       = 0.8      # Metal4 edge bus pitch
 BUS_W     = 0.5
 LINE_W    = 0.26     # Metal1 terminal lines
 TAP_EVERY = 15.0     # most row length between two ties
 ROW_WIDTH = 70.0     # longer rows are folded
+
+# Nets that hold summing-node charge in one phase or the other. A wire
+# beside one of them that carries a signal or a clock moves charge into
+# sn, so in every channel, bus and the spine field they are kept together
+# and an agnd track stands between them and the rest.
+FAMILY = ["sn", "b", "q", "o2", "o1"]
+QUIET  = {"agnd", "vss", "vdd", "ref", "vbp"}
 
 # Order in which a half array is filled, column by column: capacitors and
 # the part of each one's units. CA2 (on agnd) lies on both sides of CA1,
@@ -245,7 +245,6 @@ class Element:
         (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box()
         self.terminals = []   # (x, y, +1 up or -1 down, net)
         self.extra = []       # (layer, x0, y0, x1, y1) drawn beside the cell
-        self.kind = None
 
     @property
     def left(self):
@@ -269,7 +268,6 @@ def mos(cells, kind, w, l, ng, up, down, gate):
     fingers are joined by a poly bar below the device, contacted at its
     left end."""
     element = Element(cells[mos_name(kind, w, l, ng)])
-    element.kind = kind
     strips = [b for b in boxes(element.cell, METAL[1]) if b[1] >= -0.01]
     fingers = [b for b in boxes(element.cell, GATPOLY)]
     if len(strips) != ng + 1 or len(fingers) != ng:
@@ -292,14 +290,12 @@ def ota_net(net):
 
 def tap(cells, kind, net):
     element = Element(cells[f"{kind}tap"])
-    element.kind = "tap"
     element.terminals.append((0.5, 0.97, 1, net))
     return element
 
 
 def resistor(cells):
     element = Element(cells["rz"])
-    element.kind = "res"
     strips = boxes(element.cell, METAL[1])
     low, high = strips[0], strips[-1]
     element.terminals += [((high[0] + high[2]) / 2, high[3], 1, ota_net(RESISTOR[3])), ((low[0] + low[2]) / 2, low[1], -1, ota_net(RESISTOR[4]))]
@@ -319,13 +315,6 @@ class Stack:
         self.y = 0.0
         self.tracks = []        # (net, y, x from)
         self.right = 0.0
-
-    def channel(self, nets, upward):
-        order = list(dict.fromkeys(nets))
-        ys = {}
-        for i, net in enumerate(order):
-            ys[net] = self.y + (i + 1) * TRACK if upward else None
-        return order, ys
 
     def row(self, elements, nwell=False, gap=1.2):
         d = self.drawing
@@ -423,7 +412,8 @@ def ordered(nets):
     nets = list(nets)
     family = [net for net in FAMILY if net in nets]
     rest = [net for net in nets if net not in FAMILY and net != "agnd"]
-    middle = ["agnd"] if "agnd" in nets or (family and rest) else []
+    noisy = [net for net in rest if net not in QUIET]
+    middle = ["agnd"] if "agnd" in nets or (family and noisy) else []
     return family + middle + rest
 
 
@@ -665,7 +655,6 @@ def main():
     # Miller capacitor, both plates led down into its channel
     miller = Element(CELLS["miller"])
     side = MILLER[1]
-    miller.kind = "cap"
     # the plate is only 0.18 um inside this MIM, so its stack sits lower
     drop = EXIT + 0.6
     miller.extra += [(METAL[7], 2.0, -drop - 1.0, 4.0, side / 2), (METAL[5], side - 3.0, -drop - 0.31, side - 2.0, 0.0)]
@@ -685,10 +674,10 @@ def main():
     points = draw_array(d, cells, array_x0, (rows + 1) * PITCH + EXIT + 8.0, rows, columns)
 
     # edge buses above and below the array, and row tracks, to the spines
-    extra = []
+    lines = []                                   # (net, y, right end, width)
     for side_sign in (+1, -1):
         ends = [(net, x, y) for net, side, x, y in points if side == side_sign]
-        bus_nets = sorted({net for net, *_ in ends})
+        bus_nets = ordered(sorted({net for net, *_ in ends}))
         edge = max(y for _, _, y in ends) if side_sign > 0 else min(y for _, _, y in ends)
         bus_y = {net: edge + side_sign * (1.6 + i * BUS) for i, net in enumerate(bus_nets)}
         for net, x, y in ends:
@@ -696,28 +685,21 @@ def main():
             d.square(VIA[3], x, bus_y[net], VIA_SIDE[3])
         for net in bus_nets:
             right = max(x for n, x, _ in ends if n == net) + 0.3
-            extra.append((net, bus_y[net], right, BUS_W))
-    for net, side, x, y in points:
-        if side == 0:
-            extra.append((net, y, x, ROW_W))
-    for net in PORTS:
-        extra.append((net, None, None, None))
+            lines.append((net, bus_y[net], right, BUS_W))
+    lines += [(net, y, x, ROW_W) for net, side, x, y in points if side == 0]
 
-    xs = {}
-    points_for_spines = [(net, y) for net, y, _, _ in extra if y is not None]
-    for net in PORTS:
-        if not any(n == net for n, _ in points_for_spines) and net not in {n for n, *_ in stack.tracks}:
-            points_for_spines.append((net, 1.0))
-    xs = stack.spines(spine_x0, points_for_spines)
-    for net, y, right, width in extra:
-        if y is None:
-            continue
+    # ports with nothing inside get a stub of spine for their label
+    reached = [(net, y) for net, y, _, _ in lines]
+    inside = {net for net, *_ in stack.tracks} | {net for net, _ in reached}
+    reached += [(net, 1.0) for net in PORTS if net not in inside]
+    xs = stack.spines(spine_x0, reached)
+    for net, y, right, width in lines:
         d.box(METAL[4], xs[net] - 0.25, y - width / 2, right, y + width / 2)
         d.square(VIA[3], xs[net], y, VIA_SIDE[3])
 
     # port labels on the spines
-    for i, net in enumerate(PORTS):
-        ys = [y for n, y in points_for_spines if n == net] + [y for n, y, _ in stack.tracks if n == net]
+    for net in PORTS:
+        ys = [y for n, y in reached if n == net] + [y for n, y, _ in stack.tracks if n == net]
         d.label(3, xs[net], min(ys), net)
 
     library = gdstk.Library("bakquad", unit=1e-6, precision=1e-9)
