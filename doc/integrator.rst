@@ -229,7 +229,7 @@ most 15 um apart, so every N+ area outside a well is well within the
 
 The figures below are from ``make layout``, which runs
 ``signoff run signoff/integrator.toml`` on the extracted layout
-(capacitance only). The whole run took 42 s and 93 CPU-s on two
+(capacitance only). The whole run took 37 s and 89 CPU-s on two
 cores.
 
 ====================================  =================
@@ -237,7 +237,7 @@ Check                                 Result
 ====================================  =================
 DRC, kit deck with extra rules        0 errors
 LVS, Magic and netgen                 match
-Wiring capacitance, extracted         4,358 fF
+Wiring capacitance, extracted         4,343 fF
 Planted fault (a CA1 unit left out)   caught by LVS
 ====================================  =================
 
@@ -247,9 +247,9 @@ phase 2 and the gap, is given in the following table.
 ==========  ========  ========
 Corner      Speed 0   Speed 1
 ==========  ========  ========
-tt          69.5 deg  72.5 deg
-slow_cold   70.4 deg  74.2 deg
-fast_hot    not run   71.8 deg
+tt          69.4 deg  72.5 deg
+slow_cold   70.3 deg  74.1 deg
+fast_hot    not run   71.7 deg
 ==========  ========  ========
 
 At fast_hot and quarter bias the loop gain at 1 kHz is 54.4 dB, under
@@ -266,9 +266,9 @@ sn to out                    18.7 fF     adds 1.0 % to C2
 o1 to out                    32.7 fF     adds about 16 fF to C2 in phase 2
 q to out                     87.9 fF     adds 1.4 % to CP
 sn to o1                     71.9 fF     adds 1.1 % to CA1
-sn to o2                     101.6 fF    adds 1.6 % to CA1 in phase 2
+sn to o2                     99.9 fF     adds 1.6 % to CA1 in phase 2
 o1 to everything             959 fF      Co1, 672 fF of it to agnd
-o2 to everything             424 fF      Co2
+o2 to everything             443 fF      Co2
 sn or b to a1, a2, vin, vfb  2.1 fF      at most, each pair
 ===========================  ==========  ===================================
 
