@@ -249,7 +249,7 @@ Corner      Speed 0   Speed 1
 ==========  ========  ========
 tt          69.4 deg  72.5 deg
 slow_cold   70.3 deg  74.1 deg
-fast_hot    not run   71.7 deg
+fast_hot    open      71.7 deg
 ==========  ========  ========
 
 At fast_hot and quarter bias the loop gain at 1 kHz is 54.4 dB, under
