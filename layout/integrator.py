@@ -21,26 +21,31 @@ CAPACITORS = [
     ("c1a", 2,   "b",  "a1"),
     ("c1b", 2,   "b",  "a2"),
     ("cp",  129, "q",  "out"),
-    ("ca1", 128, "sn", "o1"),
+    ("ca1", 128, "o1", "sn"),
     ("ca2", 128, "o2", "agnd"),
 ]
 
 # Transmission gates: name, a, b, on, onb, nmos w, l (pmos is 2 w)
-SWITCHES = [
-    ("sa1", "a1", "vin",  "p2",   "p2b",  1.0,  0.5),
-    ("ra1", "a1", "agnd", "p1e",  "p1eb", 0.5,  0.13),
-    ("sa2", "a2", "vfb",  "p2",   "p2b",  1.0,  0.5),
-    ("ra2", "a2", "agnd", "p1e",  "p1eb", 0.5,  0.13),
-    ("rb",  "b",  "agnd", "p1e",  "p1eb", 0.3,  0.13),
-    ("sb",  "b",  "sn",   "p2e",  "p2eb", 0.3,  0.13),
-    ("db",  "sn", "sn",   "p2eb", "p2e",  0.15, 0.13),
-    ("sq",  "q",  "sn",   "p1e",  "p1eb", 4.0,  0.13),
-    ("dq",  "sn", "sn",   "p1eb", "p1e",  2.0,  0.13),
-    ("rq",  "q",  "agnd", "p2e",  "p2eb", 4.0,  0.13),
-    ("ro1", "o1", "agnd", "p1e",  "p1eb", 4.0,  0.13),
-    ("so2", "o2", "sn",   "p1e",  "p1eb", 4.0,  0.13),
-    ("do2", "sn", "sn",   "p1eb", "p1e",  2.0,  0.13),
-    ("sm",  "o1", "o2",   "p2e",  "p2eb", 4.0,  0.13),
+GATES = [
+    ("sa1", "a1", "vin",  "p2",  "p2b",  1.0, 0.5),
+    ("ra1", "a1", "agnd", "p1e", "p1eb", 0.5, 0.13),
+    ("sa2", "a2", "vfb",  "p2",  "p2b",  1.0, 0.5),
+    ("ra2", "a2", "agnd", "p1e", "p1eb", 0.5, 0.13),
+]
+
+# NMOS switches on the plates near agnd, and the dummies on sn, in the
+# order of their row: name, a, b, gate, w, l. The b switches sit at the
+# end nearest C1.
+NSWITCHES = [
+    ("dq",  "sn", "sn",   "p1b", 2.0, 0.13),
+    ("sq",  "q",  "sn",   "p1e", 4.0, 0.13),
+    ("rq",  "q",  "agnd", "p2e", 4.0, 0.13),
+    ("so2", "o2", "sn",   "p1e", 4.0, 0.13),
+    ("sm",  "o1", "o2",   "p2e", 4.0, 0.13),
+    ("ro1", "o1", "agnd", "p1e", 4.0, 0.13),
+    ("do2", "sn", "sn",   "p1b", 2.0, 0.13),
+    ("rb",  "b",  "agnd", "p1e", 0.3, 0.13),
+    ("sb",  "b",  "sn",   "p2e", 0.3, 0.13),
 ]
 
 # OTA1 units in the OTA's own net names, each drawn as one kit device:
@@ -60,27 +65,33 @@ OTA = {
         ("m1",  "p", 16, 1.0, 2, "tail", "p1",   "inn"),
         ("dp",  "p", 16, 1.0, 2, "tail", "tail", "tail"),
     ],
-    "cascode_p": [  # each device on its own source
-        ("m1c", "p", 16, 0.5, 2, "p1",   "d1",   "vss"),
-        ("m2c", "p", 16, 0.5, 2, "p2",   "out1", "vss"),
+    "mirror": [  # ABBA between dummies, output cascode beside
+        ("dn",  "n", 12, 1.0, 2, "vss",  "vss",  "vss"),
+        ("m3",  "n", 12, 1.0, 2, "vss",  "d1",   "d1"),
+        ("m4",  "n", 12, 1.0, 2, "vss",  "s4",   "d1"),
+        ("m4",  "n", 12, 1.0, 2, "vss",  "s4",   "d1"),
+        ("m3",  "n", 12, 1.0, 2, "vss",  "d1",   "d1"),
+        ("dn",  "n", 12, 1.0, 2, "vss",  "vss",  "vss"),
+        ("m4c", "n", 48, 2.0, 8, "s4",   "out1", "vcas"),
     ],
-    "mirror": [  # ABBA with dummies, cascodes CDDC beside
-        ("dn",  "n", 12, 1.0, 2, "vss",  "vss",  "vss"),
-        ("m3",  "n", 12, 1.0, 2, "vss",  "s3",   "d1"),
-        ("m4",  "n", 12, 1.0, 2, "vss",  "s4",   "d1"),
-        ("m4",  "n", 12, 1.0, 2, "vss",  "s4",   "d1"),
-        ("m3",  "n", 12, 1.0, 2, "vss",  "s3",   "d1"),
-        ("dn",  "n", 12, 1.0, 2, "vss",  "vss",  "vss"),
-        ("dnc", "n", 12, 0.5, 2, "vss",  "vss",  "vss"),
-        ("m3c", "n", 12, 0.5, 2, "s3",   "d1",   "vcas"),
-        ("m4c", "n", 12, 0.5, 2, "s4",   "out1", "vcas"),
-        ("m4c", "n", 12, 0.5, 2, "s4",   "out1", "vcas"),
-        ("m3c", "n", 12, 0.5, 2, "s3",   "d1",   "vcas"),
-        ("dnc", "n", 12, 0.5, 2, "vss",  "vss",  "vss"),
+    "bleed": [
+        ("b1a", "n", 4,  1.0,  1, "p1",  "bm1",  "vbn"),
+        ("b1c", "n", 4,  1.0,  1, "bm1", "vss",  "vbn"),
+        ("b1b", "n", 8,  1.0,  2, "bs",  "p1",   "vbn"),
+        ("b2b", "n", 8,  1.0,  2, "bs",  "p2",   "vbn"),
+        ("b2c", "n", 4,  1.0,  1, "vss", "bm2",  "vbn"),
+        ("b2a", "n", 4,  1.0,  1, "bm2", "p2",   "vbn"),
+        ("sb",  "n", 4,  0.13, 1, "bs",  "vss",  "full"),
+    ],
+    "cascode_bias": [
+        ("mbt", "n", 56, 2.0, 8, "nb",  "vcas", "vcas"),
+        ("mbb", "n", 40, 2.0, 8, "vss", "nb",   "nb"),
     ],
     "second": [
-        ("m6",  "n", 64,  0.5, 16, "vss", "out",  "out1"),
-        ("mb",  "n", 0.7, 0.5, 1,  "vss", "vcas", "vcas"),
+        ("m6",  "n", 24, 0.5,  6,  "vss",  "out", "out1"),
+        ("m6b", "n", 72, 0.5,  18, "vss",  "out", "g6"),
+        ("s6",  "n", 2,  0.13, 1,  "out1", "g6",  "full"),
+        ("s6d", "n", 0.5, 0.13, 1, "g6",   "vss", "fullb"),
     ],
     "tail": [
         ("mt0", "p", 20, 1.0, 4, "vdd", "t0",   "vbp"),
@@ -93,6 +104,10 @@ OTA = {
         ("st3", "p", 2,  0.13, 1, "t3",  "tail", "fullb"),
         ("mcb", "p", 10, 1.0, 2, "vdd", "vcas", "vbp"),
     ],
+    "cascode_p": [  # bulks on vdd
+        ("m1c", "p", 16, 1.0, 2, "p1",   "d1",   "vss"),
+        ("m2c", "p", 16, 1.0, 2, "p2",   "out1", "vss"),
+    ],
     "load": [
         ("ml0", "p", 80, 1.0, 16, "vdd", "l0",  "vbp"),
         ("sl0", "p", 8,  0.13, 2, "l0",  "out", "vss"),
@@ -104,7 +119,8 @@ OTA = {
         ("sl3", "p", 8,  0.13, 2, "l3",  "out", "fullb"),
     ],
 }
-BODIES = {"pair": "tail", "cascode_p": None, "mirror": "vss", "second": "vss", "tail": "vdd", "load": "vdd"}
+BODIES = {"pair": "tail", "mirror": "vss", "bleed": "vss", "cascode_bias": "vss", "second": "vss",
+          "tail": "vdd", "cascode_p": "vdd", "load": "vdd"}
 # OTA1 ports as the integrator connects them; other OTA nets get a prefix
 OTA_PORTS = {"inp": "ref", "inn": "sn", "out": "out", "vbp": "vbp", "vbn": "vbn", "full": "full",
              "fullb": "fullb", "vdd": "vdd", "vss": "vss"}
@@ -146,19 +162,20 @@ ROW_WIDTH = 70.0     # longer rows are folded
 FAMILY = ["sn", "b", "q", "o2", "o1"]
 QUIET  = {"agnd", "vss", "vdd", "ref", "vbp"}
 
-# Order in which a half array is filled, column by column: capacitors and
-# the part of each one's units. CA2 (on agnd) lies on both sides of CA1,
-# so that no CA1 plate (o1, floating in phase 2) sits beside a plate on
-# out. Such coupling adds to C2 and moves the notch.
-RUNS = [
-    (("c1a", "c1b"), 1),
-    (("c2",),        1),
-    (("ca2",),       0.5),
-    (("ca1",),       1),
-    (("ca2",),       1),
-    (("cp",),        1),
-]
+# Plates whose stray moves the charge balance. They leave the array at
+# its top edge only, run on Metal4 lines of their own well apart, and
+# reach the switches of the top row directly, never through a channel
+# or the spine field.
+DIRECT     = ["b", "q", "o2", "o1"]
+DIRECT_GAP = 3.0     # pitch of their Metal4 lines
+JOG        = 0.7     # riser offset from a switch strip
 
+# Columns of each half of the array, from the outer edge to the centre.
+# Columns of one capacitor lie together, so that few top plates of two
+# DIRECT nets face each other. The bottom plates beside each other are
+# out and out, out and agnd, agnd and sn: an sn plate beside one on out
+# would add to C2 and move the notch.
+ORDER = ["c2", "cp", "cp", "cp", "ca2", "ca2", "ca2", "ca1", "ca1", "ca1"]
 
 # ----------------------------------------------------------------------
 # Drawing primitives
@@ -205,9 +222,11 @@ def kit_cells(folder):
     for rows in OTA.values():
         for _, kind, w, l, ng, *_ in rows:
             wanted[mos_name(kind, w, l, ng)] = [f"{kind}mos", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)}]
-    for *_, w, l in SWITCHES:
+    for *_, w, l in GATES:
         wanted[mos_name("n", w, l, 1)] = ["nmos", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "1"}]
         wanted[mos_name("p", 2 * w, l, 1)] = ["pmos", {"w": f"{2 * w:g}u", "l": f"{l:g}u", "ng": "1"}]
+    for *_, w, l in NSWITCHES:
+        wanted[mos_name("n", w, l, 1)] = ["nmos", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "1"}]
     wanted["unit"] = ["cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}]
     wanted["miller"] = ["cmim", {"w": f"{MILLER[1]}u", "l": f"{MILLER[1]}u"}]
     wanted["rz"] = ["rppd", {"w": f"{RESISTOR[1]:g}u", "l": f"{RESISTOR[2]:g}u", "b": "0"}]
@@ -244,6 +263,7 @@ class Element:
         self.body = body
         (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box()
         self.terminals = []   # (x, y, +1 up or -1 down, net)
+        self.direct = []      # (x, y, riser offset, net) of DIRECT strips
         self.extra = []       # (layer, x0, y0, x1, y1) drawn beside the cell
 
     @property
@@ -264,16 +284,21 @@ class Element:
 
 
 def mos(cells, kind, w, l, ng, up, down, gate):
-    """Even strips go up, odd strips and the gate go down. The gate
-    fingers are joined by a poly bar below the device, contacted at its
-    left end."""
+    """Even strips go up, odd strips and the gate go down. Strips on a
+    DIRECT net go up whatever their place and are listed apart, with the
+    side of their riser. The gate fingers are joined by a poly bar below
+    the device, contacted at its left end."""
     element = Element(cells[mos_name(kind, w, l, ng)])
     strips = [b for b in boxes(element.cell, METAL[1]) if b[1] >= -0.01]
     fingers = [b for b in boxes(element.cell, GATPOLY)]
     if len(strips) != ng + 1 or len(fingers) != ng:
         raise SystemExit(f"integrator: {element.cell.name} has {len(strips)} strips and {len(fingers)} fingers")
     for i, (x0, y0, x1, y1) in enumerate(strips):
-        element.terminals.append(((x0 + x1) / 2, y1 if i % 2 == 0 else y0, 1 if i % 2 == 0 else -1, up if i % 2 == 0 else down))
+        net = up if i % 2 == 0 else down
+        if net in DIRECT:
+            element.direct.append(((x0 + x1) / 2, y1, -JOG if i % 2 == 0 else JOG, net))
+        else:
+            element.terminals.append(((x0 + x1) / 2, y1 if i % 2 == 0 else y0, 1 if i % 2 == 0 else -1, net))
 
     bar_top = fingers[0][1] + 0.01
     bar_bottom = bar_top - 0.33
@@ -314,6 +339,7 @@ class Stack:
         self.drawing = drawing
         self.y = 0.0
         self.tracks = []        # (net, y, x from)
+        self.landings = []      # (net, x, y) where a DIRECT riser starts
         self.right = 0.0
 
     def row(self, elements, nwell=False, gap=1.2):
@@ -364,8 +390,23 @@ class Stack:
             for _, x0, x1 in runs:
                 d.box(NWELL, x0 - 0.4, base + bottom - 0.2, x1 + 0.4, base + top + 0.2)
 
+        # DIRECT strips rise past the channel above, then step aside on
+        # Metal2 so that neighbouring risers keep their Metal3 spacing
+        landing = base + top + 0.6 + len(above) * TRACK + 0.4
+        for element, ox in placed:
+            for tx, ty, jog, net in element.direct:
+                y = landing + (0.8 if jog > 0 else 0.0)
+                strip = ox + tx
+                d.box(METAL[1], strip - LINE_W / 2, base + ty - 0.1, strip + LINE_W / 2, y + 0.2)
+                d.via(1, strip, y)
+                d.box(METAL[2], strip, y - 0.2, strip + jog, y + 0.2)
+                d.via(2, strip + jog, y)
+                self.landings.append((net, strip + jog, y))
+
         self.right = max(self.right, x)
         self.y = base + top + 0.6 + len(above) * TRACK + 1.5
+        if any(element.direct for element, _ in placed):
+            self.y = landing + 0.8 + 1.0
         return placed, base
 
     def spines(self, x0, extra):
@@ -443,51 +484,45 @@ def tap_for(kind, net, body):
 # Capacitor array
 # ----------------------------------------------------------------------
 def array_map(rows, columns):
-    """Top-plate and bottom-plate net of every inner unit. Each half of
-    the columns is filled top to bottom in the order of RUNS, and the
-    right half is the left half turned by 180 degrees, so each column
-    holds at most two top-plate nets, the upper leaving at the top and
-    the lower at the bottom. Spare places become dummies at the top."""
+    """Capacitor and top-plate net of every inner unit. The halves follow
+    ORDER from the outer edge in, the right half mirroring the left, so
+    every capacitor has its centroid on the centre line. Each column is
+    filled from the top, so a DIRECT plate always leaves at the top edge,
+    and spare places are dummies at its foot. C1a and C1b sit at the top
+    of the left C2 column, next to their switches."""
     plates = {name: (top, bottom) for name, _, top, bottom in CAPACITORS}
-    half = rows * columns // 2
-    odd = [name for name, count, *_ in CAPACITORS if count % 2]
-    grids = []
-    for side in (0, 1):
-        # odd counts give their extra unit to the two halves in turn
-        share = {name: count // 2 + (1 if name in odd and odd.index(name) % 2 == side else 0)
-                 for name, count, *_ in CAPACITORS}
-        spare = half - sum(share.values())
-        if spare < 0:
-            raise SystemExit(f"integrator: {rows} x {columns} places hold too few units")
-        sequence = []
-        for names, part in RUNS:
-            run = {name: round(share[name] * part) if part < 1 else share[name] for name in names}
-            for name in names:
-                share[name] -= run[name]
-            total = sum(run.values())
-            placed = {name: 0 for name in names}
-            for i in range(total):
-                name = max(names, key=lambda n: run[n] * (i + 1) / total - placed[n])
-                placed[name] += 1
-                sequence.append((name, plates[name][0]))
+    counts = {name: count for name, count, *_ in CAPACITORS}
+    if columns != 2 * len(ORDER):
+        raise SystemExit(f"integrator: ORDER fills {2 * len(ORDER)} columns, not {columns}")
+
+    # units of each half; odd counts give the extra unit to the left
+    left = {name: count - count // 2 for name, count in counts.items()}
+    left.update(c1a=counts["c1a"], c1b=counts["c1b"])
+    left["c2"] = rows - counts["c1a"] - counts["c1b"]
+    halves = [left, {name: count - left[name] for name, count in counts.items()}]
+
+    grid = [[None] * columns for _ in range(rows)]
+    for side, share in enumerate(halves):
+        share = dict(share)
+        for place, name in enumerate(ORDER):
+            units = []
+            if name == "c2":
+                first = share["c1a"] // 2
+                units += ["c1a"] * first + ["c1b"] * share["c1b"] + ["c1a"] * (share["c1a"] - first)
+                share["c1a"] = share["c1b"] = 0
+            # columns left for this capacitor share its units evenly
+            remaining = ORDER[place:].count(name)
+            take = min(rows - len(units), -(-share[name] // remaining))
+            units += [name] * take
+            share[name] -= take
+            spare = "sn" if name == "c2" else "agnd"
+            column = [(unit, plates[unit][0]) for unit in units] + [("dummy", spare)] * (rows - len(units))
+            c = place if side == 0 else columns - 1 - place
+            for r in range(rows):
+                grid[r][c] = column[r]
         if any(share.values()):
-            raise SystemExit(f"integrator: RUNS leave {share} unplaced")
-
-        # dummies on top fill the column of the first two runs, the rest go last
-        first = sum(1 for name, _ in sequence if name in RUNS[0][0] + RUNS[1][0])
-        top = min(spare, -first % rows)
-        sequence = [("dummy", sequence[0][1])] * top + sequence + [("dummy", sequence[-1][1])] * (spare - top)
-        grid = [[None] * (columns // 2) for _ in range(rows)]
-        for i, place in enumerate(sequence):
-            grid[i % rows][i // rows] = place
-        grids.append(grid)
-
-    cells = [[None] * columns for _ in range(rows)]
-    for r in range(rows):
-        for c in range(columns // 2):
-            cells[r][c] = grids[0][r][c]
-            cells[rows - 1 - r][columns - 1 - c] = grids[1][r][c]
-    return cells, plates
+            raise SystemExit(f"integrator: {rows} rows leave {share} unplaced")
+    return grid, plates
 
 
 MAP_LETTERS = {"c2": "C", "c1a": "a", "c1b": "b", "cp": "P", "ca1": "1", "ca2": "2", "dummy": "."}
@@ -518,7 +553,8 @@ def draw_array(d, cells, x0, y0, rows, columns):
             column = [("dummy", "vss")] * total_rows
         else:
             inner = [grid[r][c - 1] for r in range(rows)]
-            column = [("dummy", inner[0][1])] + inner + [("dummy", inner[-1][1])]
+            foot = "agnd" if inner[-1][1] in DIRECT else inner[-1][1]
+            column = [("dummy", inner[0][1])] + inner + [("dummy", foot)]
         columns_out.append(column)
 
     row_nets = {}
@@ -568,9 +604,12 @@ def draw_array(d, cells, x0, y0, rows, columns):
                 low = origin(last, c)[1] - EXIT - 1.0
             d.box(METAL[7], ox + centre - 1.0, low, ox + centre + 1.0, top)
         ends = [(segments[0][0], origin(0, c)[1] + UNIT + EXIT, +1), (segments[-1][0], origin(total_rows - 1, c)[1] - EXIT, -1)]
+        # only DIRECT plates leave at the top; the other top stacks just
+        # tie the end dummy's plates together
         for net, y, side in ends:
             d.stack(ox + centre, y, 3, 7)
-            spine_points.append((net, side, ox + centre, y))
+            if side < 0 or net in DIRECT:
+                spine_points.append((net, side, ox + centre, y))
 
     # Bottom plates join on Metal2 tracks under each inner row, under a
     # Metal3 sheet on agnd. Without the sheet a track under the plate of
@@ -622,9 +661,9 @@ def main():
     d = Drawing(top)
     stack = Stack(d)
 
-    # switches first: one nmos row and one pmos row
-    nmos = [mos(CELLS, "n", w, l, 1, a, b, on) for _, a, b, on, _, w, l in SWITCHES]
-    pmos = [mos(CELLS, "p", 2 * w, l, 1, a, b, onb) for _, a, b, _, onb, w, l in SWITCHES]
+    # input-branch transmission gates: one nmos row and one pmos row
+    nmos = [mos(CELLS, "n", w, l, 1, a, b, on) for _, a, b, on, _, w, l in GATES]
+    pmos = [mos(CELLS, "p", 2 * w, l, 1, a, b, onb) for _, a, b, _, onb, w, l in GATES]
     for element in pmos:
         element.body = "vdd"
     stack.row(with_ties(nmos, "p", "vss"))
@@ -636,19 +675,16 @@ def main():
         for name, kind, w, l, ng, up, down, gate in OTA[group]:
             up, down, gate = (ota_net(net) for net in (up, down, gate))
             element = mos(CELLS, kind, w, l, ng, up, down, gate)
-            element.body = ota_net(BODIES[group]) if BODIES[group] else up
+            element.body = ota_net(BODIES[group])
             out.append(element)
         return out
 
-    second = devices("second") + [resistor(CELLS)]
-    stack.row(with_ties(second, "p", "vss"))
-    stack.row(with_ties(devices("mirror"), "p", "vss"))
+    for group in ("second", "cascode_bias", "bleed", "mirror"):
+        elements = devices(group) + ([resistor(CELLS)] if group == "second" else [])
+        for part in folded(elements):
+            stack.row(with_ties(part, "p", "vss"))
     stack.row(with_ties(devices("pair"), "n", "ota_tail", "ota_tail"), nwell=True)
-    cascodes = []
-    for element in devices("cascode_p"):
-        cascodes += [tap_for("n", element.body, element.body), element, tap_for("n", element.body, element.body)]
-    stack.row(cascodes, nwell=True, gap=1.2)
-    for group in ("tail", "load"):
+    for group in ("cascode_p", "tail", "load"):
         for part in folded(devices(group)):
             stack.row(with_ties(part, "n", "vdd", "vdd"), nwell=True)
 
@@ -665,27 +701,47 @@ def main():
     d.stack(ox + 3.0, base - drop, 1, 7)
     d.stack(ox + side - 2.5, base - drop, 1, 5)
 
-    # capacitor array to the right of the spines
+    # Offset-exchange switches on top, b's switches at the right end
+    # nearest C1
+    exchange = [mos(CELLS, "n", w, l, 1, a, b, on) for _, a, b, on, w, l in NSWITCHES]
+    stack.row(with_ties(exchange, "p", "vss"), gap=2.0)
+
+    # capacitor array to the right of the spines, its top edge level with
+    # the top row
     rows, columns = args.rows, args.columns
     cells = array_map(rows, columns)
     spine_x0 = stack.right + 2.0
-    nets = sorted({net for net, *_ in stack.tracks} | set(PORTS) | {c[2] for c in CAPACITORS} | {c[3] for c in CAPACITORS} | {"vss"})
+    nets = sorted({net for net, *_ in stack.tracks} | set(PORTS) | {c[3] for c in CAPACITORS} | {"vss", "sn"})
     array_x0 = spine_x0 + len(nets) * SPINE + 4.0 + PLATE
-    points = draw_array(d, cells, array_x0, (rows + 1) * PITCH + EXIT + 8.0, rows, columns)
+    array_y0 = stack.y - UNIT - EXIT - 1.0
+    points = draw_array(d, cells, array_x0, array_y0, rows, columns)
 
-    # edge buses above and below the array, and row tracks, to the spines
+    # DIRECT plates: Metal3 risers from the column tops and the switch
+    # strips up to one Metal4 line a net
+    rising = [(net, x, y) for net, side, x, y in points if side > 0] + stack.landings
+    base_y = max(y for _, _, y in rising) + 2.0
+    line_y = {net: base_y + i * DIRECT_GAP for i, net in enumerate(DIRECT)}
+    for net, x, y in rising:
+        d.box(METAL[3], x - 0.2, y, x + 0.2, line_y[net] + 0.2)
+        d.square(VIA[3], x, line_y[net], VIA_SIDE[3])
+    for net in DIRECT:
+        xs = [x for n, x, _ in rising if n == net]
+        if len(xs) < 2:
+            raise SystemExit(f"integrator: DIRECT net {net} reaches {len(xs)} points")
+        d.box(METAL[4], min(xs) - 0.3, line_y[net] - BUS_W / 2, max(xs) + 0.3, line_y[net] + BUS_W / 2)
+
+    # bottom edge bus and row tracks to the spines
     lines = []                                   # (net, y, right end, width)
-    for side_sign in (+1, -1):
-        ends = [(net, x, y) for net, side, x, y in points if side == side_sign]
-        bus_nets = ordered(sorted({net for net, *_ in ends}))
-        edge = max(y for _, _, y in ends) if side_sign > 0 else min(y for _, _, y in ends)
-        bus_y = {net: edge + side_sign * (1.6 + i * BUS) for i, net in enumerate(bus_nets)}
-        for net, x, y in ends:
-            d.box(METAL[3], x - 0.2, y, x + 0.2, bus_y[net] + side_sign * 0.2)
-            d.square(VIA[3], x, bus_y[net], VIA_SIDE[3])
-        for net in bus_nets:
-            right = max(x for n, x, _ in ends if n == net) + 0.3
-            lines.append((net, bus_y[net], right, BUS_W))
+    ends = [(net, x, y) for net, side, x, y in points if side < 0]
+    bus_nets = ordered(sorted({net for net, *_ in ends}))
+    edge = min(y for _, _, y in ends)
+    bus_y = {net: edge - (1.6 + i * BUS) for i, net in enumerate(bus_nets)}
+    for net, x, y in ends:
+        d.box(METAL[3], x - 0.2, y, x + 0.2, bus_y[net] - 0.2)
+        d.square(VIA[3], x, bus_y[net], VIA_SIDE[3])
+    for net in bus_nets:
+        right = max(x for n, x, _ in ends if n == net) + 0.3
+        lines.append((net, bus_y[net], right, BUS_W))
     lines += [(net, y, x, ROW_W) for net, side, x, y in points if side == 0]
 
     # ports with nothing inside get a stub of spine for their label
