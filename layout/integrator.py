@@ -143,6 +143,7 @@ UNIT      = 5.77     # cap_cmim unit side
 PITCH     = 7.6      # unit pitch, both ways
 PLATE     = 0.6      # Metal5 beyond the MIM
 EXIT      = 2.4      # MIM edge to the centre of a column's via stack
+LINE_X    = 1.0      # bottom-plate line of a column, from the unit's left edge
 TRACK     = 0.6      # Metal2 channel track pitch
 TRACK_W   = 0.3
 SPINE     = 0.6      # Metal3 spine pitch
@@ -161,6 +162,10 @@ ROW_WIDTH = 70.0     # longer rows are folded
 # and an agnd track stands between them and the rest.
 FAMILY = ["sn", "b", "q", "o2", "o1"]
 QUIET  = {"agnd", "vss", "vdd", "ref", "vbp"}
+
+# OTA1's folding nodes. Coupling between them adds a pole-zero pair that
+# cost several degrees of margin in the gap, so they are kept apart.
+APART  = ("ota_p1", "ota_p2")
 
 # Plates whose stray moves the charge balance. They leave the array at
 # its top edge only, run on Metal4 lines of their own well apart, and
@@ -455,6 +460,14 @@ def ordered(nets):
     rest = [net for net in nets if net not in FAMILY and net != "agnd"]
     noisy = [net for net in rest if net not in QUIET]
     middle = ["agnd"] if "agnd" in nets or (family and noisy) else []
+
+    # the folding nodes go to the two ends of the rest, with an agnd
+    # shield between them when nothing else is
+    if all(net in rest for net in APART):
+        between = [net for net in rest if net not in APART]
+        if not between:
+            between, middle = ["agnd"], []
+        rest = [APART[0]] + between + [APART[1]]
     return family + middle + rest
 
 
@@ -557,16 +570,32 @@ def draw_array(d, cells, x0, y0, rows, columns):
             column = [("dummy", inner[0][1])] + inner + [("dummy", foot)]
         columns_out.append(column)
 
+    # Bottom plates join on a Metal3 line down their column, under plates
+    # of their own net, which leaves at the bottom edge. Units of another
+    # net (C1 in the C2 column) join on Metal2 tracks to the left edge.
     row_nets = {}
     for c, column in enumerate(columns_out):
+        names = [name for name, _ in column if name != "dummy"]
+        line_net = plates[max(set(names), key=names.count)][1] if names else None
+        line_top = None
         for r, (name, net) in enumerate(column):
             ox, oy = origin(r, c)
             d.top.add(gdstk.Reference(unit, (ox, oy)))
             d.square(VIA[6], ox + centre, oy + centre, VIA_SIDE[6])
-            if name != "dummy":
-                bottom = plates[name][1]
+            if name == "dummy":
+                continue
+            bottom = plates[name][1]
+            if bottom == line_net:
+                d.stack(ox + LINE_X, oy + centre, 3, 5)
+                line_top = oy + centre if line_top is None else line_top
+            else:
                 row_nets.setdefault(r, {})
                 row_nets[r].setdefault(bottom, []).append(ox + centre)
+        if line_top is not None:
+            ox = origin(0, c)[0]
+            foot = origin(total_rows - 1, c)[1] - EXIT
+            d.box(METAL[3], ox + LINE_X - 0.2, foot, ox + LINE_X + 0.2, line_top + 0.2)
+            spine_points.append((line_net, -1, ox + LINE_X, foot))
 
         # Metal5 joins a column's dummies to its via stacks
         runs, start = [], None
@@ -611,33 +640,17 @@ def draw_array(d, cells, x0, y0, rows, columns):
             if side < 0 or net in DIRECT:
                 spine_points.append((net, side, ox + centre, y))
 
-    # Bottom plates join on Metal2 tracks under each inner row, under a
-    # Metal3 sheet on agnd. Without the sheet a track under the plate of
-    # another net couples out into the CA pair, whose mid node floats in
-    # phase 2, and that charge reaches sn as if C2 were larger.
     edge = x0 - PLATE - 1.2
-    holes, low, high = [], None, None
     for r, nets in sorted(row_nets.items()):
         oy = origin(r, 0)[1]
-        order = ordered(sorted(nets))
-        right = max(x for xs in nets.values() for x in xs)
-        for i, net in enumerate(order):
-            xs = nets.get(net, [])
+        for i, net in enumerate(ordered(sorted(nets))):
+            xs = nets[net]
             y = oy + 0.4 + i * ROW_TRACK
             for x in xs:
                 d.stack(x, y, 2, 5)
-            d.box(METAL[2], edge - 0.25, y - ROW_W / 2, max(xs, default=right) + 0.3, y + ROW_W / 2)
+            d.box(METAL[2], edge - 0.25, y - ROW_W / 2, max(xs) + 0.3, y + ROW_W / 2)
             d.stack(edge, y, 2, 4)
             spine_points.append((net, 0, edge, y))
-            if net != "agnd":
-                holes += [gdstk.rectangle((x - 0.7, y - 0.7), (x + 0.7, y + 0.7)) for x in xs]
-            low = y if low is None else min(low, y)
-            high = y if high is None else max(high, y)
-    # the sheet starts clear of the stacks at the array edge and meets
-    # agnd at every CA2 unit
-    sheet = gdstk.rectangle((edge + 0.9, low - 1.0), (x0 + (total_columns - 1) * PITCH + UNIT + PLATE, high + 1.0))
-    for polygon in gdstk.boolean(sheet, holes, "not", layer=METAL[3][0], datatype=METAL[3][1]):
-        d.top.add(polygon)
     return spine_points
 
 
