@@ -135,7 +135,7 @@ which places the kit's PCells for every transistor, the cap_cmim units,
 the Miller capacitor and the rppd, and wires them on a regular grid. The
 device sizes sit in one table at the top of the script, so a change of
 the OTA or of a switch is one edit and a redraw. The cell is 268 by
-198 um (53,044 um² including the spine field).
+215 um (57,780 um² including the spine field).
 
 5.1 Floorplan
 -------------
@@ -145,25 +145,31 @@ right, and a field of Metal3 spines (one a net, 0.6 um pitch) between
 them. Each row has a channel of Metal2 tracks above and below. The even
 diffusion strips of a device are led up on Metal1, the odd strips and the
 gate down, and each lands on its net's track, which runs to its spine.
-The rows are given in the following table, from the bottom.
+The rows are given in the following table, from the bottom. Rows longer
+than 70 um are folded.
 
-=================  =========================================  ==========
-Row                Devices                                    Body
-=================  =========================================  ==========
-Switch NMOS        the NMOS of all 14 transmission gates      vss
-Switch PMOS        the PMOS of all 14 transmission gates      vdd
-Second stage       m6, mb, rz                                 vss
-Mirror             m3, m4 (ABBA), m3c, m4c (CDDC), dummies    vss
-Input pair         m1, m2 (ABBAABBA), dummies                 tail
-PMOS cascodes      m1c and m2c, each in a well of its own     p1, p2
-Tail               mt0 to mt3, st0 to st3, mcb                vdd
-Load (two rows)    ml0 to ml3, sl0 to sl3                     vdd
-Miller capacitor   cc (30.6 um cap_cmim)                      
-=================  =========================================  ==========
+=====================  ==============================================  ==========
+Row                    Devices                                         Body
+=====================  ==============================================  ==========
+Gate NMOS              the NMOS of xsa1, xsa2, xra1, xra2              vss
+Gate PMOS              the PMOS of the same four gates                 vdd
+Second stage           m6, m6b, s6, s6d, rz                            vss
+Cascode bias           mbt, mbb                                        vss
+Bleed sinks            b1a to b2c, sb                                  vss
+Mirror                 m3, m4 (ABBA), dummies, m4c                     vss
+Input pair             m1, m2 (ABBAABBA), dummies                      tail
+Tail and cascodes      m1c, m2c, mt0 to mt3, st0 to st3, mcb           vdd
+Load (two rows)        ml0 to ml3, sl0 to sl3                          vdd
+Miller capacitor       cc (30.6 um cap_cmim)
+Offset exchange        xsq, xrq, xso2, xsm, xro1, xdq, xdo2, xrb, xsb  vss
+=====================  ==============================================  ==========
 
 Copies with m= in the netlist are drawn as one device with all their
 fingers, which LVS merges back. The dummies of the pair and the mirror
-have gate, source and drain on the body net and are dropped by LVS.
+have gate, source and drain on the body net and are dropped by LVS. The
+folding nodes p1 and p2 are kept at the two ends of every channel and of
+the spine field, because 40 fF between them cost 3 degrees of margin in
+the gap.
 
 5.2 Capacitor array
 -------------------
@@ -175,109 +181,109 @@ of dummy units. The map is given below (printed by
 a and b are C1a and C1b, and a dot is a dummy. ::
 
     ......................
-    .a221112PPP.PPP21112C.
-    .b221112PPP.PPP21112C.
-    .C221112PPP.PPP21112C.
-    .C221112PPP.PPP21112C.
-    .C221112PPP.PP221112C.
-    .C221112PPPPPP221112C.
-    .C221112PPPPPP221112C.
-    .C221112PPPPPP221112C.
-    .C221122PPPPPP221112C.
-    .C221122PPPPPP221112C.
-    .C211122PPPPPP221112C.
-    .C211122PPPPPP221112C.
-    .C211122PPPPPP221122C.
-    .C211122PPPPPP221122C.
-    .C211122PPPPPP211122C.
-    .C211122PPPPPP211122C.
-    .C211122PP.PPP211122C.
-    .C211122PP.PPP211122C.
-    .C21112PPP.PPP211122C.
-    .C21112PPP.PPP211122b.
-    .C21112PPP.PPP211122a.
-    .C21112PPP.PPP211122..
+    .aPPP222111111222PPPC.
+    .bPPP222111111222PPPC.
+    .bPPP222111111222PPPC.
+    .aPPP222111111222PPPC.
+    .CPPP222111111222PPPC.
+        (16 rows as above)
+    .CPPP222111111222PPPC.
+    .CPP.2..1....1..2..P..
     ......................
 
-The right half is the left half turned by 180 degrees, so C2, CP, CA1
-and CA2 share one centroid, and a linear gradient moves no ratio. Odd
-counts give their extra unit to the two halves in turn, and the spare
-places are dummies at the column ends. CA2 lies on both sides of CA1,
-so no CA1 unit sits beside a unit whose bottom plate is on out. CA1's
-bottom plate o1 floats in phase 2, and charge coupled into it from out
-reaches sn through CA1 as if C2 were larger.
+Each column holds one capacitor, and the right half mirrors the left, so
+every capacitor has its centroid on the vertical centre line. Spare
+places are dummies at the foot of their column, which moves the
+centroids of CA1, CA2 and CP by less than 2 um vertically. C1a and C1b
+sit at the top of the left C2 column, next to their switches. The
+bottom plates that face each other across columns are out and out, out
+and agnd, or agnd and sn, so no sn plate lies beside one on out.
 
-The top plates are joined on one TopMetal2 strap a column. A column
-holds at most two top-plate nets, the upper leaving at the top edge and
-the lower at the bottom, through a via stack that also ties the end
-dummy to that net on both plates. The bottom plates are joined on Metal2
-tracks under each row, 2.6 um below the plates, under a Metal3 sheet on
-agnd that is opened only at the via stacks.
+The top plates of a column are joined by a TopMetal2 strap, which leaves
+at the top edge for b, q, o1 and o2 and at the foot for sn. The ring
+dummy at the top of a column is tied to its strap on both plates, and
+the one at the foot of a b, q, o1 or o2 column is tied to agnd. The
+bottom plates of a column are joined by a Metal3 line under them, which
+leaves at the foot to a Metal4 bus. Only the C1 plates (a1, a2) use
+Metal2 tracks, to the left edge of the array.
 
-5.3 Wiring and ties
+5.3 Offset-exchange plates
+--------------------------
+
+The stray capacitance of b, q, o1 and o2 moves the charge balance of
+section 2, so these nets never enter a channel or the spine field. The
+offset-exchange switches form the top row, level with the top edge of
+the array, and their strips on these nets rise on Metal1 and Metal3
+straight to one Metal4 line a net, 3 um apart, above the row and the
+array. The b line is the shortest, because C1 sits in the column
+nearest the row.
+
+5.4 Wiring and ties
 -------------------
 
-The nets that hold summing-node charge in either phase (sn, b, q, o1,
-o2) are kept together in every channel, edge bus and the spine field,
-and an agnd track separates them from signals and clocks. The ties are
-ptap1 and ntap1 cells (1 um square) at both ends of every row and at
-most 15 um apart, so every N+ area outside a well is well within the
-20 um of LU.b, which the kit's deck checks.
+Ties are ptap1 and ntap1 cells (1 um square) at both ends of every row and
+at most 15 um apart, so every N+ area outside a well is well within the
+20 um of LU.b, which the kit's deck checks. Port labels are on the
+spines, on Metal3.
 
-5.4 Results
+5.5 Results
 -----------
 
-The figures below are from ``make layout``, which runs
-``signoff run signoff/integrator.toml`` on the extracted layout
-(capacitance only). The whole run took 37 s and 89 CPU-s on two
-cores.
+The figures below are from ``signoff run signoff/integrator.toml`` on
+the extracted layout (capacitance only). The whole run took 49 s and
+98 CPU-s.
 
 ====================================  =================
 Check                                 Result
 ====================================  =================
-DRC, kit deck with extra rules        0 errors
+DRC, kit deck                         0 errors
 LVS, Magic and netgen                 match
-Wiring capacitance, extracted         4,343 fF
+Wiring capacitance, extracted         2,424 fF
 Planted fault (a CA1 unit left out)   caught by LVS
 ====================================  =================
 
 The phase margin of OTA1 on the extracted integrator, worst of phase 1,
-phase 2 and the gap, is given in the following table.
+phase 2 and the gap, is given in the following table. The loop gain at
+1 kHz is 74.7 dB or more in every run. The worst loop is the gap at every
+corner except slow_cold speed 0, where it is phase 2.
 
 ==========  ========  ========
 Corner      Speed 0   Speed 1
 ==========  ========  ========
-tt          69.4 deg  72.5 deg
-slow_cold   70.3 deg  74.1 deg
-fast_hot    open      71.7 deg
+tt          61.7 deg  64.5 deg
+slow_cold   64.2 deg  66.6 deg
+fast_hot    58.8 deg  63.0 deg
 ==========  ========  ========
 
-At fast_hot and quarter bias the loop gain at 1 kHz is 54.4 dB, under
-the 60 dB that the bench asks of a defined operating point, so the row
-stays open there (the OTA gain at fast_hot is a known open item).
+The extracted margin is 3 to 5 degrees under the schematic's (section 1.3
+of the design notes), mostly from the wiring on the OTA's internal nodes.
 
-The extracted strays that bear on the transfer and on the charge balance
-are given in the following table (``signoff extract``).
+The extracted capacitance of the plates is given in the following table,
+in fF (``signoff extract``, then summed by net pair). Magic adds about
+0.55 fF a unit between the two plates of each cap_cmim beside the device
+itself, so q to out holds 71 fF of CP, o1 to sn 70 fF of CA1, o2 to agnd
+68 fF of CA2 and sn to out 21 fF of C2. These scale with the capacitors
+and move all ratios by less than 0.1 %.
 
-===========================  ==========  ===================================
-Nets                         Extracted   Effect
-===========================  ==========  ===================================
-sn to out                    18.7 fF     adds 1.0 % to C2
-o1 to out                    32.7 fF     adds about 16 fF to C2 in phase 2
-q to out                     87.9 fF     adds 1.4 % to CP
-sn to o1                     71.9 fF     adds 1.1 % to CA1
-sn to o2                     99.9 fF     adds 1.6 % to CA1 in phase 2
-o1 to everything             959 fF      Co1, 672 fF of it to agnd
-o2 to everything             443 fF      Co2
-sn or b to a1, a2, vin, vfb  2.1 fF      at most, each pair
-===========================  ==========  ===================================
+=====  =====  =====  =====  =====  =====  =====  =====  =====
+Net    Total  agnd   out    vss    q      o1     o2     sn
+=====  =====  =====  =====  =====  =====  =====  =====  =====
+b      19.1   0.0    0.2    10.5   5.4    0.0    0.0    0.6
+q      166.2  5.6    70.6   27.7   \-     0.9    31.6   24.2
+o1     138.8  6.4    0.0    28.8   0.9    \-     32.4   70.3
+o2     165.4  72.3   2.0    24.6   31.6   32.4   \-     2.4
+sn     445.4  121.4  23.8   186.7  24.2   70.3   2.4    \-
+=====  =====  =====  =====  =====  =====  =====  =====  =====
 
-The strays on o1 and o2 are far above the estimates of section 3, so the
-null of the balance moves. The balance testbench has not yet been run on
-the extracted integrator, and the drawn CA is still the 128 units of the
-schematic.
+Less the own-plate terms, the strays are 19 fF on b, 96 fF on q, 69 fF
+on o1 and 97 fF on o2, against 7, 36, 36 and 36 fF estimated in section
+3. The balance testbench has not been run on the extracted integrator,
+so the null there is not known, and the drawn CA is still the 128 units
+of the schematic. The coupling from out is 24 fF to sn (1.2 % of C2) and
+under 0.05 fF to o1.
 
 .. figure:: integrator_layout.png
 
    The drawn integrator (``make layout-plot``, from the GDS of the run
-   above): device rows on the left, spines, capacitor array on the right.
+   above): device rows on the left, spines, capacitor array on the right,
+   and the Metal4 lines of b, q, o1 and o2 along the top.
