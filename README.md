@@ -105,11 +105,16 @@ The tests:
 
 Other targets are `make tables` (device tables of the sg13_lv devices at
 each corner), `make all` (the synthesised clock controller and the
-generated stability decks), `make balance` (the CA sweep),
-`make crossings` (each block's shortest bench at the corner crossings, outside
-CI), `make rules` (the project's own LU.b and wide-metal spacing check of the
-drawn integrator) and `make signoff`. `make model`, `make datasheet`
-and `make layout` are not built yet and fail with a message.
+generated stability decks and the drawn integrator's GDS), `make balance`
+(the output offset per volt of OTA1 offset at the drawn CA, every corner and
+speed), `make headroom` (full-scale tones at slow_cold, outside CI),
+`make crossings` (each block's shortest bench at the corner crossings,
+outside CI), `make rules` (the project's own LU.b and wide-metal spacing
+check of the drawn integrator), `make signoff` and `make layout`, which
+draws the integrator and runs `signoff run signoff/integrator.toml` on it
+(DRC, LVS, extraction and the extracted stability bench). The drawing needs
+gdstk and matplotlib. `make model` and `make datasheet` are not built yet
+and fail with a message.
 
 ## Contents
 
@@ -120,6 +125,7 @@ and `make layout` are not built yet and fail with a message.
 | benches | ngspice decks and the command benches |
 | bakquad | transfer function, charge balance and measurement code |
 | scripts | synthesis, netlist conversion and generated decks |
+| layout | drawing of the integrator from the kit's PCells, and its picture |
 | tables | device and switch tables |
 | signoff | sign-off configuration, locked limits and open items |
 | doc | design notes, review table, integrator note, device tables, rule check, crossings |
