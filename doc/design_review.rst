@@ -12,7 +12,11 @@ Design review
 The architecture was reviewed before design work by reviewers who had only
 the requirements and the plan, each working concrete cases through it.
 Their findings and the fix taken for each are given in the following
-table, with the testbench or run in this project that covers it. A row that
+table, with the testbench or run in this project that covers it. Rows L1 to
+L12 come from the review of the first landing and of the plan for the
+corners and the drawn integrator. Rows V1 to V3 come from a review of the
+change to the integrator's switch network (L1, L2) by a reviewer who had
+no part in it, before the change landed. A row that
 says "pending" names a testbench that exists but whose figure is not yet met
 or not yet measured at every corner, as listed in ``signoff/pending``.
 
@@ -114,6 +118,117 @@ or not yet measured at every corner, as listed in ``signoff/pending``.
        vout at its falling edge.
      - ``notch`` bench, and the clock generator's own bench (gap from phi2
        falling to phase 1 rising, 1.7 to 2.1 ns over the corners).
+   * - L1
+     - Half-size transmission-gate dummies on sn over-cancel: +2.1 fC a
+       period is left on sn (20.8 mV at the output, tt, speed 1), -0.2 to
+       -0.34 fC without them.
+     - fatal
+     - NMOS switches on the exchange plates, two NMOS dummies on sn driven
+       by the late phase p1b, p1 rising and falling 1 ns after p1e, exchange
+       switches at 2 um and dummies at 0.96 um from the measured split of
+       each switch (the integrator note, section 6).
+     - ``injection`` bench at every corner and both speeds; ``model`` bench
+       (output_offset).
+   * - L2
+     - The offset spreads 2.4 mV sigma (whole filter) and 4.15 mV sigma
+       (integrator alone, tt, speed 0), almost all from the clock
+       generator. Capacitor arrays with m= carry one unit's mismatch.
+     - serious
+     - No complement clock on any switch of sn or the exchange plates, and
+       the dummies switch 1 ns clear of the plates' edges. One cap_cmim
+       instance a unit.
+     - ``model`` bench at every corner and both speeds; spread of the
+       integrator alone in the integrator note, section 6.
+   * - L3
+     - Notch 30.5 dB at slow_cold, speed 1, and the step fit and the tone
+       disagree by up to 33 dB.
+     - serious
+     - The tone's distance from the true notch explained the disagreement:
+       the depth is now the fitted response corrected by the tone measured
+       near the notch, shown on a known answer with ringing, a drift, a
+       harmonic and a half-sample path (``tests/test_measure.py``).
+     - ``notch`` bench at every corner and both speeds.
+   * - L4
+     - OTA gain 46 dB at fast_hot, quarter bias; no phase margin there.
+     - serious
+     - Bleed sinks, PMOS cascodes with their bulks on vdd, a tracking NMOS
+       cascode bias and a driver width switched with the bias.
+     - ``ota_ac`` (own row ota_gain, 70 dB) and ``stability`` at every
+       corner and both speeds.
+   * - L5
+     - 380 to 690 CPU-s an offset run and 930 to 1,780 CPU-s a notch bench.
+     - serious
+     - Offset over two 8-cycle windows after one cycle, fitted beside the
+       design's ringing. Notch bench of a 40-cycle step run and a 45-cycle
+       tone run.
+     - CPU seconds and points printed by each bench; runs in the design
+       notes, section 2.9.
+   * - L6
+     - No operating point of the clock generator at slow_cold without a
+       nodeset.
+     - minor
+     - Every deck that holds the clock generator gives the nodeset of the
+       state with ck low.
+     - ``balance`` and ``injection`` benches at slow_cold.
+   * - L7
+     - The analog ground window is 0.337 to 0.360 V and R4's full-scale
+       transient had not run.
+     - serious
+     - ``make headroom``: tones of 300 mVpp at fclk/91 and fclk/106 at
+       slow_cold and 1.14 V, both OTA outputs recorded.
+     - ``headroom`` bench (the design notes give its run).
+   * - L8
+     - A fault aimed at a model-bench row reruns 36 whole-filter runs.
+     - fatal (CI time)
+     - The circuit fault that moves a model figure is aimed at
+       phase_margin.
+     - CI time and its run table.
+   * - L9
+     - A 2.4 mV spread makes the six-sample mean of model less transistors
+       err by about 1.4 mV.
+     - serious
+     - Spread brought under 0.35 mV sigma (L2); the model's block benches
+       run with mismatch off.
+     - model_offset_agreement (the model is not built yet: pending).
+   * - L10
+     - LVS refuses ideal elements, and ota.sp and integrator.sp held
+       wire-estimate capacitors.
+     - serious
+     - The drawn cells' netlists hold devices only; the wire estimate of
+       OTA2's output moved to the damped integrator.
+     - ``signoff extract`` and LVS of the integrator configuration.
+   * - L11
+     - A bench of kind analog that lists the bias fails; the extracted
+       netlist has no device names to cut the loop by.
+     - serious
+     - The extracted stability bench lists only the integrator, includes
+       the schematic bias and moves every OTA1 device on out to a net of
+       its own.
+     - phase_margin of the integrator configuration.
+   * - L12
+     - CA cannot be swept in the extracted netlist.
+     - moderate
+     - The balance bench measures the gain at the drawn CA at every corner
+       and both speeds; the drawn CA follows from the schematic's slope.
+     - ``balance`` bench on the extracted integrator.
+   * - V1
+     - After the switch change the CA null moved to about 127 units: -0.14
+       mV/mV at 128 units (tt, speed 1).
+     - serious
+     - CA reset from the balance bench.
+     - ``balance`` bench at every corner and both speeds.
+   * - V2
+     - The charge left at fast_hot, speed 0 is -0.36 fC (attempt 2); it
+       depends on the OTA bias and the clock period together, and the gate
+       leakage of OTA1 and the dummies accounts for at most 0.09 fC.
+     - serious
+     - Open; its best figure and attempts are in the design notes.
+     - ``injection`` bench at fast_hot.
+   * - V3
+     - No row guards the injection, the balance or the rising lead of p1.
+     - moderate
+     - Own rows on the injection and balance benches.
+     - Those rows at every corner and both speeds.
 
 2 Checked without change
 ========================
