@@ -131,17 +131,57 @@ continuous-input notch. The unit counts are not changed yet.
 1.6 Output offset
 -----------------
 
-The whole filter shows an output offset of 19.9 mV at tt and speed 1 (one
-mismatch sample, model bench, schematic), against 3 mV. The spread between
-samples is small (0.25 mV sigma over two samples), so the offset is
-systematic. It corresponds to about 2 fC per clock period left on sn, which
-the loop returns through C1b (1 mV for each 0.1 fC).
+The whole filter showed an output offset of 19.9 to 24.3 mV (schematic,
+model bench) against 3 mV, and the undamped integrator alone left the same
+charge on sn each period: +2.3 to +3.1 fC over the corners and speeds
+(``injection`` bench, ``build/runs/inj_a0``), 1 mV of output for each
+0.1 fC. Widening each switch by 25 % in turn gave each one's share. The
+half-size transmission-gate dummies on sn gave +1.2 fC each: a dummy takes
+its charge while q and o2 are off sn, where all of it stays on C2, and
+gives it back while they are on sn, where CP takes 0.77 of it away, so it
+leaves 0.77 of its channel charge on C2 each period instead of cancelling.
+Each dummy also switched on the complement of the early phase, within tens
+of picoseconds of its own switch, so the clock generator's mismatch moved
+the charge: 4.15 mV sigma over six seeds at tt and speed 0.
 
-Attempt 1 added half-size dummies on every floating plate that later
-carries its charge into sn (b, q, o1 and o2), beside the three on sn. The
-offset rose to 24 mV (two samples, same bench), so the dummies were taken
-out again and the charge is not from those switches alone. The cause is
-open.
+The figures of the three attempts, from the injection bench on the
+integrator alone (schematic, no mismatch unless stated), are given in the
+following table as output offset (Q/C1b) in mV.
+
+=============================  ===========  ===========  ===========  ============
+Attempt                        tt 0 / 1     slow_cold    fast_hot     sigma, tt 0
+                                            0 / 1        0 / 1        (6 seeds)
+=============================  ===========  ===========  ===========  ============
+Before (TG dummies on sn)      30.8 / 25.1  28.2 / 23.0  29.4 / 25.1  4.15
+1 Dummies removed              6.4 / 1.6    5.8 / 1.4    4.5 / 0.6    3.5
+2 NMOS plates, p1b dummies     -0.9 / -0.7  0.3 / 0.2    -3.5 / -1.9  0.32
+3 2 um plates, 0.96 um dummies 0.0 / 0.2    0.7 / 0.4    -1.4 / -0.5  0.28
+3 3 um plates, 1.47 um dummies -0.2 / -0.1  0.7 / 0.5    -2.2 / -0.9
+=============================  ===========  ===========  ===========  ============
+
+Attempt 1 removed the dummies. The offset fell, but the transmission gates
+still released their NMOS and PMOS charge in an order set by the skew of
+each phase against its complement, and the spread stayed at 3.5 mV sigma.
+Attempt 2 made every switch on b, q, o1 and o2 a single NMOS, since those
+plates stay within a few mV of agnd where the NMOS alone has 0.28 V of
+overdrive at slow_cold, so no complement clock acts on them. The dummies
+on sn became NMOS driven by p1b, and p1 now rises and falls 1 ns after
+p1e, so that a dummy takes its charge 1 ns after q and o2 have left sn and
+returns it 1 ns after they have joined it, whatever the skew. The spread
+fell to 0.32 mV sigma. Attempt 3 sized the exchange switches from the
+settling that they need and the dummies from the measured split of every
+switch (the integrator note, section 6). At 2 um the plates leave the
+balance of the CA pair short of settling at slow_cold and speed 1 (+0.38
+against -0.13 mV/mV at the other corners, ``build/runs/bal_a3``), so they
+are 3 um, with dummies of 1.47 um (1.1 kohm at slow_cold).
+
+The figure still missed after the three attempts is the charge at
+fast_hot and speed 0, -0.22 fC (-2.2 mV). It depends on the OTA bias and
+the clock period together: quarter bias on the fast clock and full bias on
+the slow clock each leave about -0.35 fC in attempt 2, full bias on the
+fast clock -0.19 fC. The gate leakage of OTA1's pair and of the dummies
+(39 to 109 pA and 64 pA at fast_hot) accounts for at most 0.09 fC of it.
+The cause is open, and output_offset stays in ``signoff/pending``.
 
 2 Benches and simulation
 ========================
