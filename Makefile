@@ -53,7 +53,7 @@ balance: all
 
 # full-scale tones at slow_cold and 1.14 V, both OTA outputs, outside CI
 headroom: all
-	signoff sim $(CONFIG) headroom --corner slow_cold --at speed=0,1 -j 2 --out build/headroom
+	signoff sim $(CONFIG) headroom --corner slow_cold --at speed=0,1 --at ratio=91,106 -j 4 --out build/headroom
 
 # shortest block benches at the corner crossings, outside CI
 crossings: all

@@ -53,6 +53,23 @@ def poles(caps=COUNTS):
     return omega / (2 * np.pi), omega / (-2 * s.real)
 
 
+def continuous_response(f_over_fclk, caps=COUNTS):
+    """H at the end of phase 2 for a continuous tone, which the unswitched
+    Ci also applies at the end of phase 1, half a period earlier:
+
+        Vout_h (D + Ce) = D z^-1 Vout + Cb z^-1 V1 - Ci (z^-1/2 - z^-1) Vin
+        Vout            = Vout_h - (Ci / D) (1 - z^-1/2) Vin
+        V1 (1 - z^-1)   = -(C1a/C2) Vin - (C1b/C2) Vout
+    """
+    z = np.exp(2j * np.pi * np.asarray(f_over_fclk, dtype=float))
+    delay, half = 1 / z, 1 / np.sqrt(z)
+    a1, b1 = caps["C1a"] / caps["C2"], caps["C1b"] / caps["C2"]
+    d, ce, ci, cb = caps["D"], caps["Ce"], caps["Ci"], caps["Cb"]
+    left = d + ce - d * delay + cb * delay * b1 / (1 - delay)
+    right = -cb * delay * a1 / (1 - delay) - ci * (half - delay) - (d + ce) * ci * (1 - half) / d
+    return right / left
+
+
 def dc_gain(caps=COUNTS):
     return float(response(0.0, caps).real)
 

@@ -72,27 +72,19 @@ def fit_second_order(u, y):
     return np.array([b0, b1, b2]), np.array([1.0, a1, a2])
 
 
-def fit_half_sample(u, uh, y, drift=False, tones=()):
+def fit_half_sample(u, uh, y):
     """Second-order fit of a sampled-data stage whose input also acts at the
     half period: uh[n] is the input at the end of the phase before sample n.
-    y[n] + a1 y[n-1] + a2 y[n-2] = b0 u[n] + b1 u[n-1] + b2 u[n-2] + h0 uh[n] + h1 uh[n-1] + c (+ d n) (+ tones),
-    where d n takes up a slow drift of the output when asked for, and a
-    sine and cosine at each of tones (cycles per sample) take up output
-    tones that the input does not explain, such as its harmonics.
+    y[n] + a1 y[n-1] + a2 y[n-2] = b0 u[n] + b1 u[n-1] + b2 u[n-2] + h0 uh[n] + h1 uh[n-1] + c.
     Returns (b0, b1, b2), (h0, h1) and (1, a1, a2)."""
     u, uh, y = _series(u, uh, y)
     if u.size < 16:
         raise MeasureError("a half-sample fit needs sixteen or more samples")
     columns = [-y[1:-1], -y[:-2], u[2:], u[1:-1], u[:-2], uh[2:], uh[1:-1], np.ones(u.size - 2)]
-    n = np.arange(u.size - 2, dtype=float)
-    if drift:
-        columns.append(n)
-    for frequency in tones:
-        columns += [np.cos(2 * np.pi * frequency * n), np.sin(2 * np.pi * frequency * n)]
     rows = np.column_stack(columns)
     if np.linalg.matrix_rank(rows) < rows.shape[1]:
         raise MeasureError("the input does not tell the sample and half-sample paths apart")
-    (a1, a2, b0, b1, b2, h0, h1, *_), *_ = np.linalg.lstsq(rows, y[2:], rcond=None)
+    (a1, a2, b0, b1, b2, h0, h1, _), *_ = np.linalg.lstsq(rows, y[2:], rcond=None)
     return np.array([b0, b1, b2]), np.array([h0, h1]), np.array([1.0, a1, a2])
 
 

@@ -40,3 +40,12 @@ def test_product_unit_counts():
 def test_swapped_input_branches_move_the_dc_gain():
     caps = dict(COUNTS, C1a=COUNTS["C1a"] * 2)
     assert biquad.dc_gain(caps) == pytest.approx(-2.0)
+
+
+def test_continuous_response_matches_the_phase_equations():
+    from bakquad import measure
+    notch = measure.response_notch(biquad.continuous_response, 1 / 75.3)
+    assert 1 / notch == pytest.approx(75.78, abs=0.02)
+    assert biquad.continuous_response(1e-7) == pytest.approx(-1.0, abs=1e-5)
+    # the sampled-data numerator alone puts the notch at fclk/75.33
+    assert abs(1 / notch - 1 / biquad.notch()) > 0.3

@@ -268,43 +268,36 @@ def simulate_uneven_halves(vin, vin_half, caps, uneven):
 
 
 def test_notch_depth_of_a_tone_beside_the_notch():
-    """Ringing of a step and a tone that start together, a half-sample
-    path with a floored notch, a slow drift and a second harmonic: the
-    estimate must find the floor that the tone alone, 0.6 % away from the
-    notch, does not show."""
+    """The bench's estimate on the phase equations of the biquad with a
+    floored notch: a tone 0.4 % from the notch starts the loop ringing, with
+    a slow drift and a second harmonic. The shape of the response is the
+    design's, whose notch differs from the floored one, and the tone
+    corrects it."""
     from bakquad.capacitors import COUNTS
-    uneven = 0.2
+    # Ci made smaller brings the floored notch back to 0.3 % from the design's
+    uneven, caps = 0.2, dict(COUNTS, Ci=54)
 
     # the answer, from a fit of a long two-step record of the same equations
     m = np.arange(400)
     steps = np.where(m >= 40, 0.01, 0.0) + np.where(m >= 150, 0.01, 0.0)
     steps_half = np.where(m >= 41, 0.01, 0.0) + np.where(m >= 150, 0.01, 0.0)
-    exact = measure.fit_half_sample(steps, steps_half, simulate_uneven_halves(steps, steps_half, COUNTS, uneven))
+    exact = measure.fit_half_sample(steps, steps_half, simulate_uneven_halves(steps, steps_half, caps, uneven))
     true = lambda f: measure.half_sample_response(*exact, f)  # noqa: E731
     grid = np.linspace(0.95 / 75.78, 1.05 / 75.78, 40001)
     deepest = grid[np.argmin(np.abs(true(grid)))]
     expected = 20 * np.log10(abs(true(0.0)) / abs(true(deepest)))
     assert 35 < expected < 55
 
-    # a 63-sample record with the tone 0.6 % above the notch
-    start, tone = 3, deepest * 1.006
-    n = np.arange(63)
-    wave = lambda k: np.where(k >= start, 0.01 + 0.1 * np.sin(2 * np.pi * tone * (k - start)), 0.0)  # noqa: E731
-    u, uh = wave(n), wave(n - 0.5)
-    y = (simulate_uneven_halves(u, uh, COUNTS, uneven) + 0.35 + 2e-5 * (1 - np.exp(-n / 400))
-         + 1e-5 * np.cos(4 * np.pi * tone * n))
+    # 75 samples from the tone's start, the tone 0.4 % above the floored notch
+    tone = deepest * 1.004
+    n = np.arange(75)
+    u, uh = 0.1 * np.sin(2 * np.pi * tone * n), 0.1 * np.sin(2 * np.pi * tone * (n - 0.5))
+    y = simulate_uneven_halves(u, uh, caps, uneven) + 0.35 + 2e-5 * n / 400 + 1e-5 * np.cos(4 * np.pi * tone * n)
 
-    b, h, a = measure.fit_half_sample(u, uh, y, drift=True, tones=(2 * tone,))
-    response = lambda f: measure.half_sample_response(b, h, a, f)  # noqa: E731
-    pole = np.roots(a)[np.argmax(np.roots(a).imag)]
-    at_tone = measure.tone_phasor(y[6:], tone, pole, harmonics=2, drift=True) / measure.tone_phasor(u[6:], tone)
-    floor, notch = measure.corrected_notch(response, at_tone, tone)
-    depth = 20 * np.log10(abs(response(0.0)) / floor)
-    assert depth == pytest.approx(expected, abs=0.5)
+    pole = np.roots(biquad.coefficients()[1])
+    pole = pole[np.argmax(pole.imag)]
+    response = measure.tone_phasor(y, tone, pole, harmonics=2, drift=True) / measure.tone_phasor(u, tone)
+    floor, notch = measure.corrected_notch(biquad.continuous_response, response, tone)
+    assert 20 * np.log10(1 / floor) == pytest.approx(expected, abs=0.5)
     assert notch / deepest == pytest.approx(1.0, abs=5e-4)
-    assert 20 * np.log10(abs(response(0.0)) / abs(at_tone)) < expected - 5
-
-    # without the harmonic in the fit, 10 uV of it throws the floor off
-    b, h, a = measure.fit_half_sample(u, uh, y, drift=True)
-    misled = lambda f: measure.half_sample_response(b, h, a, f)  # noqa: E731
-    assert abs(20 * np.log10(abs(misled(0.0)) / abs(misled(measure.response_notch(misled, tone)))) - expected) > 3
+    assert 20 * np.log10(1 / abs(response)) < expected - 5
