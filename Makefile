@@ -12,7 +12,7 @@ speed      := $(speed_$(SPEED))
 
 .PHONY: all clkctl benches tables typical balance headroom rules crossings test signoff model datasheet layout layout-plot clean
 
-all: clkctl benches build/layout/integrator.gds
+all: clkctl benches build/layout/integrator.gds build/extracted/integrator_merged.spice
 
 # ----------------------------------------------------------------------
 # Generated views
@@ -36,6 +36,12 @@ benches: build/benches/stability/integrator_phase1.sp
 # Drawn integrator, with the kit's PCells run in KLayout's Python
 build/layout/integrator.gds: layout/integrator.py layout/pcells.py
 	$(PYTHON) layout/integrator.py $@
+
+# Magic's extraction of the drawn integrator with each multi-finger
+# transistor merged back into one device, for the whole-filter benches
+build/extracted/integrator_merged.spice: build/layout/integrator.gds scripts/merge_fingers.py circuits/integrator.sp
+	signoff extract signoff/integrator.toml integrator
+	$(PYTHON) scripts/merge_fingers.py build/extracted/integrator.spice $@
 
 # ----------------------------------------------------------------------
 # Runs

@@ -30,8 +30,10 @@ CA2 (agnd to o2), plate o2    sn              o1
 ============================  ==============  ==============
 
 The switches on sn, agnd and the o1 to o2 link open on the early phases.
-Each switch on sn has a half-size transmission-gate dummy driven in
-antiphase.
+Those of b, q, o1 and o2 are single NMOS devices (``nswitch``), since the
+plates stay within a few mV of agnd. The signal switches of the A plates
+are transmission gates. Two NMOS dummies on sn, driven by p1b, offset the
+charge of the q and o2 switches (section 6).
 
 2 Charge balance
 ================
@@ -287,3 +289,87 @@ under 0.05 fF to o1.
    The drawn integrator (``make layout-plot``, from the GDS of the run
    above): device rows on the left, spines, capacitor array on the right,
    and the Metal4 lines of b, q, o1 and o2 along the top.
+
+
+6 Charge injection and offset budget
+====================================
+
+Each switch that opens or closes on sn, or on a plate that later joins sn,
+moves channel and overlap charge. The charge reaches C2 in full while q and
+o2 are off sn, and C2 / (C2 + CP) = 0.232 of it while they are on sn, since
+CP takes the rest away when q leaves. A switch on a plate therefore leaves
+part of its charge on C2 each period, and a dummy on sn that takes its
+charge 1 ns after q and o2 have left sn (p1 falling) and returns it 1 ns
+after they have joined it (p1 rising) leaves 0.77 of its own charge with
+the opposite sign. The dummies are sized so that the two cancel.
+
+The share of each switch was measured on the integrator alone (injection
+bench, schematic, tt, speed 1, no mismatch) by widening that switch by
+25 % and scaling the change by four. The shares are given in the following
+table, with the total that the bench reads (Q, and Q / C1b at the output).
+
+=========================  =========  =================================
+Switch                     Width      Charge left on C2 a period (fC)
+=========================  =========  =================================
+xsq (q to sn)              3 um       +1.35
+xrq (q to agnd)            3 um       +0.61
+xso2 (o2 to sn)            3 um       +2.67
+xro1 (o1 to agnd)          3 um       +1.30
+xsm (o1 to o2)             3 um       -1.98
+xsb (b to sn)              0.3 um     -0.44
+xrb (b to agnd)            0.3 um     +0.42
+xdq, xdo2 (dummies)        1.47 um    -1.91 each
+xra1, xra2 (A plates)      TG 0.5 um  -0.18 both
+xsa1, xsa2 (A plates)      TG 1 um    0.00 both
+Sum of the shares                     -0.08
+Measured total                        -0.007 (-0.07 mV)
+=========================  =========  =================================
+
+The measured total at each corner and speed is given in section 1.6 of the
+design notes: -0.2 to +0.7 mV, except -2.2 mV at fast_hot and speed 0.
+The dummies were sized from the shares at tt (0.96 of half their switches'
+width), and the shares of every switch scale alike over the corners (0.82
+at slow_cold, 1.24 at fast_hot with 4 um switches), so that the sum stays
+small without a trim per corner.
+
+The spread over six mismatch seeds (tt, speed 0, schematic) and its sources,
+found by switching the kit's mismatch off (mm_ok = 0) in one block at a
+time (scripted runs of the injection deck on the cells of
+``build/runs/ib_a4``), are given in the following table.
+
+===========================  ===============  ==========
+Mismatch on                  Mean (mV)        Sigma (mV)
+===========================  ===============  ==========
+Every block                  -0.17            0.32
+All but the clock generator  +0.01            0.35
+All but the switches         -0.20            0.18
+All but the OTAs             -0.19            0.11
+All but the capacitors       -0.25            0.61
+===========================  ===============  ==========
+
+With six seeds a sigma is known to about 30 %, so only the large steps
+count. The clock generator no longer sets the spread (4.15 mV sigma before
+the change). The largest part comes with OTA1's offset through the balance
+gain (-0.14 mV/mV at 128 units on the schematic), and the switches' own
+mismatch gives most of the rest. Without the capacitors' mismatch one seed
+read -1.38 mV, which six seeds cannot resolve.
+
+The budget for |mean| + 3 sigma of 3 mV at the output is given in the
+following table against the schematic's figures.
+
+===================================  ==========  ==============================
+Part                                 Budget      Schematic
+===================================  ==========  ==============================
+Charge left on sn, systematic        0.8 mV      -0.2 to +0.7 mV, -2.2 mV at
+                                                 fast_hot and speed 0
+Its mismatch, 3 sigma                0.6 mV      0.5 mV (switches)
+OTA1 offset through the balance,     0.5 mV      0.3 mV at 0.14 mV/mV
+3 sigma                                          (2 mV offset sigma)
+Finite gain                          0.2 mV      not measured apart
+Margin                               0.9 mV
+===================================  ==========  ==============================
+
+The drawn integrator adds wiring coupling from the clocks to sn and the
+plates, which the schematic does not have, and its figures are in
+section 5.
+
