@@ -12,7 +12,10 @@ from bakquad import biquad, deck
 # typical value, with its design value at each corner
 BIAS_NODE = "xbias.nr"
 BIAS_OHMS = 19.4e3
-BIAS_DESIGN_A = {"tt": 4.964e-6, "slow_cold": 3.826e-6, "fast_hot": 6.478e-6}
+BIAS_DESIGN_A = {"tt": 4.964e-6, "slow_cold": 3.826e-6, "fast_hot": 6.478e-6,
+                 # corner crossings, outside CI (benches/crossings.toml)
+                 "slow_hot_low": 5.716e-6, "slow_cold_high": 3.995e-6, "fast_hot_low": 6.274e-6,
+                 "fast_slow_passives": 6.201e-6, "slow_fast_passives": 3.988e-6}
 BIAS_TOLERANCE = 0.20
 
 

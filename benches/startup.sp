@@ -31,11 +31,19 @@ xota2  agnd   out2   out2 vbp  vbn  full fullb vdd 0 ota
 cl1    out1   0      1p
 cl2    out2   0      1p
 
+* ------------------------------------------------------------------
+* Reference: a second bias on a steady supply, held in its conducting
+* state by a nodeset, whose current is the design current of the corner
+* ------------------------------------------------------------------
+vdref  vddref 0      {vdd}
+xbref  vbpref vbnref vddref 0 bias
+.nodeset v(vbnref)=0.35 v(vbpref)=0.6
+
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save time v(vdd) v(xbias.nr)
+save time v(vdd) v(xbias.nr) v(xbref.nr)
 
 set worst = 0
 set ramps  = ( 1e-6 10e-6 1e-3 2e-6 )
@@ -52,15 +60,8 @@ foreach k 1 2 3 4
   reset
   tran $&st $&tstop 0 $&st
 
-* Design current of this corner, picked by the final supply
-  let vend = v(vdd)[length(v(vdd)) - 1]
-  let ides = 4.964e-6
-  if vend < 1.17
-    let ides = 3.826e-6
-  end
-  if vend > 1.23
-    let ides = 6.478e-6
-  end
+* Design current of this corner, from the reference bias
+  let ides = v(xbref.nr)[0]/19.4e3
 
 * Last entry into the +/-5 % band, from the last sample outside it
 * A meas that finds no crossing would void the run, so the time is

@@ -261,6 +261,73 @@ never entered its band, which voided the run. The bench takes the last time
 outside the band from the samples and prints 1e6 us when the current never
 settles.
 
+2.9 Simulation cost
+-------------------
+
+A whole-filter run spends its time points at the clock edges (about 400 a
+filter cycle at each edge, in steps of 2 to 10 ps while the switches and
+the clock generator move), so the cost follows the cycles simulated. The
+offset run now fits a constant beside the design's ringing over two windows
+of 8 cycles after one, where it took two windows of 30 after five. The
+notch bench is one tone run of 78 cycles, where it was a step run of 90 and
+a tone run of 110 (section 2.10). The runs on the same netlist (the first
+landing's, tt, speed 1, schematic) are given in the following table. The
+CPU seconds are from a machine that carried other runs, so they read high
+against the first landing's (246 s, 677 s on a quieter machine).
+
+=====================  ==========================  ============================
+Run                    Before                      After
+=====================  ==========================  ============================
+Offset, sample 1       24.094 mV, 246 s, 110,279   24.048 mV, 118 s, 47,148
+                       points                      points
+Offset, sample 2       windows 0.063 mV apart      25.412 mV, 116 s, 46,702
+                       (failed; 25.370 mV)         points
+Notch                  50.6 dB step fit, 38.0 dB   55.5 dB, -0.446 %, 353 s,
+                       tone, -0.114 %, 677 s,      125,922 points
+                       309,010 points
+Notch, the new                                     54.4 dB, -0.502 % from the
+estimate on the                                    110-cycle tone run before
+longer tone run
+=====================  ==========================  ============================
+
+The offset moves by 0.05 mV or less. The notch estimate of the 78-cycle run
+differs by 1.2 dB and 0.06 % from the same estimate on the 110-cycle run
+at this 54 dB floor, where 1 dB is 20 uV of the 100 mV tone; the 0.5 dB
+aim is not shown at a floor this deep. Each bench prints cpu_s and points.
+
+The drawn integrator, as Magic extracts it, holds each finger of a
+transistor as a device of its own (206 against 56), which made a
+whole-filter run cost 2.35 times as much a point (894 CPU-s for the notch
+bench at tt, speed 1). The whole-filter benches therefore run Magic's
+netlist with the fingers of each transistor merged into one device, except
+the clocked switches (``scripts/merge_fingers.py``). On the integrator
+alone it left the charge on sn unchanged (-1.590 against -1.591 fC, tt,
+speed 1) in 45 CPU-s against 104. Merging the two dummies on sn, which
+share all their nets, moved the charge by 0.5 fC, so the switches stay
+finger by finger.
+
+2.10 Notch estimate
+-------------------
+
+The first notch bench fitted a second-order model with a half-sample path
+to a step run and put a tone at the fitted notch, and the two estimates
+disagreed by up to 33 dB. Splitting the tone's measured response into its
+part along the response's slope and its part across it showed the cause:
+the fitted notch lay 0.36 % from the true one (tt, speed 1), where a notch
+with a 55 dB floor reads 38 dB, so the tone measured the slope and not the
+floor. The step fit itself was biased too: on one netlist it read 36.6 dB
+where a 110-cycle tone read 56.8 dB, and on records of 40 to 60 cycles its
+DC gain came out 3 to 5 % low. The step run was dropped. The tone now
+runs at the design's notch for a continuous input (fclk/75.78), its phasor
+is fitted beside the ringing of the design's poles, and the difference
+between it and the design's response at the tone is taken as constant
+across the notch, so that the least corrected response is the floor.
+``tests/test_measure.py`` holds a known answer for it with ringing, a
+drift, a second harmonic, a half-sample path and a notch moved 0.3 % from
+the design's. The bench prints the raw tone depth beside it. A tone record
+of 45 cycles read 32 to 34 dB where 75 to 107 cycles read 53 to 55 dB, so
+the run keeps 75 cycles after the tone's start.
+
 3 Logic
 =======
 
