@@ -155,6 +155,7 @@ BUS_W     = 0.5
 LINE_W    = 0.26     # Metal1 terminal lines
 TAP_EVERY = 15.0     # most row length between two ties
 ROW_WIDTH = 70.0     # longer rows are folded
+LEFT_GAP  = 1.2      # rows' left end to the vss shield spine
 
 # Nets that hold summing-node charge in one phase or the other. A wire
 # beside one of them that carries a signal or a clock moves charge into
@@ -162,6 +163,13 @@ ROW_WIDTH = 70.0     # longer rows are folded
 # and an agnd track stands between them and the rest.
 FAMILY = ["sn", "b", "q", "o2", "o1"]
 QUIET  = {"agnd", "vss", "vdd", "ref", "vbp"}
+
+# Clocks. Their spines stand on the left of the rows, so that their
+# tracks never cross the spine field, and in every channel they lie
+# between vss shields. Wiring from a clock to sn, to a plate, or to agnd,
+# vin and vfb (whose edges the plates sample) leaves charge on sn each
+# period, about 1 fC per fF.
+CLOCKS = ["p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb"]
 
 # OTA1's folding nodes. Coupling between them adds a pole-zero pair that
 # cost several degrees of margin in the gap, so they are kept apart.
@@ -288,11 +296,13 @@ class Element:
         return max([self.y1] + [shape[4] for shape in self.extra])
 
 
-def mos(cells, kind, w, l, ng, up, down, gate):
-    """Even strips go up, odd strips and the gate go down. Strips on a
-    DIRECT net go up whatever their place and are listed apart, with the
-    side of their riser. The gate fingers are joined by a poly bar below
-    the device, contacted at its left end."""
+def mos(cells, kind, w, l, ng, up, down, gate, rise=False):
+    """Even strips go up, odd strips and the gate go down. With rise, as
+    for a switch on a clock, every strip goes up and the channel below
+    holds the clocks alone. Strips on a DIRECT net go up whatever their
+    place and are listed apart, with the side of their riser. The gate
+    fingers are joined by a poly bar below the device, contacted at its
+    left end."""
     element = Element(cells[mos_name(kind, w, l, ng)])
     strips = [b for b in boxes(element.cell, METAL[1]) if b[1] >= -0.01]
     fingers = [b for b in boxes(element.cell, GATPOLY)]
@@ -302,8 +312,10 @@ def mos(cells, kind, w, l, ng, up, down, gate):
         net = up if i % 2 == 0 else down
         if net in DIRECT:
             element.direct.append(((x0 + x1) / 2, y1, -JOG if i % 2 == 0 else JOG, net))
+        elif rise or i % 2 == 0:
+            element.terminals.append(((x0 + x1) / 2, y1, 1, net))
         else:
-            element.terminals.append(((x0 + x1) / 2, y1 if i % 2 == 0 else y0, 1 if i % 2 == 0 else -1, net))
+            element.terminals.append(((x0 + x1) / 2, y0, -1, net))
 
     bar_top = fingers[0][1] + 0.01
     bar_bottom = bar_top - 0.33
@@ -345,6 +357,7 @@ class Stack:
         self.y = 0.0
         self.tracks = []        # (net, y, x from)
         self.landings = []      # (net, x, y) where a DIRECT riser starts
+        self.leftward = set()   # (net, y) of vss shields, to the left spine
         self.right = 0.0
 
     def row(self, elements, nwell=False, gap=1.2):
@@ -365,14 +378,28 @@ class Stack:
             x = ox + element.right + gap
         bottom = min(e.bottom for e in elements)
         base = self.y + len(below) * TRACK + 1.0 - bottom
-        ys_below = {net: base + bottom - 0.6 - i * TRACK for i, net in enumerate(below)}
         top = max(e.top_edge for e in elements)
-        ys_above = {net: base + top + 0.6 + i * TRACK for i, net in enumerate(above)}
+        slots_below = [(net, base + bottom - 0.6 - i * TRACK) for i, net in enumerate(below)]
+        slots_above = [(net, base + top + 0.6 + i * TRACK) for i, net in enumerate(above)]
+        ys_below, ys_above = {}, {}
+        for slots, ys in ((slots_below, ys_below), (slots_above, ys_above)):
+            for net, y in slots:
+                ys.setdefault(net, y)
 
-        # shield tracks, tied to agnd from the row's left end
-        for net, ys, lines in (("agnd", ys_below, down), ("agnd", ys_above, up)):
-            if net in ys and net not in lines:
-                self.tracks.append((net, ys[net], placed[0][1] + placed[0][0].left))
+        # Shield tracks. An agnd shield is tied from the row's left end.
+        # A vss shield beside clocks runs from the left vss spine to the
+        # row's right end, past the whole length of the clock tracks.
+        row_left = placed[0][1] + placed[0][0].left
+        row_right = placed[-1][1] + placed[-1][0].right
+        for slots, ys, lines in ((slots_below, ys_below, down), (slots_above, ys_above, up)):
+            for net, y in slots:
+                if net in lines and ys[net] == y:
+                    continue
+                if net == "vss" and any(n in CLOCKS for n, _ in slots):
+                    self.tracks.append((net, y, row_right))
+                    self.leftward.add((net, y))
+                else:
+                    self.tracks.append((net, y, row_left))
 
         for element, ox in placed:
             self.drawing.top.add(gdstk.Reference(element.cell, (ox, base)))
@@ -415,27 +442,46 @@ class Stack:
         return placed, base
 
     def spines(self, x0, extra):
-        """Metal3 spines from x0, one a net, reaching every track and
-        every (net, y) in extra; returns the x of each net."""
+        """Metal3 spines, one a net, reaching every track and every
+        (net, y) in extra: the clocks' and a vss shield on the left of the
+        rows, the rest in a field from x0. Returns the x of each net."""
         points = {}
         for net, y, _ in self.tracks:
             points.setdefault(net, []).append(y)
         for net, y in extra:
             points.setdefault(net, []).append(y)
-        order = ["vss"] + ordered(sorted(set(points) - {"vss"}))
+        order = ["vss"] + ordered(sorted(set(points) - {"vss"} - set(CLOCKS)))
         xs = {net: x0 + i * SPINE for i, net in enumerate(order)}
+        shield = -LEFT_GAP
+        left = [net for net in CLOCKS if net in points]
+        xs.update({net: shield - (i + 1) * SPINE for i, net in enumerate(left)})
         d = self.drawing
         for net, ys in points.items():
             d.box(METAL[3], xs[net] - SPINE_W / 2, min(ys) - 0.3, xs[net] + SPINE_W / 2, max(ys) + 0.3)
+        shield_ys = [y for net in left for y in points[net]] + [y for _, y in self.leftward]
+        low, high = min(shield_ys), max(shield_ys)
+        d.box(METAL[3], shield - SPINE_W / 2, low - 0.3, shield + SPINE_W / 2, high + 0.3)
 
-        # tracks run from their first terminal to their spine
+        # Tracks run from their first terminal to their spine, a clock's
+        # from its last terminal to its spine on the left. vss tracks that
+        # pass the left spine join it.
         spans = {}
         for net, y, x in self.tracks:
-            low = spans.get((net, y), x)
-            spans[(net, y)] = min(low, x)
-        for (net, y), x in spans.items():
-            d.box(METAL[2], x - 0.25, y - TRACK_W / 2, xs[net] + 0.25, y + TRACK_W / 2)
-            d.square(VIA[2], xs[net], y, VIA_SIDE[2])
+            first, last = spans.get((net, y), (x, x))
+            spans[(net, y)] = (min(first, x), max(last, x))
+        for (net, y), (first, last) in spans.items():
+            if net in CLOCKS:
+                d.box(METAL[2], xs[net] - 0.25, y - TRACK_W / 2, last + 0.25, y + TRACK_W / 2)
+                d.square(VIA[2], xs[net], y, VIA_SIDE[2])
+            elif (net, y) in self.leftward:
+                d.box(METAL[2], shield - 0.25, y - TRACK_W / 2, last + 0.25, y + TRACK_W / 2)
+                d.square(VIA[2], shield, y, VIA_SIDE[2])
+            else:
+                start = shield if net == "vss" and low <= y <= high else first
+                d.box(METAL[2], start - 0.25, y - TRACK_W / 2, xs[net] + 0.25, y + TRACK_W / 2)
+                d.square(VIA[2], xs[net], y, VIA_SIDE[2])
+                if start == shield:
+                    d.square(VIA[2], shield, y, VIA_SIDE[2])
         return xs
 
 
@@ -454,8 +500,15 @@ def with_ties(elements, kind, net, body=None):
 
 
 def ordered(nets):
-    """Nets in track order: the summing-node family, agnd, the rest."""
+    """Nets in track order: the summing-node family, agnd, the rest, and
+    last the clocks between two vss shields. Magic couples two Metal2
+    tracks up to 8 um apart across a row of devices, so the inner shield
+    is drawn even when the clocks are alone in their channel."""
     nets = list(nets)
+    clocks = [net for net in nets if net in CLOCKS]
+    if clocks:
+        inner = ordered([net for net in nets if net not in CLOCKS and net != "vss"])
+        return inner + ["vss"] + clocks + ["vss"]
     family = [net for net in FAMILY if net in nets]
     rest = [net for net in nets if net not in FAMILY and net != "agnd"]
     noisy = [net for net in rest if net not in QUIET]
@@ -675,8 +728,8 @@ def main():
     stack = Stack(d)
 
     # input-branch transmission gates: one nmos row and one pmos row
-    nmos = [mos(CELLS, "n", w, l, 1, a, b, on) for _, a, b, on, _, w, l in GATES]
-    pmos = [mos(CELLS, "p", 2 * w, l, 1, a, b, onb) for _, a, b, _, onb, w, l in GATES]
+    nmos = [mos(CELLS, "n", w, l, 1, a, b, on, rise=True) for _, a, b, on, _, w, l in GATES]
+    pmos = [mos(CELLS, "p", 2 * w, l, 1, a, b, onb, rise=True) for _, a, b, _, onb, w, l in GATES]
     for element in pmos:
         element.body = "vdd"
     stack.row(with_ties(nmos, "p", "vss"))
@@ -716,7 +769,7 @@ def main():
 
     # Offset-exchange switches on top, b's switches at the right end
     # nearest C1
-    exchange = [mos(CELLS, "n", w, l, 1, a, b, on) for _, a, b, on, w, l in NSWITCHES]
+    exchange = [mos(CELLS, "n", w, l, 1, a, b, on, rise=True) for _, a, b, on, w, l in NSWITCHES]
     stack.row(with_ties(exchange, "p", "vss"), gap=2.0)
 
     # capacitor array to the right of the spines, its top edge level with
@@ -725,6 +778,7 @@ def main():
     cells = array_map(rows, columns)
     spine_x0 = stack.right + 2.0
     nets = sorted({net for net, *_ in stack.tracks} | set(PORTS) | {c[3] for c in CAPACITORS} | {"vss", "sn"})
+    nets = [net for net in nets if net not in CLOCKS]
     array_x0 = spine_x0 + len(nets) * SPINE + 4.0 + PLATE
     array_y0 = stack.y - UNIT - EXIT - 1.0
     points = draw_array(d, cells, array_x0, array_y0, rows, columns)
