@@ -16,7 +16,7 @@ COUNTS = {
     "C1b": 2,   # vout fed back into the undamped integrator
     "C2": 39,   # undamped integrating capacitor
     "CP": 129,  # offset-exchange capacitor on the undamped output
-    "CA": 128,  # each of the CA1, CA2 pair, at the null of the balance bench
+    "CA": 133,  # each of the CA1, CA2 pair, at the null of the balance bench
     "D": 83,    # damped integrating capacitor
     "Cb": 8,    # v1 into the damped integrator
     "Ce": 2,    # damping

@@ -21,8 +21,8 @@ CAPACITORS = [
     ("c1a", 2,   "b",  "a1"),
     ("c1b", 2,   "b",  "a2"),
     ("cp",  129, "q",  "out"),
-    ("ca1", 128, "o1", "sn"),
-    ("ca2", 128, "o2", "agnd"),
+    ("ca1", 133, "o1", "sn"),
+    ("ca2", 133, "o2", "agnd"),
 ]
 
 # Transmission gates: name, a, b, on, onb, nmos w, l (pmos is 2 w)
@@ -713,7 +713,7 @@ def draw_array(d, cells, x0, y0, rows, columns):
 def main():
     parser = argparse.ArgumentParser(description="Draw the integrator cell.")
     parser.add_argument("out", type=Path, nargs="?", default=ROOT / "build/layout/integrator.gds")
-    parser.add_argument("--rows", type=int, default=22)
+    parser.add_argument("--rows", type=int, default=23)
     parser.add_argument("--columns", type=int, default=20)
     parser.add_argument("--map", action="store_true", help="print the array map and stop")
     args = parser.parse_args()
