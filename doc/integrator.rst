@@ -79,17 +79,23 @@ sample in phase 2 with no step.
 
 With the unit of 50.86 fF (5.77 um square, area and perimeter), C1 = 4,
 C2 = 39 and CP = 129 units, the balance without strays is 126.7 units. The
-stray estimates in the following table move it to 128.2 units. The drawn
-value is 128 units, for each of CA1 and CA2, the null that the balance
-testbench finds (section 4).
+stray estimates in the following table move it to 128.2 units, and the
+extracted wiring of the drawing (section 5.6) to 130.2 units. The drawn
+value is 133 units, for each of CA1 and CA2, set from the balance
+testbench on the extracted integrator (section 4). The charge model does
+not account for the last 3 units.
 
-=========  ===========  ==========================================
-Stray      Estimate     Made of
-=========  ===========  ==========================================
-Cs         7 fF         wire estimate and two 0.3 um switches
-Cq         36 fF        wire estimate and two 4 um switches
-Co1, Co2   36 fF each   wire estimate and two 4 um switches
-=========  ===========  ==========================================
+=========  ===========  ===========  ====================================
+Stray      Estimate     Extracted    Made of
+=========  ===========  ===========  ====================================
+Cs         7 fF         20 fF        wiring and two 0.3 um switches
+Cq         36 fF        95 fF        wiring and two 3 um switches
+Co1        36 fF        69 fF        wiring and two 3 um switches
+Co2        36 fF        96 fF        wiring and two 3 um switches
+=========  ===========  ===========  ====================================
+
+The extracted column holds the wiring alone, less each plate's own
+capacitor, and the switches add their junctions in simulation.
 
 A residual drift d per cycle makes the filter output return it through
 C1b, so the output moves by d C2 / C1b. From the model, each 1 % of CA
@@ -125,7 +131,31 @@ Output offset per mV of OTA1 offset, 134    -0.84 mV/mV
 ==========================================  ===============
 
 The slope, 0.135 mV/mV per unit, is 0.17 mV/mV per % of CA, as the charge
-model predicts. Other corners and speed 0 have not been run.
+model predicts. Other corners and speed 0 were not run on the schematic.
+
+On the extracted integrator CA cannot be swept, so the gain was measured
+at the drawn count and converted to units with the slope above. With the
+clock wiring of section 5.4, 128 units read 0.624 mV/mV at tt and speed 1
+(null 132.6 units), and CA was redrawn at 133 units. The runs at 133 units
+(``make balance``) are given in the following table.
+
+==========  ======  ============  ============  ==========
+Corner      Speed   Gain (mV/mV)  Null (units)  CPU
+==========  ======  ============  ============  ==========
+tt          1       -0.028        132.8         206 s
+tt          0       +0.005        133.0         258 s
+slow_cold   1       +0.133        134.0         181 s
+slow_cold   0       -0.073        132.5         253 s
+fast_hot    1       +0.054        133.4         160 s
+fast_hot    0       +0.108        133.8         200 s
+==========  ======  ============  ============  ==========
+
+The nulls spread over 1.5 units, so no whole count meets 0.05 mV/mV at
+every corner and speed. 133 units gives the lowest worst case (0.133 mV/mV
+at slow_cold and speed 1), where 134 units would give 0.208 mV/mV at
+slow_cold and speed 0. The spread follows the speed at slow_cold, which
+points at the settling of the offset-exchange switches there rather than at
+the count.
 
 5 Drawing
 =========
@@ -174,8 +204,8 @@ the gap.
 5.2 Capacitor array
 -------------------
 
-All 428 units of C1a, C1b, C2, CP, CA1 and CA2 are one 5.77 um cap_cmim
-unit at 7.6 um pitch, in an array of 22 rows by 20 columns inside a ring
+All 438 units of C1a, C1b, C2, CP, CA1 and CA2 are one 5.77 um cap_cmim
+unit at 7.6 um pitch, in an array of 23 rows by 20 columns inside a ring
 of dummy units. The map is given below (printed by
 ``layout/integrator.py --map``): C is C2, P is CP, 1 is CA1, 2 is CA2,
 a and b are C1a and C1b, and a dot is a dummy. ::
@@ -186,15 +216,16 @@ a and b are C1a and C1b, and a dot is a dummy. ::
     .bPPP222111111222PPPC.
     .aPPP222111111222PPPC.
     .CPPP222111111222PPPC.
-        (16 rows as above)
-    .CPPP222111111222PPPC.
-    .CPP.2..1....1..2..P..
+        (15 rows as above)
+    .CPPP222111111222PPP..
+    .CPP.222111111222..P..
+    .C...2..1.............
     ......................
 
 Each column holds one capacitor, and the right half mirrors the left, so
 every capacitor has its centroid on the vertical centre line. Spare
-places are dummies at the foot of their column, which moves the
-centroids of CA1, CA2 and CP by less than 2 um vertically. C1a and C1b
+places are dummies at the foot of their column, so the centroids of CA1,
+CA2 and CP lie within 2.6 um of each other vertically. C1a and C1b
 sit at the top of the left C2 column, next to their switches. The
 bottom plates that face each other across columns are out and out, out
 and agnd, or agnd and sn, so no sn plate lies beside one on out.
@@ -218,7 +249,67 @@ straight to one Metal4 line a net, 3 um apart, above the row and the
 array. The b line is the shortest, because C1 sits in the column
 nearest the row.
 
-5.4 Wiring and ties
+5.4 Clock wiring
+----------------
+
+A clock edge couples charge into sn through every femtofarad of wiring
+between them, and into agnd, vin and vfb, whose level the plates sample
+at the same edges. The first drawing left -1.59 fC on sn per period
+(injection testbench, tt, speed 1), against -0.07 fC on the schematic.
+Runs of that bench with single coupling capacitors deleted from its
+extraction found 1.06 fC in the couplings from the clocks to agnd, vin and
+vfb (12 to 13 fF each, between neighbouring Metal2 tracks in the
+transmission-gate channels) and 0.50 fC in p1b to sn, while the loading
+of the clocks by vss and vdd and the couplings between clocks moved the
+charge by less than 0.04 fC.
+
+The clock spines now stand on the left of the rows, so that no clock
+track crosses the spine field, and a vss spine lies between them and the
+rows. In every channel the clocks lie between two vss shield tracks. The
+inner shield is drawn even where the clocks are alone in their channel,
+because Magic couples two Metal2 tracks up to 8 um apart across a row of
+devices. The transmission gates and the offset-exchange switches lead all
+their strips up, so their channel below holds only the clocks and no
+gate line crosses a signal track. The couplings before and after are
+given in the following table (``signoff extract``, fF).
+
+=============  ===========  ==========
+Nets           First        Now
+=============  ===========  ==========
+p1b to sn      0.558        0.059
+p1e to sn      0.412        0.055
+p2e to sn      0.227        0.014
+p1e to out     3.68         0.077
+p1b to agnd    9.46         under 0.01
+p1e to vfb     12.4         under 0.01
+p1eb to vfb    12.2         under 0.01
+p2 to vin      13.35        0.024
+p2b to vin     13.40        0.043
+=============  ===========  ==========
+
+The charge left on sn is given in the following table (injection
+testbench, extracted integrator, CA at 133 units).
+
+==========  ======  ===========  =================  ==========
+Corner      Speed   Charge       Output offset      CPU
+==========  ======  ===========  =================  ==========
+tt          1       -0.158 fC    -1.55 mV           76 s
+tt          0       -0.167 fC    -1.64 mV           93 s
+slow_cold   1       -0.121 fC    -1.19 mV           81 s
+slow_cold   0       -0.118 fC    -1.16 mV           97 s
+fast_hot    1       -0.236 fC    -2.32 mV           74 s
+fast_hot    0       -0.282 fC    -2.77 mV           100 s
+==========  ======  ===========  =================  ==========
+
+The runs are ``signoff sim signoff/bakquad.toml injection`` at each corner
+and speed with ``--samples 0``. The charge is still 0.05 to 0.21 fC more
+negative than the schematic's (-0.22 to +0.07 fC). With every wiring
+capacitor of the first drawing deleted the bench read 0.0002 fC at tt and
+speed 1, and with every capacitor that touches a clock deleted it read
+-0.16 fC, so the rest comes from wiring that does not touch a clock. Its
+source has not been found.
+
+5.5 Wiring and ties
 -------------------
 
 Ties are ptap1 and ntap1 cells (1 um square) at both ends of every row and
@@ -226,32 +317,32 @@ at most 15 um apart, so every N+ area outside a well is well within the
 20 um of LU.b, which the kit's deck checks. Port labels are on the
 spines, on Metal3.
 
-5.5 Results
+5.6 Results
 -----------
 
-The figures below are from ``signoff run signoff/integrator.toml`` on
-the extracted layout (capacitance only). The whole run took 49 s and
-98 CPU-s.
+The figures below are from ``signoff run signoff/integrator.toml -j 1``
+on the extracted layout (capacitance only), with CA at 133 units and the
+clock wiring of section 5.4. The whole run took 74 s and 71 CPU-s.
 
 ====================================  =================
 Check                                 Result
 ====================================  =================
 DRC, kit deck                         0 errors
 LVS, Magic and netgen                 match
-Wiring capacitance, extracted         2,424 fF
+Wiring capacitance, extracted         2,406 fF
 Planted fault (a CA1 unit left out)   caught by LVS
 ====================================  =================
 
 The phase margin of OTA1 on the extracted integrator, worst of phase 1,
 phase 2 and the gap, is given in the following table. The loop gain at
-1 kHz is 74.7 dB or more in every run. The worst loop is the gap at every
-corner except slow_cold speed 0, where it is phase 2.
+1 kHz is 74.7 dB or more in every run, and the worst loop is the gap in
+every run.
 
 ==========  ========  ========
 Corner      Speed 0   Speed 1
 ==========  ========  ========
 tt          61.7 deg  64.5 deg
-slow_cold   64.2 deg  66.6 deg
+slow_cold   64.5 deg  66.6 deg
 fast_hot    58.8 deg  63.0 deg
 ==========  ========  ========
 
@@ -259,28 +350,27 @@ The extracted margin is 3 to 5 degrees under the schematic's (section 1.3
 of the design notes), mostly from the wiring on the OTA's internal nodes.
 
 The extracted capacitance of the plates is given in the following table,
-in fF (``signoff extract``, then summed by net pair). Magic adds about
-0.55 fF a unit between the two plates of each cap_cmim beside the device
-itself, so q to out holds 71 fF of CP, o1 to sn 70 fF of CA1, o2 to agnd
-68 fF of CA2 and sn to out 21 fF of C2. These scale with the capacitors
-and move all ratios by less than 0.1 %.
+in fF (``signoff extract`` of the drawing with CA at 133 units, then
+summed by net pair). Magic adds about 0.55 fF a unit between the two
+plates of each cap_cmim beside the device itself, so q to out holds 71 fF
+of CP, o1 to sn 73 fF of CA1, o2 to agnd 73 fF of CA2 and sn to out 21 fF
+of C2. These scale with the capacitors and move all ratios by less than
+0.1 %.
 
 =====  =====  =====  =====  =====  =====  =====  =====  =====
 Net    Total  agnd   out    vss    q      o1     o2     sn
 =====  =====  =====  =====  =====  =====  =====  =====  =====
-b      19.1   0.0    0.2    10.5   5.4    0.0    0.0    0.6
-q      166.2  5.6    70.6   27.7   \-     0.9    31.6   24.2
-o1     138.8  6.4    0.0    28.8   0.9    \-     32.4   70.3
-o2     165.4  72.3   2.0    24.6   31.6   32.4   \-     2.4
-sn     445.4  121.4  23.8   186.7  24.2   70.3   2.4    \-
+b      19.7   0.8    0.2    10.0   5.3    0.0    0.0    1.1
+q      166.0  5.7    70.5   27.6   \-     0.9    31.5   24.3
+o1     141.8  5.8    0.0    28.7   0.9    \-     33.4   72.9
+o2     169.4  75.2   2.0    24.8   31.5   33.4   \-     2.5
+sn     448.6  124.8  24.9   183.1  24.3   72.9   2.5    \-
 =====  =====  =====  =====  =====  =====  =====  =====  =====
 
-Less the own-plate terms, the strays are 19 fF on b, 96 fF on q, 69 fF
-on o1 and 97 fF on o2, against 7, 36, 36 and 36 fF estimated in section
-3. The balance testbench has not been run on the extracted integrator,
-so the null there is not known, and the drawn CA is still the 128 units
-of the schematic. The coupling from out is 24 fF to sn (1.2 % of C2) and
-under 0.05 fF to o1.
+Less the own-plate terms, the strays are 20 fF on b, 95 fF on q, 69 fF
+on o1 and 96 fF on o2, against 7, 36, 36 and 36 fF estimated in section
+3. The coupling from out is 25 fF to sn (1.2 % of C2) and under 0.05 fF
+to o1.
 
 .. figure:: integrator_layout.png
 
