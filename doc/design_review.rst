@@ -35,17 +35,18 @@ or not yet measured at every corner, as listed in ``signoff/pending``.
      - fatal
      - C1a is inverting and non-delayed with the phasing of C1b. Cb stays
        non-inverting and delayed, and the DC gain is -1.
-     - ``notch`` bench (DC gain sign and magnitude, depth from the step fit
-       and from a tone). ``tests/test_biquad.py`` checks the transfer
-       function.
+     - ``notch`` bench (a tone near the notch through 1 kohm; added paths
+       leave no floor to find). ``tests/test_biquad.py`` checks the transfer
+       function and its DC gain.
    * - R2
      - Minimum CP and CA switches leave 20 % of the offset charge unsettled
        at 5.12 MHz, which puts 8 mV of output per mV of OTA1 offset.
      - fatal
-     - The CP and CA plate switches are 4/0.13 um transmission gates, 820 ohm
-       at slow_cold and 1.14 V, with half-size dummies on sn.
-     - ``balance`` bench at tt (output offset per volt of OTA1 offset). The
-       other corners and speed 0 are not run yet.
+     - The CP and CA plate switches are 3/0.13 um NMOS switches, 1.1 kohm at
+       slow_cold and 1.14 V, with dummies on sn sized from the measured
+       charge of each switch (L1).
+     - ``balance`` bench (own row integrator_balance) at every corner and
+       both speeds, on the extracted integrator.
    * - R3
      - 1 % of CA error gives 0.13 mV and 1 % of CP error 0.06 mV of output per
        mV of OTA1 offset, so single plates miss the offset budget.
@@ -69,8 +70,9 @@ or not yet measured at every corner, as listed in ``signoff/pending``.
        and fails unless every OTA output is within agnd +/- 20 mV and the loop
        gain at 1 kHz is 60 dB or more. The path is 1 Mohm, not 1 Tohm,
        because the input pair's gate leakage (30 pA at tt) rails a 1 Tohm path.
-     - ``stability`` bench, one deck a loop (pending at fast_hot speed 0,
-       where the loop gain at 1 kHz is 54.4 dB).
+     - ``stability`` bench, one deck a loop, at every corner and both
+       speeds, and the integrator configuration's own stability bench on
+       the extracted integrator.
    * - R6
      - A start-up judged against its own final current passes a bias stuck at
        zero.
@@ -85,16 +87,18 @@ or not yet measured at every corner, as listed in ``signoff/pending``.
        misstates the offset by 0.78 mV.
      - serious
      - The whole-filter runs preset the integrator states to agnd, fit a
-       constant beside the free ringing of the design's poles in two windows,
-       and fail when the windows differ by more than 0.05 mV. CPU time and
-       points are printed.
+       constant beside the free ringing of the design's poles in two windows
+       of 8 cycles, and fail when the windows differ by more than 0.05 mV.
+       With the charge on sn near zero the preset is within a few mV of the
+       settled state. CPU time and points are printed.
      - ``model`` bench.
    * - R8
      - vout carries the notch tone between phase-2 samples, and a held step
        hides any skew between C1a and Ci.
      - serious
      - vout is read at the falling edge of the phi2 output, and the notch is
-       judged from a step fit and from a continuous tone.
+       judged from a continuous tone through 1 kohm, which corrects the
+       design's response near the notch (L3).
      - ``notch`` bench.
    * - R9
      - OTA1's white noise, sampled on sn, reaches v1 with a gain of about 28,
