@@ -27,6 +27,9 @@ DECK = """\
 vdd    vdd    0      {{vdd}}
 vclk   clksrc 0      pulse(0 {{vdd}} {delay:.6e} 1n 1n {width:.6e} {period:.6e})
 rclk   clksrc clk    50
+* wire to the cells' clock inputs; with none the step on clk went under
+* the timestep limit at 85 C
+cwclk  clk    0      10f
 
 * reset, then speed up and down, through 1 kohm
 vrst   rstsrc 0      pwl(0 0 {release:.6e} 0 {release_end:.6e} {{vdd}})

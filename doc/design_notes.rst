@@ -183,6 +183,30 @@ fast clock -0.19 fC. The gate leakage of OTA1's pair and of the dummies
 (39 to 109 pA and 64 pA at fast_hot) accounts for at most 0.09 fC of it.
 The cause is open, and output_offset stays in ``signoff/pending``.
 
+1.7 Full-scale headroom at slow_cold
+------------------------------------
+
+R4's transient ran at slow_cold and 1.14 V (``make headroom``, run
+``build/headroom``, drawn integrator extracted): a 300 mVpp tone for 260
+cycles, three ring time constants, at fclk/91 beside the poles and at
+fclk/106. The swings of both OTA outputs about agnd are given in the
+following table.
+
+==============  ======  ===================  ===================  =========
+Tone            Speed   v1 (mV)              vout (mV)            CPU-s
+==============  ======  ===================  ===================  =========
+fclk/91         0       -147.4 to +145.3     -149.1 to +135.0     1,329
+fclk/91         1       -145.4 to +146.7     -150.6 to +135.4     1,202
+fclk/106        0       -130.0 to +125.0     -201.9 to +188.4     1,314
+fclk/106        1       -127.5 to +125.2     -201.9 to +187.0     1,201
+==============  ======  ===================  ===================  =========
+
+v1 keeps 53 mV inside the agnd +/- 0.2 V window in which the OTA is sized
+for 70 dB, and R4's 0.15 V floor is met with 53 mV to spare. vout reaches
+agnd - 0.202 V at fclk/106, 2 mV past the window, where the OTA still has
+84 dB at slow_cold by its own bench at agnd - 0.2 V. It stays listed in
+``signoff/pending``.
+
 2 Benches and simulation
 ========================
 
