@@ -74,52 +74,39 @@ complement of full.
 3 Results
 =========
 
-Each piece was run at one crossing while it was built, with
-``signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0``.
-The whole ``make crossings`` target has not been run. The figures are from
-the schematic and are given in the following table.
+``make crossings`` ran once on the finished circuits (run
+``build/crossings``, 2,826 CPU-s), with the drawn integrator extracted
+(Magic's netlist with the fingers of each transistor merged) and every
+other block as its schematic. Two benches were mended and rerun at the
+corners where they failed: the clock controller bench stopped with
+"timestep too small" on clk at the 85 C corners until its clock input got
+the 10 fF of wire it has in the filter (run ``build/crossings/clkctl_fix``),
+and the balance rows had no speed and were run again at both speeds on the
+redrawn integrator with CA at 133 units (run ``build/crossings/balance133``).
+The figures at the five crossings are given in the following table.
 
-====================  ==================  =====================================  =======  ======
-Bench                 Corner              Figures                                Status   CPU s
-====================  ==================  =====================================  =======  ======
-ota_ac, both speeds   all five crossings  pm_deg 67.7 (fast_hot_low, speed 0)    met      6
-                                          to 71.7, loop gain at 1 kHz 46.0 dB
-                                          (fast_hot_low, speed 0) to 70.5 dB
-clkgen                slow_cold_high      gap12 1.91, gap21 2.13, gapphi2        met      32
-                                          1.75, lead1 0.87, lead2 0.87 ns
-clkctl_transistors    tt                  errors 0, ck fast 19.0 periods after   met      100
-                                          full, shortest pulse 0.50 period
-clkctl_transistors    slow_fast_passives  errors 0, ck fast 19.0 periods after   met      120
-                                          full, shortest pulse 0.50 period
-startup, speed 1      slow_hot_low        1e6 us (bias settled at 5.72 uA in     failed   7
-                                          every ramp)
-supply, speed 1       fast_hot_low        no figure (no design bias current      failed   49
-                                          for the corner)
-balance               fast_slow_passives  null at 127.22 units, -0.104 mV/mV at  missed   328
-                                          the drawn 128 units
-balance (reference)   tt                  null at 127.11 units, -0.118 mV/mV at  missed   318
-                                          the drawn 128 units
-====================  ==================  =====================================  =======  ======
-
-The CPU time of the whole target is estimated from these runs at about
-3,100 s (16 startup runs of 7 s, 10 ota_ac runs, 5 clkgen runs of 30 s,
-5 balance runs of 320 s, 7 supply runs of 45 to 60 s and 8 clock controller
-runs of 100 to 120 s), or about 26 minutes on two cores.
+====================  ==================================  ============  =======
+Bench                 Figures over the crossings          Row           Status
+====================  ==================================  ============  =======
+startup, both speeds  0.22 to 0.88 us                     2 us          met
+ota_ac, both speeds   phase margin 59.1 deg (fast_hot_low,  55 deg;       met
+                      speed 0) to 68.6 deg; open-loop     70 dB
+                      gain 70.8 dB or more
+clkgen                gaps 1.73 to 3.02 ns, leads 0.87    1 ns, 0.5 ns  met
+                      to 1.34 ns
+supply, speed 1       0.318 to 0.595 mA                   0.7 mA        met
+clkctl_transistors    no error at the three corners and   no error      met
+                      five crossings; ck fast 19.0
+                      periods after full
+balance, both speeds  -0.072 to +0.154 mV/mV (worst       0.05 mV/mV    missed
+                      slow_hot_low, speed 1); charge
+                      -0.12 to -0.25 fC
+====================  ==================================  ============  =======
 
 4 Open items
 ============
 
-The balance row is missed at tt as well as at the crossing, so the crossing
-moves the null by only 0.1 unit. The drawn CA of 128 units lies 0.9 units
-above the null of the present schematic. The ±0.05 mV/mV target is the one
-set for the extracted integrator, and the drawn CA is to be set from that
-extraction.
-
-The startup and supply benches can't yet judge a crossing. Both compare the
-bias current with its design value, which they take from the three locked
-corners. The start-up bench chooses it by the final supply, so at
-slow_hot_low it compares 5.72 uA with the 3.83 uA of slow_cold and reports
-that the bias never settled, although it settled to the same current after
-every ramp. The supply bench stops because the crossing has no design value.
-Each bench needs the design current of the crossing, for example from an
-operating point of the bias at that corner.
+The balance gain of the drawn integrator misses its own 0.05 mV/mV row at
+the crossings as it does at the three corners (0.133 mV/mV worst there),
+and the charge left on sn misses 0.1 fC at all of them. Both stand in
+``signoff/pending``. Every other block keeps its rows at every crossing.
