@@ -5,7 +5,8 @@ import os
 import re
 import resource
 import subprocess
-from dataclasses import dataclass
+import sys
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -57,6 +58,7 @@ class Transient:
     save: tuple = ("vout", "phi2", "vin")
     reset_ns: float = 300.0
     reltol: float = 1e-4
+    nodeset: dict = None
 
     @property
     def stop(self):
@@ -102,6 +104,8 @@ class Transient:
         # The clock generator's operating point diverges at ss and -20 C
         # without a first guess. This is its state while reset holds ck low.
         lines.append(".nodeset v(xdut.p1)=0 v(xdut.p1e)=0 v(xdut.p2)={vdd} v(xdut.p2e)={vdd} v(phi2)={vdd}")
+        if self.nodeset:
+            lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in self.nodeset.items()))
         lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in preset.items()))
         lines += [
             f".option method=gear reltol={self.reltol:g}",
@@ -116,6 +120,37 @@ class Transient:
             ".end",
         ]
         return "\n".join(lines) + "\n"
+
+
+def power_up_text(transient, header, netlist, stop=3e-6):
+    """A run from all nodes at zero with reset held throughout, which ends
+    in the state that the operating point of the transient should find, and
+    writes every node voltage."""
+    held = replace(transient, reset_ns=2 * stop * 1e9, nodeset=None)
+    text = held.text(header, netlist)
+    text = re.sub(r"(?m)^\.tran .*$", f".tran 1n {stop:.6e} 0 2n uic", text)
+    return re.sub(r"(?ms)^\.control.*^\.endc", "\n".join([
+        ".control", "save all", "run", "set filetype=ascii", "write state.raw", ".endc"]), text)
+
+
+def read_state(path):
+    """Node voltages at the last point of an ascii raw file, internal device nodes left out."""
+    path = Path(path)
+    if not path.exists():
+        raise RunError(f"{path} is missing")
+    text = path.read_text()
+    head, _, values = text.partition("Values:")
+    names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+\S+$", head.split("Variables:")[-1])
+    numbers = values.split()
+    if not names or len(numbers) % (len(names) + 1):
+        raise RunError(f"{path} does not hold whole points of {len(names)} variables")
+    last = numbers[-len(names):]
+    state = {}
+    for name, number in zip(names, last):
+        match = re.fullmatch(r"v\((.+)\)", name) or re.fullmatch(r"([^()]+)", name)
+        if match and "#" not in name and name != "time" and not name.endswith("branch"):
+            state[match.group(1)] = float(number)
+    return state
 
 
 def ngspice(text, work):
@@ -147,7 +182,18 @@ def run(transient, folder, name="run"):
     return the waveform columns and the run's CPU seconds and points."""
     work = Path(folder) / name
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = ngspice(transient.text(*signoff_files()), work)
+    try:
+        log = ngspice(transient.text(*signoff_files()), work)
+    except RunError:
+        # Some mismatch samples at slow_cold leave the operating point
+        # without a solution. A power-up from zero with reset held ends in
+        # the state it should find, which then seeds it.
+        if not re.search(r"(?i)transient op failed|operating point could not", (work / "ngspice.log").read_text()):
+            raise
+        ngspice(power_up_text(transient, *signoff_files()), work / "power_up")
+        state = read_state(work / "power_up" / "state.raw")
+        print(f"deck: no operating point in {work}; seeded from a power-up of {len(state)} nodes", file=sys.stderr)
+        log = ngspice(replace(transient, nodeset=state).text(*signoff_files()), work)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", log)
     columns = read_wrdata(work / "wave.txt", len(transient.save) + 1)

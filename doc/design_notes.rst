@@ -352,6 +352,21 @@ the design's. The bench prints the raw tone depth beside it. A tone record
 of 45 cycles read 32 to 34 dB where 75 to 107 cycles read 53 to 55 dB, so
 the run keeps 75 cycles after the tone's start.
 
+2.11 Operating point of some mismatch samples at slow_cold
+----------------------------------------------------------
+
+In the first CI run with the drawn integrator, four of the 36 offset runs
+(slow_cold, samples 2 and 5, both speeds) stopped with "Transient op
+failed" before the first time point, while the same samples ran at the
+other corners. Gmin and source stepping with more iterations did not help,
+nor did a nodeset of any one block's nodes from a sample that converged;
+a nodeset of every node did. A run whose operating point fails is now
+repeated once: a power-up from zero, with reset held so that it ends in the
+state that the operating point should find, runs for 3 us, and its last
+point seeds every node. Sample 2 at slow_cold and speed 1 then read
+-1.55 mV, beside -1.08 to -2.00 mV of the samples that converged. The
+bench says so on its error output.
+
 3 Logic
 =======
 

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------
 # test_deck.py   whole-filter deck helpers and bench checks
 # ----------------------------------------------------------------------
+import re
+
 import numpy as np
 import pytest
 
@@ -71,3 +73,45 @@ def test_cosim_that_did_not_load_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(deck.subprocess, "run", lambda *args, **kwargs: done)
     with pytest.raises(deck.RunError, match="did not load"):
         deck.ngspice("* deck\n.end\n", tmp_path)
+
+
+RAW = """Title: power-up
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tvdd\tvoltage
+\t2\txdut.xint.sn\tvoltage
+\t3\tn.xdut.xm1.nsg13_lv_nmos#gp\tvoltage
+Values:
+ 0\t0.000000e+00
+\t0.0
+\t0.0
+\t0.0
+
+ 1\t3.000000e-06
+\t1.14
+\t3.51e-01
+\t0.2
+"""
+
+
+def test_state_of_the_last_point(tmp_path):
+    (tmp_path / "state.raw").write_text(RAW)
+    assert deck.read_state(tmp_path / "state.raw") == {"vdd": 1.14, "xdut.xint.sn": 0.351}
+
+
+def test_garbled_or_missing_state_fails(tmp_path):
+    (tmp_path / "state.raw").write_text(RAW.rsplit("\t0.2", 1)[0])
+    with pytest.raises(deck.RunError):
+        deck.read_state(tmp_path / "state.raw")
+    with pytest.raises(deck.RunError):
+        deck.read_state(tmp_path / "none.raw")
+
+
+def test_power_up_holds_reset_and_writes_every_node():
+    text = deck.power_up_text(deck.Transient(1, 3), "h.spice", "n.spice", stop=3e-6)
+    assert re.search(r"(?m)^\.tran 1n 3\.000000e-06 0 2n uic$", text)
+    assert "pwl(0 0 6000.0n 0" in text and "write state.raw" in text and "wrdata" not in text
