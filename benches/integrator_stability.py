@@ -2,35 +2,20 @@
 # ----------------------------------------------------------------------
 # integrator_stability.py   phase margin of OTA1 in the extracted integrator
 # ----------------------------------------------------------------------
-import re
 import resource
 import sys
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
-from bakquad import bench, deck, extracted, measure  # noqa: E402
+from bakquad import bench, deck, extracted, loop, measure  # noqa: E402
 from stability_deck import CONTROL, HEADER, LOADS, LOOP, STATES  # noqa: E402
 
-MAX_OFFSET_V = 0.02
-MIN_LOW_GAIN_DB = 60.0
 PHASES = ["p1", "p1e", "p2", "p2e"]
 
 # The bias is not drawn in this cell, so its schematic is included here.
 BIAS = ROOT / "circuits/bias.sp"
-
-
-def injection(path):
-    """Frequencies and complex v(x), v(y) and the probe current from x to y."""
-    if not path.exists():
-        raise deck.RunError(f"{path} is missing")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 9 or data.shape[0] < 3:
-        raise deck.RunError(f"{path} holds {data.shape[1]} columns and {data.shape[0]} rows, not 9 and 3 or more")
-    vx, vy, current = (data[:, 3 * i + 1] + 1j * data[:, 3 * i + 2] for i in range(3))
-    return data[:, 0], (vx, vy, -current)
 
 
 speed, _, folder = bench.environment()
@@ -59,24 +44,9 @@ for state, levels in STATES.items():
     for key, value in (("header", header), ("speed", str(speed))):
         text = text.replace("{" + key + "}", value)
 
-    work = folder / name
-    log = deck.ngspice(text, work)
-    offset = re.search(r"output_offset_v = (\S+)", log)
-    if not offset:
-        raise deck.RunError(f"{name}: no operating point was printed; see {work}/ngspice.log")
-
-    # the loop is only measured about an operating point that holds out at agnd
-    if abs(float(offset[1])) > MAX_OFFSET_V:
-        raise deck.RunError(f"{name}: the OTA output sits {float(offset[1]) * 1e3:.1f} mV from agnd at the operating point")
-    freq, first = injection(work / "first")
-    _, second = injection(work / "second")
-    loop = measure.tian_loop_gain(first, second)
-    gain_1k = 20 * np.log10(float(np.interp(1e3, freq, np.abs(loop))))
-    if not np.isfinite(gain_1k) or gain_1k < MIN_LOW_GAIN_DB:
-        raise deck.RunError(f"{name}: loop gain at 1 kHz is {gain_1k:.1f} dB, under the {MIN_LOW_GAIN_DB:.0f} dB of a defined operating point")
-    margin, crossing = measure.phase_margin(freq, loop)
+    margin, crossing, gain_1k, offset, _ = loop.margin(text, folder / name, name)
     margins.append(margin)
-    bench.report(**{f"{state}_loop_1k_db": gain_1k, f"{state}_crossover_mhz": crossing / 1e6, f"{state}_offset_mv": float(offset[1]) * 1e3})
+    bench.report(**{f"{state}_loop_1k_db": gain_1k, f"{state}_crossover_mhz": crossing / 1e6, f"{state}_offset_mv": offset * 1e3})
     bench.report(pm_deg=margin)
 
 after = resource.getrusage(resource.RUSAGE_CHILDREN)
