@@ -41,51 +41,60 @@ The top cell (`circuits/bakquad.sp`) has the ports in the following table.
 
 ## Results
 
-The figures below are from the schematic (every analog block as
-transistors, the clock controller as its synthesised netlist of kit cells
-in a gate-level co-simulation). Each was printed by
-`signoff sim signoff/bakquad.toml BENCH --corner CORNER` with the bench
-named in the table. The notch and model runs had CA at 127 units, before it
-moved to the 128 units that the balance testbench found. `signoff run` in
-CI prints every figure again, and the rows not met yet are listed with their
-reasons in `signoff/pending`.
+The figures below were printed by the clean-clone CI run of this version
+(`.ci/run`, `signoff run signoff/bakquad.toml` and
+`signoff run signoff/integrator.toml`), with the offset-compensated
+integrator drawn and extracted (Magic's netlist with the fingers of each
+transistor merged) and every other block as its schematic: the source
+column says "extracted" where the integrator's extraction is in the run.
+The clock controller runs as its synthesised netlist of kit cells in a
+gate-level co-simulation. Rows not met stand with their reasons in
+`signoff/pending`.
 
-The filter function at each corner is given in the following table (speed 1
-is 5.12 MHz, speed 0 is 1.28 MHz). Depth is given from the step fit and from
-a tone at the measured notch, and the row takes the lower.
+The filter function and the output offset at each corner and speed are
+given in the following table (speed 1 is 5.12 MHz, speed 0 is 1.28 MHz).
+The depth is the floor of the notch found by a tone at fclk/75.78 through
+1 kohm; the raw tone depth is what the tone itself reads there. The offset
+is |mean| + 3 sigma over six mismatch samples.
 
-| Corner, speed | Depth, step fit | Depth, tone | Notch error | DC gain | Bench |
-|---------------|-----------------|-------------|-------------|---------|-------|
-| tt, 1 | 45.2 dB | 48.4 dB | -0.37 % | -1.0006 | notch |
-| tt, 0 | 36.8 dB | 52.1 dB | -0.46 % | -1.0011 | notch |
-| slow_cold, 1 | 30.5 dB | 31.6 dB | +0.42 % | -1.0016 | notch |
-| slow_cold, 0 | 34.1 dB | 45.3 dB | -0.64 % | -0.9979 | notch |
-| fast_hot, 1 | 35.8 dB | 50.1 dB | -0.59 % | -0.9998 | notch |
-| fast_hot, 0 | 34.6 dB | 67.6 dB | -0.86 % | -0.9987 | notch |
-| Limit | 35 dB or more | 35 dB or more | ±1.5 % (tt) | -1 | |
+| Corner, speed | Depth | Raw tone | Notch error | Offset mean, sigma | Offset, \|mean\| + 3 sigma | Source | Bench |
+|---------------|-------|----------|-------------|--------------------|-------------------|--------|-------|
+| tt, 1 | 72.3 dB | 36.4 dB | -0.19 % | -2.60, 0.21 mV | 3.23 mV | extracted | notch, model |
+| tt, 0 | 57.4 dB | 38.3 dB | -0.28 % | -2.94, 0.18 mV | 3.47 mV | extracted | notch, model |
+| slow_cold, 1 | 60.8 dB | 35.2 dB | -0.13 % | -1.48, 0.34 mV | 2.51 mV | extracted | notch, model |
+| slow_cold, 0 | 65.8 dB | 39.2 dB | -0.32 % | -1.74, 0.21 mV | 2.39 mV | extracted | notch, model |
+| fast_hot, 1 | 54.5 dB | 37.0 dB | -0.23 % | -4.07, 0.30 mV | 4.98 mV | extracted | notch, model |
+| fast_hot, 0 | 50.9 dB | 38.2 dB | -0.29 % | -4.74, 0.33 mV | 5.73 mV | extracted | notch, model |
+| Limit | 35 dB or more | | ±1.5 % (tt) | | 3 mV | | |
 
-The other figures are given in the following table.
+The stability, start-up and block figures are given in the following
+table, each as its worst over the corners and both speeds unless a corner
+is named.
 
-| Figure | Value | Limit | Bench |
-|--------|-------|-------|-------|
-| Supply current, tt, speed 1 | 0.428 mA | 0.7 mA | supply |
-| Supply current, tt, speed 0 | 0.123 mA | 0.2 mA | supply |
-| Bias start-up after the worst ramp, tt | 0.47 us (speed 1), 0.66 us (speed 0) | 2 us | startup |
-| Worst phase margin of the six held loops, tt | 69.1 deg (speed 1), 66.2 deg (speed 0) | 55 deg | stability |
-| Worst phase margin, slow_cold | 71.7 deg (speed 1), 67.1 deg (speed 0) | 55 deg | stability |
-| Worst phase margin, fast_hot | 66.8 deg (speed 1), 63.6 deg (speed 0) | 55 deg | stability |
-| OTA open-loop gain, lowest over agnd ± 0.2 V, tt | 80.5 dB (speed 1), 81.1 dB (speed 0) | 70 dB (own row) | ota_ac |
-| OTA open-loop gain, slow_cold | 84.5 dB (speed 1), 86.7 dB (speed 0) | 70 dB (own row) | ota_ac |
-| OTA open-loop gain, fast_hot | 70.8 dB (speed 1), 71.7 dB (speed 0) | 70 dB (own row) | ota_ac |
-| Output offset, tt, speed 1, one mismatch sample | 19.9 mV | 3 mV, \|mean\| + 3 sigma | model |
-| CPU time of one notch bench (two transients) | 928 to 978 s | about 360 s aimed | notch |
-| CPU time of one model run, tt, speed 1 | 409 s | about 360 s aimed | model |
+| Figure | Value | Limit | Source | Bench |
+|--------|-------|-------|--------|-------|
+| Phase margin, six held loops of both OTAs | 63.4 deg (fast_hot, speed 0) | 55 deg | schematic | stability |
+| Phase margin of OTA1, drawn integrator | 58.8 deg (fast_hot, speed 0) | 55 deg | extracted | stability (integrator configuration) |
+| OTA open-loop gain over agnd ± 0.2 V | 70.8 dB (fast_hot, speed 1) | 70 dB (own row) | schematic | ota_ac |
+| Bias start-up after the worst ramp | 0.95 us (slow_cold, speed 0) | 2 us | schematic | startup |
+| Supply current, tt, speed 1 | 0.428 mA | 0.7 mA | extracted | supply |
+| Supply current, tt, speed 0 | 0.123 mA | 0.2 mA | extracted | supply |
+| Output offset per volt of OTA1 offset, integrator alone, CA 133 units | -0.073 to +0.138 mV/mV | ±0.05 mV/mV (own row) | extracted | balance |
+| Charge left on sn a period, integrator alone | -0.12 to -0.28 fC | ±0.1 fC (own row) | extracted | balance |
+| Integrator DRC, LVS, area | 0 errors, match (494 devices), 58,523 um² | | drawn | integrator configuration |
+| Full-scale headroom, slow_cold, 1.14 V, vout | agnd - 0.202 V at fclk/106 | agnd ± 0.2 V | extracted | headroom (`make headroom`) |
 
-The balance testbench (`make balance`, tt, speed 1) finds the null of output
-offset per volt of OTA1 offset at 127.7 units of CA, 0.3 % below the 128.2
-units derived from charge conservation with the estimated strays. It reads
-0.099 mV per mV at 127 units and -0.035 mV per mV at the drawn 128 units,
-interpolated.
+The rule script (`make rules`) finds no violation of LU.b and the
+wide-metal spacing rules on the drawn integrator. The crossings of the
+corners were run once (`make crossings`) and are given in
+`doc/crossings.rst`. A whole-filter offset run takes 86 to 153 CPU-s and a
+notch bench 371 to 407 CPU-s in this CI run, where the aims are 150 and
+300 CPU-s; the design notes (section 2.9) compare them with the first
+landing's.
+
+The drawn integrator is shown below (`make layout-plot`).
+
+![Drawn offset-compensated integrator](doc/integrator_layout.png)
 
 ## Use
 
