@@ -330,6 +330,15 @@ speed 1) in 45 CPU-s against 104. Merging the two dummies on sn, which
 share all their nets, moved the charge by 0.5 fC, so the switches stay
 finger by finger.
 
+In the clean-clone CI run of the drawn design (six corner and speed
+pairs, 36 offset runs and six notch benches), an offset run took 86 to 94
+CPU-s at tt and 86 to 153 CPU-s over all corners and speeds, and a notch
+bench 371 to 407 CPU-s, against aims of 150 and 300 CPU-s at tt. The notch
+aim is missed by about 25 %: its tone record cannot be shortened below 75
+cycles (section 2.10), and the 36 master cycles of the controller's
+speed-up before a fast run are part of every run. The whole CI took 17 to
+20 minutes and 120 to 123 CPU-minutes on 8 cores.
+
 2.10 Notch estimate
 -------------------
 
