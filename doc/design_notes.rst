@@ -331,7 +331,7 @@ share all their nets, moved the charge by 0.5 fC, so the switches stay
 finger by finger.
 
 In the clean-clone CI run of the drawn design (six corner and speed
-pairs, 36 offset runs and six notch benches), an offset run took 86 to 94
+pairs, 36 offset runs and six notch benches), an offset run took 86 to 133
 CPU-s at tt and 86 to 153 CPU-s over all corners and speeds, and a notch
 bench 371 to 407 CPU-s, against aims of 150 and 300 CPU-s at tt. The notch
 aim is missed by about 25 %: its tone record cannot be shortened below 75
