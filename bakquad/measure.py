@@ -107,20 +107,6 @@ def response_notch(response, guess, span=0.2):
     return float(grid[np.argmin(np.abs(response(grid)))])
 
 
-def tone_beside_ringing(samples, cycles_per_sample, pole):
-    """Amplitude of a tone in samples that also hold a constant and the free
-    ringing of a known pole (complex, per sample)."""
-    samples = np.asarray(samples, dtype=float)
-    if samples.ndim != 1 or samples.size < 12 or not np.all(np.isfinite(samples)):
-        raise MeasureError("a tone needs twelve or more finite samples")
-    n = np.arange(samples.size)
-    ring = pole ** n
-    basis = np.column_stack([np.cos(2 * np.pi * cycles_per_sample * n), np.sin(2 * np.pi * cycles_per_sample * n),
-                             ring.real, ring.imag, np.ones(n.size)])
-    (a, b, *_), *_ = np.linalg.lstsq(basis, samples, rcond=None)
-    return float(np.hypot(a, b))
-
-
 def tone_phasor(samples, cycles_per_sample, pole=None, harmonics=1, drift=False):
     """Complex amplitude X of a tone, samples = Re(X exp(2j pi f n)) + ...,
     fitted beside a constant, the tone's harmonics up to the given order,

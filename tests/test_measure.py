@@ -137,16 +137,6 @@ def test_worst_of_nothing_fails():
 
 
 # tone and constant beside free ringing
-def test_tone_beside_ringing_removes_the_pole():
-    pole = 0.988 * np.exp(2j * np.pi / 90)
-    n = np.arange(300)
-    ring = 0.02 * (pole ** n).real
-    x = 0.35 + 1e-3 * np.cos(2 * np.pi * n / 75.3 + 0.3) + ring
-    assert measure.tone_beside_ringing(x, 1 / 75.3, pole) == pytest.approx(1e-3, rel=1e-6)
-    # the plain fit is misled by the ringing
-    assert abs(measure.tone(x, 1 / 75.3)[0] - 1e-3) > 2e-4
-
-
 def test_constant_beside_ringing():
     pole = 0.988 * np.exp(2j * np.pi / 90)
     n = np.arange(200)
@@ -188,7 +178,7 @@ def test_half_sample_fit_finds_the_continuous_notch():
     tone = simulate_half_sample(0.1 * np.sin(2 * np.pi * f * n), 0.1 * np.sin(2 * np.pi * f * (n - 0.5)), COUNTS)
     pole = np.roots(a)[np.argmax(np.roots(a).imag)]
     expected = 0.1 * abs(measure.half_sample_response(b, h, a, f))
-    assert measure.tone_beside_ringing(tone[20:], f, pole) == pytest.approx(expected, rel=0.05)
+    assert abs(measure.tone_phasor(tone[20:], f, pole)) == pytest.approx(expected, rel=0.05)
     assert expected < 1e-4
     assert abs(measure.half_sample_response(b, h, a, 0.0)) == pytest.approx(1.0, rel=1e-6)
 
