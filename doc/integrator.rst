@@ -417,7 +417,7 @@ Measured total                        -0.007 (-0.07 mV)
 
 The measured total at each corner and speed is given in section 1.6 of the
 design notes: -0.2 to +0.7 mV, except -2.2 mV at fast_hot and speed 0.
-The dummies were sized from the shares at tt (0.96 of half their switches'
+The dummies were sized from the shares at tt (0.98 of half their switches'
 width), and the shares of every switch scale alike over the corners (0.82
 at slow_cold, 1.24 at fast_hot with 4 um switches), so that the sum stays
 small without a trim per corner.
