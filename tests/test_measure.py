@@ -148,14 +148,16 @@ def test_constant_beside_ringing():
 
 
 # half-sample fit
-def simulate_half_sample(vin, vin_half, caps):
+def simulate_half_sample(vin, vin_half, caps, uneven=0.0):
     """Charge equations of the biquad, phase by phase, for an input that
-    also moves between the samples."""
+    also moves between the samples. With uneven, the unswitched Ci acts
+    (1 + uneven) times as strongly in the half period after the sample,
+    which floors the notch."""
     d, ce, ci, cb = caps["D"], caps["Ce"], caps["Ci"], caps["Cb"]
     a1, b1 = caps["C1a"] / caps["C2"], caps["C1b"] / caps["C2"]
     v1, vout, previous, out = 0.0, 0.0, 0.0, []
     for now, half in zip(vin, vin_half):
-        vout_half = (d * vout + cb * v1 - ci * (half - previous)) / (d + ce)
+        vout_half = (d * vout + cb * v1 - ci * (1 + uneven) * (half - previous)) / (d + ce)
         vout = vout_half - ci * (now - half) / d
         v1 = v1 - a1 * now - b1 * vout
         previous = now
@@ -241,22 +243,6 @@ def test_corrected_notch_takes_the_fit_error_across():
         measure.corrected_notch(fitted, np.nan, zero)
 
 
-def simulate_uneven_halves(vin, vin_half, caps, uneven):
-    """As simulate_half_sample, with the unswitched Ci acting (1 + uneven)
-    times as strongly in the half period after the sample, which floors the
-    notch."""
-    d, ce, ci, cb = caps["D"], caps["Ce"], caps["Ci"], caps["Cb"]
-    a1, b1 = caps["C1a"] / caps["C2"], caps["C1b"] / caps["C2"]
-    v1, vout, previous, out = 0.0, 0.0, 0.0, []
-    for now, half in zip(vin, vin_half):
-        vout_half = (d * vout + cb * v1 - ci * (1 + uneven) * (half - previous)) / (d + ce)
-        vout = vout_half - ci * (now - half) / d
-        v1 = v1 - a1 * now - b1 * vout
-        previous = now
-        out.append(vout)
-    return np.array(out)
-
-
 def test_notch_depth_of_a_tone_beside_the_notch():
     """The bench's estimate on the phase equations of the biquad with a
     floored notch: a tone 0.4 % from the notch starts the loop ringing, with
@@ -271,7 +257,7 @@ def test_notch_depth_of_a_tone_beside_the_notch():
     m = np.arange(400)
     steps = np.where(m >= 40, 0.01, 0.0) + np.where(m >= 150, 0.01, 0.0)
     steps_half = np.where(m >= 41, 0.01, 0.0) + np.where(m >= 150, 0.01, 0.0)
-    exact = measure.fit_half_sample(steps, steps_half, simulate_uneven_halves(steps, steps_half, caps, uneven))
+    exact = measure.fit_half_sample(steps, steps_half, simulate_half_sample(steps, steps_half, caps, uneven))
     true = lambda f: measure.half_sample_response(*exact, f)  # noqa: E731
     grid = np.linspace(0.95 / 75.78, 1.05 / 75.78, 40001)
     deepest = grid[np.argmin(np.abs(true(grid)))]
@@ -282,7 +268,7 @@ def test_notch_depth_of_a_tone_beside_the_notch():
     tone = deepest * 1.004
     n = np.arange(75)
     u, uh = 0.1 * np.sin(2 * np.pi * tone * n), 0.1 * np.sin(2 * np.pi * tone * (n - 0.5))
-    y = simulate_uneven_halves(u, uh, caps, uneven) + 0.35 + 2e-5 * n / 400 + 1e-5 * np.cos(4 * np.pi * tone * n)
+    y = simulate_half_sample(u, uh, caps, uneven) + 0.35 + 2e-5 * n / 400 + 1e-5 * np.cos(4 * np.pi * tone * n)
 
     pole = np.roots(biquad.coefficients()[1])
     pole = pole[np.argmax(pole.imag)]
