@@ -181,19 +181,20 @@ def run(transient, folder, name="run"):
     """Run one transient in folder with the sign-off header and netlist;
     return the waveform columns and the run's CPU seconds and points."""
     work = Path(folder) / name
+    files = signoff_files()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        log = ngspice(transient.text(*signoff_files()), work)
+        log = ngspice(transient.text(*files), work)
     except RunError:
         # Some mismatch samples at slow_cold leave the operating point
         # without a solution. A power-up from zero with reset held ends in
         # the state it should find, which then seeds it.
         if not re.search(r"(?i)transient op failed|operating point could not", (work / "ngspice.log").read_text()):
             raise
-        ngspice(power_up_text(transient, *signoff_files()), work / "power_up")
+        ngspice(power_up_text(transient, *files), work / "power_up")
         state = read_state(work / "power_up" / "state.raw")
         print(f"deck: no operating point in {work}; seeded from a power-up of {len(state)} nodes", file=sys.stderr)
-        log = ngspice(replace(transient, nodeset=state).text(*signoff_files()), work)
+        log = ngspice(replace(transient, nodeset=state).text(*files), work)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", log)
     columns = read_wrdata(work / "wave.txt", len(transient.save) + 1)

@@ -6,7 +6,6 @@ import resource
 import sys
 from pathlib import Path
 
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
 from bakquad import bench, deck, extracted, loop, measure  # noqa: E402
