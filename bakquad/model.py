@@ -1,0 +1,197 @@
+# ----------------------------------------------------------------------
+# model.py   phase-by-phase charge model of the biquad
+# ----------------------------------------------------------------------
+"""Charge conservation on each summing node at the start of each phase,
+with the plate names of the integrator's design note. Every voltage is
+taken from agnd. OTA1 holds sn at X0 - v1 / A1 and OTA2 holds the damped
+integrator's summing node at X0d - vout / A2.
+
+Phase 1 (undamped): C2, CP's plate q, CA1's sn plate and CA2's plate o2
+on sn; C1a and C1b discharged; o1 at agnd.
+Phase 2 (undamped): C2, the B plates of C1a (A on vin) and C1b (A on
+vout) and CA1 on sn; q at agnd; o1 and o2 joined as m.
+Phase 1 (damped): Cb (A plate to agnd) and Ce (A plate on vout) join the
+summing node through their shared plate x.
+Phase 2 (damped): x and Ce's A plate at agnd, Cb's A plate on v1.
+Ci joins vin to the damped summing node in both phases.
+
+A charge q1 enters sn at the start of phase 1 and q2 at the start of
+phase 2. A phase settles as exp(-time / tau) from its first value.
+"""
+
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+from bakquad import capacitors, measure
+
+
+# ======================================================================
+# Parameters
+# ======================================================================
+@dataclass
+class Parameters:
+    caps: dict = field(default_factory=lambda: {name: capacitors.farads(name) for name in capacitors.COUNTS})
+    cs: float = 0.0           # stray on the B plates of C1
+    cq: float = 0.0           # stray on q
+    co1: float = 0.0          # stray on o1
+    co2: float = 0.0          # stray on o2
+    a1: float = np.inf        # OTA1 gain
+    a2: float = np.inf        # OTA2 gain
+    x0: float = 0.0           # OTA1 offset
+    x0d: float = 0.0          # OTA2 offset
+    q1: float = 0.0           # charge into sn at the start of phase 1
+    q2: float = 0.0           # charge into sn at the start of phase 2
+    settle1: float = 0.0      # exp(-time / tau) left of each phase's step
+    settle2: float = 0.0
+    gain_slope: float = 0.0   # relative fall of A per volt squared of output
+
+
+def ideal(caps):
+    """Parameters with every non-ideal term at zero, for a capacitor set."""
+    return Parameters(caps=dict(caps))
+
+
+def _gain(gain, output, slope):
+    return gain / (1 + slope * output * output) if np.isfinite(gain) else gain
+
+
+def _follows(gain, output, offset, slope=0.0):
+    """Summing-node voltage that an OTA of finite gain leaves."""
+    gain = _gain(gain, output, slope)
+    return offset - (output / gain if np.isfinite(gain) else 0.0)
+
+
+# ======================================================================
+# State and phases
+# ======================================================================
+@dataclass
+class State:
+    v1: float = 0.0     # undamped output
+    sn: float = 0.0     # undamped summing node
+    m: float = 0.0      # o1 and o2, joined in phase 2
+    vout: float = 0.0   # damped output
+    snd: float = 0.0    # damped summing node
+    ab: float = 0.0     # Cb's A plate, on v1 in phase 2
+    vin: float = 0.0    # input at the end of the phase
+
+
+def _solve_output(charge, load, gain, offset, slope, start, settle):
+    """Output that balances the island's charge: charge = load (sn) - C v,
+    written as a function of the output through the OTA. Settles from start."""
+    # sn = offset - v / A; island: total * sn - coupling * v = charge
+    total, coupling = load
+    output = start
+    for _ in range(4):
+        inverse = 1 / _gain(gain, output, slope) if np.isfinite(gain) else 0.0
+        output = (total * offset - charge) / (coupling + total * inverse)
+    return output + settle * (start - output)
+
+
+def phase1(state, vin, p):
+    """Start of phase 1: CP's plate q and CA2's plate o2 join sn; Cb and Ce join the damped node."""
+    c = p.caps
+    ca = c["CA"]
+
+    # undamped: charge carried from phase 2
+    carried = (c["C2"] * (state.sn - state.v1) - c["CP"] * state.v1 + ca * (state.sn - state.m)
+               + (ca + p.co2) * state.m + p.q1)
+    total = c["C2"] + c["CP"] + p.cq + 2 * ca + p.co2
+    coupling = c["C2"] + c["CP"]
+    v1 = _solve_output(carried, (total, coupling), p.a1, p.x0, p.gain_slope, state.v1, p.settle1)
+    sn = _follows(p.a1, v1, p.x0, p.gain_slope)
+
+    # damped: x and Cb, Ce join; Ci follows vin
+    carried_d = c["D"] * (state.snd - state.vout) + c["Ci"] * (state.snd - state.vin) - c["Cb"] * state.ab
+    total_d = c["D"] + c["Ci"] + c["Cb"] + c["Ce"]
+    coupling_d = c["D"] + c["Ce"]
+    vout = _solve_output(carried_d + c["Ci"] * vin, (total_d, coupling_d), p.a2, p.x0d, p.gain_slope,
+                         state.vout, p.settle1)
+    snd = _follows(p.a2, vout, p.x0d, p.gain_slope)
+    return State(v1=v1, sn=sn, m=0.0, vout=vout, snd=snd, ab=0.0, vin=vin)
+
+
+def phase2(state, vin, p):
+    """Start of phase 2: the damped output moves with vin through Ci, then
+    C1a and C1b join sn and o1, o2 join as m."""
+    c = p.caps
+    ca = c["CA"]
+
+    # damped: x leaves, only D and Ci on its node
+    carried_d = c["D"] * (state.snd - state.vout) + c["Ci"] * (state.snd - state.vin)
+    vout = _solve_output(carried_d + c["Ci"] * vin, (c["D"] + c["Ci"], c["D"]), p.a2, p.x0d, p.gain_slope,
+                         state.vout, p.settle2)
+    snd = _follows(p.a2, vout, p.x0d, p.gain_slope)
+
+    # o1 (at agnd) and o2 (at sn) join: CA1 (o1 to sn) and CA2 (o2 to agnd)
+    # undamped: B plates join at zero charge, q leaves at agnd
+    carried = c["C2"] * (state.sn - state.v1) + ca * state.sn + p.q2
+    carried_m = -ca * state.sn + (ca + p.co2) * state.sn
+    # unknowns v1, m with sn = x0 - v1 / A1:
+    #   (C2 + C1 + Cs + CA) sn - C2 v1 - CA m = carried + C1a vin + C1b vout
+    #   -CA sn + (2 CA + Co1 + Co2) m = carried_m
+    c1 = c["C1a"] + c["C1b"]
+    total = c["C2"] + c1 + p.cs + ca
+    drive = carried + c["C1a"] * vin + c["C1b"] * vout
+    node_m = 2 * ca + p.co1 + p.co2
+    # eliminate m: m = (carried_m + CA sn) / node_m
+    total_eff = total - ca * ca / node_m
+    drive_eff = drive + ca * carried_m / node_m
+    v1 = _solve_output(drive_eff, (total_eff, c["C2"]), p.a1, p.x0, p.gain_slope, state.v1, p.settle2)
+    sn = _follows(p.a1, v1, p.x0, p.gain_slope)
+    m = (carried_m + ca * sn) / node_m
+    return State(v1=v1, sn=sn, m=m, vout=vout, snd=snd, ab=v1, vin=vin)
+
+
+# ======================================================================
+# Runs
+# ======================================================================
+def run(p, vin_phase1, vin_phase2, state=None):
+    """vout at the end of each phase 2 for input samples at the ends of
+    phases 1 and 2, with the final state."""
+    state = state or State(sn=p.x0, snd=p.x0d)
+    out = np.empty(len(vin_phase2))
+    for n, (first, second) in enumerate(zip(vin_phase1, vin_phase2)):
+        state = phase1(state, first, p)
+        state = phase2(state, second, p)
+        out[n] = state.vout
+    return out, state
+
+
+def offset(p, periods=2000):
+    """Output offset: vout at the end of phase 2 once the loop has settled."""
+    zeros = np.zeros(periods)
+    out, _ = run(p, zeros, zeros)
+    return float(np.mean(out[-50:]))
+
+
+def response(p, cycles_per_sample, held=False):
+    """Complex gain at phase-2 ends for a continuous tone, from one period's
+    linear map, or for an input that steps at each phase-2 end and is held.
+    Offsets, charges and the gain's output dependence are left out."""
+    quiet = replace(p, x0=0.0, x0d=0.0, q1=0.0, q2=0.0, gain_slope=0.0)
+    names = ("v1", "sn", "m", "vout", "snd", "ab", "vin")
+
+    def period(vector, first, second):
+        state = State(**dict(zip(names, vector)))
+        state = phase2(phase1(state, first, quiet), second, quiet)
+        return np.array([getattr(state, name) for name in names])
+
+    size = len(names)
+    base = np.zeros(size)
+    matrix = np.column_stack([period(np.eye(size)[i], 0.0, 0.0) for i in range(size)])
+    from_first = period(base, 1.0, 0.0)
+    from_second = period(base, 0.0, 1.0)
+    result = []
+    for f in np.atleast_1d(cycles_per_sample):
+        z = np.exp(2j * np.pi * f)
+        drive = from_first * (1 if held else 1 / np.sqrt(z)) + from_second
+        state = np.linalg.solve(z * np.eye(size) - matrix, z * drive)
+        result.append(state[names.index("vout")])
+    result = np.array(result)
+    return result if np.ndim(cycles_per_sample) else complex(result[0])
+
+
+def notch(p, guess=1 / 75.3, held=False):
+    """Notch as a fraction of the clock."""
+    return measure.response_notch(lambda f: response(p, f, held), guess)
