@@ -207,6 +207,35 @@ agnd - 0.202 V at fclk/106, 2 mV past the window, where the OTA still has
 84 dB at slow_cold by its own bench at agnd - 0.2 V. It stays listed in
 ``signoff/pending``.
 
+1.8 Integrator alone against the whole filter
+---------------------------------------------
+
+The product model (``bakquad/model.py``) takes the charge left on sn from
+the integrator alone, open loop, and gives the output offset as that charge
+over C1b. With the kit's mismatch off, the whole filter and the integrator
+alone were run at two corners from the same sign-off files (drawn
+integrator extracted, scratch runs outside CI). The results are given in
+the following table.
+
+=================  ===================  ==================  ==========
+Corner and speed   Whole filter (mV)    Integrator alone    Residual
+                                        (fC, mV)            (mV)
+=================  ===================  ==================  ==========
+tt, speed 1        -2.62                -0.158, -1.55       -1.07
+fast_hot, speed 0  -4.71                -0.282, -2.77       -1.94
+=================  ===================  ==================  ==========
+
+The residual is systematic, since the mismatch was off, and it is larger
+than the 0.5 mV within which the model must agree with the transistors. In
+the whole filter the clock generator also drives the damped integrator's
+switches and the clock comes from the clock controller's cells, so the
+phase edges on sn are slower than in the open-loop bench, where the clock
+generator drives the integrator and the Cb branch alone. That difference
+is the likely cause and has not been confirmed. Until the integrator's
+block bench reproduces the clock load of the whole filter, the model's
+offset would miss the transistors by 1 to 2 mV, so
+model_offset_agreement stays in ``signoff/pending``.
+
 2 Benches and simulation
 ========================
 
