@@ -10,7 +10,7 @@ speed_fast := 1
 speed_slow := 0
 speed      := $(speed_$(SPEED))
 
-.PHONY: all clkctl benches tables typical balance headroom rules crossings test signoff model datasheet layout layout-plot clean
+.PHONY: all clkctl benches tables typical balance headroom rules crossings test signoff record model datasheet layout layout-plot clean
 
 all: clkctl benches build/layout/integrator.gds build/extracted/integrator_merged.spice
 
@@ -76,6 +76,11 @@ test:
 
 signoff: all
 	signoff run $(CONFIG)
+
+# datasheet record and plots from the last runs in build/signoff
+record:
+	$(PYTHON) scripts/signoff_record.py build/signoff/bakquad build/signoff/integrator
+	$(PYTHON) scripts/datasheet_plots.py doc/datasheet/signoff_record.json --out doc/datasheet
 
 # DRC, LVS, extraction and the extracted stability bench
 layout: build/layout/integrator.gds

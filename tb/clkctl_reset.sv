@@ -39,6 +39,28 @@ module clkctl_reset;
     end
   endtask
 
+  task automatic release_failure(input string message);
+    failures++;
+    if (failures <= 10)
+      $display("FAIL at %0.1f ns: %s", $realtime, message);
+  endtask
+
+  // the first ck edge after release rises and opens a slow high phase
+  always @(posedge rst_n) if (sampling) begin
+    real rose;
+    @(ck or negedge rst_n);
+    if (rst_n) begin
+      rose = $realtime;
+      samples++;
+      if (ck !== 1'b1)
+        release_failure("first ck edge after reset release is not a rising edge");
+      @(ck or negedge rst_n);
+      if (rst_n && ($realtime - rose < 2*PERIOD - 0.01 || $realtime - rose > 2*PERIOD + 0.01))
+        release_failure($sformatf("first ck phase after reset release of %0.3f ns",
+                                  $realtime - rose));
+    end
+  end
+
   // sample on both clk edges and on every input change, once reset has first asserted
   always @(clk)   if (sampling) #(0.01) sample("clk");
   always @(rst_n) if (sampling) #(0.01) sample("rst_n");

@@ -121,9 +121,11 @@ speed), `make headroom` (full-scale tones at slow_cold, outside CI),
 outside CI), `make rules` (the project's own LU.b and wide-metal spacing
 check of the drawn integrator), `make signoff` and `make layout`, which
 draws the integrator and runs `signoff run signoff/integrator.toml` on it
-(DRC, LVS, extraction and the extracted stability bench). The drawing needs
-gdstk and matplotlib. `make model` and `make datasheet` are not built yet
-and fail with a message.
+(DRC, LVS, extraction and the extracted stability bench). After both
+sign-off runs, `make record` writes `doc/datasheet/signoff_record.json`
+and its offset and notch depth plots from `build/signoff`. The drawing
+needs gdstk and matplotlib, and the plots need matplotlib. `make model` and
+`make datasheet` are not built yet and fail with a message.
 
 ## Contents
 
@@ -137,5 +139,5 @@ and fail with a message.
 | layout | drawing of the integrator from the kit's PCells, and its picture |
 | tables | device and switch tables |
 | signoff | sign-off configuration, locked limits and open items |
-| doc | design notes, review table, integrator note, device tables, rule check, crossings |
+| doc | design notes, review table, integrator note, device tables, rule check, crossings, datasheet record and plots |
 | tests | pytest tests, planted faults |
