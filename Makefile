@@ -10,7 +10,7 @@ speed_fast := 1
 speed_slow := 0
 speed      := $(speed_$(SPEED))
 
-.PHONY: all clkctl benches tables typical balance headroom rules crossings test signoff model datasheet layout layout-plot clean
+.PHONY: all clkctl benches tables typical balance noise headroom rules crossings test signoff model datasheet layout layout-plot clean
 
 all: clkctl benches build/layout/integrator.gds build/extracted/integrator_merged.spice
 
@@ -56,6 +56,10 @@ typical: all
 # output offset per volt of OTA1 offset at the drawn CA, every corner and speed
 balance: all
 	signoff sim $(CONFIG) balance --corner tt,slow_cold,fast_hot --at speed=0,1 --samples 0 --out build/balance
+
+# passband output noise estimate, every corner and speed
+noise: all
+	signoff sim $(CONFIG) noise --corner tt,slow_cold,fast_hot --at speed=0,1 --samples 0 -j 2 --out build/noise
 
 # full-scale tones at slow_cold and 1.14 V, both OTA outputs, outside CI
 headroom: all

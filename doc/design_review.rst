@@ -104,8 +104,11 @@ or not yet measured at every corner, as listed in ``signoff/pending``.
      - OTA1's white noise, sampled on sn, reaches v1 with a gain of about 28,
        so the output noise is 0.4 to 0.6 mV against 200 uV.
      - serious (stretch row)
-     - None yet.
-     - Noise bench: not built yet (pending).
+     - The estimate adds the sampled OTA noise, carried through the charge
+       equations, to the kT/C of every switched plate. The charge equations
+       give a gain of 50 rather than 28, and the row is printed as missed
+       at 0.92 to 1.22 mV.
+     - ``noise`` bench at every corner and both speeds (noise note).
    * - R10
      - The stated unit counts put the notch at fclk/74.98.
      - minor

@@ -116,8 +116,9 @@ Other targets are `make tables` (device tables of the sg13_lv devices at
 each corner), `make all` (the synthesised clock controller and the
 generated stability decks and the drawn integrator's GDS), `make balance`
 (the output offset per volt of OTA1 offset at the drawn CA, every corner and
-speed), `make headroom` (full-scale tones at slow_cold, outside CI),
-`make crossings` (each block's shortest bench at the corner crossings,
+speed), `make noise` (the passband output noise estimate at every corner
+and speed, given in doc/noise.rst), `make headroom` (full-scale tones at
+slow_cold, outside CI), `make crossings` (each block's shortest bench at the corner crossings,
 outside CI), `make rules` (the project's own LU.b and wide-metal spacing
 check of the drawn integrator), `make signoff` and `make layout`, which
 draws the integrator and runs `signoff run signoff/integrator.toml` on it
@@ -137,5 +138,5 @@ and fail with a message.
 | layout | drawing of the integrator from the kit's PCells, and its picture |
 | tables | device and switch tables |
 | signoff | sign-off configuration, locked limits and open items |
-| doc | design notes, review table, integrator note, device tables, rule check, crossings |
+| doc | design notes, review table, integrator note, noise estimate, device tables, rule check, crossings |
 | tests | pytest tests, planted faults |
