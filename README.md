@@ -116,8 +116,9 @@ Other targets are `make tables` (device tables of the sg13_lv devices at
 each corner), `make all` (the synthesised clock controller and the
 generated stability decks and the drawn integrator's GDS), `make balance`
 (the output offset per volt of OTA1 offset at the drawn CA, every corner and
-speed), `make headroom` (full-scale tones at slow_cold, outside CI),
-`make crossings` (each block's shortest bench at the corner crossings,
+speed), `make noise` (the passband output noise estimate at every corner
+and speed, given in doc/noise.rst), `make headroom` (full-scale tones at
+slow_cold, outside CI), `make crossings` (each block's shortest bench at the corner crossings,
 outside CI), `make rules` (the project's own LU.b and wide-metal spacing
 check of the drawn integrator), `make signoff` and `make layout`, which
 draws the integrator and runs `signoff run signoff/integrator.toml` on it
@@ -139,5 +140,5 @@ needs gdstk and matplotlib, and the plots need matplotlib. `make model` and
 | layout | drawing of the integrator from the kit's PCells, and its picture |
 | tables | device and switch tables |
 | signoff | sign-off configuration, locked limits and open items |
-| doc | design notes, review table, integrator note, device tables, rule check, crossings, datasheet record and plots |
+| doc | design notes, review table, integrator note, noise estimate, device tables, rule check, crossings, datasheet record and plots |
 | tests | pytest tests, planted faults |
