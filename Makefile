@@ -10,7 +10,7 @@ speed_fast := 1
 speed_slow := 0
 speed      := $(speed_$(SPEED))
 
-.PHONY: all clkctl benches tables typical balance headroom rules crossings test signoff model datasheet layout layout-plot clean
+.PHONY: all clkctl benches tables typical balance headroom rules crossings flow test signoff model datasheet layout layout-plot clean
 
 all: clkctl benches build/layout/integrator.gds build/extracted/integrator_merged.spice
 
@@ -70,6 +70,10 @@ rules:
 	@mkdir -p build/rules
 	$(PYTHON) scripts/rules.py build/layout/integrator.gds integrator > build/rules/integrator.txt; \
 	  status=$$?; cat build/rules/integrator.txt; exit $$status
+
+# clock controller through ORFS, then its slack at the slow and fast corners
+flow:
+	$(PYTHON) benches/flow.py
 
 test:
 	$(PYTHON) -m pytest -q tests

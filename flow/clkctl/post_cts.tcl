@@ -1,0 +1,10 @@
+# ----------------------------------------------------------------------
+# post_cts.tcl   clock controller repair once the tree is built
+# ----------------------------------------------------------------------
+set ::clock_tree_built 1
+source $::env(CLKCTL_SDC)
+
+repair_timing_helper
+
+detailed_placement
+check_placement -verbose

@@ -99,10 +99,11 @@ The drawn integrator is shown below (`make layout-plot`).
 ## Use
 
 The project needs the sign-off command `signoff`, which is installed on
-the design machine together with ngspice, Yosys, Icarus Verilog and the
-IHP SG13G2 PDK under `PDK_ROOT`. Only a run whose last line is
-SIGNOFF PASS is signed off. The Python parts need numpy and scipy, and the
-tests need pytest.
+the design machine together with ngspice, Yosys, Icarus Verilog, the
+IHP SG13G2 PDK under `PDK_ROOT`, and OpenROAD with the OpenROAD flow
+scripts under `FLOW_HOME` for the clock controller's layout. Only a run
+whose last line is SIGNOFF PASS is signed off. The Python parts need
+numpy and scipy, and the tests need pytest.
 
 The whole filter at transistor level, at the typical corner:
 
@@ -118,12 +119,14 @@ generated stability decks and the drawn integrator's GDS), `make balance`
 (the output offset per volt of OTA1 offset at the drawn CA, every corner and
 speed), `make headroom` (full-scale tones at slow_cold, outside CI),
 `make crossings` (each block's shortest bench at the corner crossings,
-outside CI), `make rules` (the project's own LU.b and wide-metal spacing
-check of the drawn integrator), `make signoff` and `make layout`, which
-draws the integrator and runs `signoff run signoff/integrator.toml` on it
-(DRC, LVS, extraction and the extracted stability bench). The drawing needs
-gdstk and matplotlib. `make model` and `make datasheet` are not built yet
-and fail with a message.
+outside CI), `make flow` (the clock controller placed and routed, with its
+slack at the slow and fast corners, `doc/clkctl.rst`), `make rules` (the
+project's own LU.b and wide-metal spacing check of the drawn integrator),
+`make signoff` and `make layout`, which draws the integrator and runs
+`signoff run signoff/integrator.toml` on it (DRC, LVS, extraction and the
+extracted stability bench). The drawing needs gdstk and matplotlib.
+`make model` and `make datasheet` are not built yet and fail with a
+message.
 
 ## Contents
 
@@ -133,9 +136,10 @@ and fail with a message.
 | rtl, tb | clock controller RTL and its Icarus testbenches |
 | benches | ngspice decks and the command benches |
 | bakquad | transfer function, charge balance and measurement code |
-| scripts | synthesis, netlist conversion and generated decks |
+| scripts | synthesis, place and route, netlist conversion and generated decks |
+| flow | ORFS configuration and constraints of the clock controller |
 | layout | drawing of the integrator from the kit's PCells, and its picture |
 | tables | device and switch tables |
 | signoff | sign-off configuration, locked limits and open items |
-| doc | design notes, review table, integrator note, device tables, rule check, crossings |
+| doc | design notes, review table, integrator note, clock controller layout, device tables, rule check, crossings |
 | tests | pytest tests, planted faults |
