@@ -49,7 +49,9 @@ transistor merged) and every other block as its schematic: the source
 column says "extracted" where the integrator's extraction is in the run.
 The clock controller runs as its synthesised netlist of kit cells in a
 gate-level co-simulation. Rows not met stand with their reasons in
-`signoff/pending`.
+`signoff/pending`. The noise, logic and flow rows were printed by
+`signoff sim` runs of the same benches (`make noise` and `make flow`)
+before that CI run, which runs them again.
 
 The filter function and the output offset at each corner and speed are
 given in the following table (speed 1 is 5.12 MHz, speed 0 is 1.28 MHz).
@@ -83,6 +85,10 @@ is named.
 | Charge left on sn a period, integrator alone | -0.12 to -0.28 fC | ±0.1 fC (own row) | extracted | balance |
 | Integrator DRC, LVS, area | 0 errors, match (494 devices), 58,523 um² | | drawn | integrator configuration |
 | Full-scale headroom, slow_cold, 1.14 V, vout | agnd - 0.202 V at fclk/106 | agnd ± 0.2 V | extracted | headroom (`make headroom`) |
+| Passband output noise, an estimate (stretch row) | 0.92 to 1.22 mV rms (fast_hot, speed 1) | 200 uV rms | schematic OTAs, extracted strays | noise (`make noise`, doc/noise.rst) |
+| Clock controller bench and reset test | 0 failures, 0 unknown outputs | 0 | RTL | logic |
+| Clock controller setup and hold slack, slow and fast Liberty, 5 % derate | 96.39 ns and 0.109 ns (fast) | 0 ns | routed block | flow (`make flow`, doc/clkctl.rst) |
+| Clock controller routing violations | 0 | 0 | routed block | flow |
 
 The rule script (`make rules`) finds no violation of LU.b and the
 wide-metal spacing rules on the drawn integrator. The crossings of the
