@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from bakquad import balance, biquad, capacitors, measure, model
+from test_biquad import peak_q
 
 STRAYS = dict(cs=20e-15, cq=95e-15, co1=69e-15, co2=96e-15)
 
@@ -16,14 +17,6 @@ def published_caps():
     caps["CP"] = 3.3 * caps["C2"]
     caps["CA"] = balance.ideal_ca(balance.Plates(c1=caps["C1a"] + caps["C1b"], c2=caps["C2"], cp=caps["CP"]))
     return caps
-
-
-def peak_q(f, gain):
-    top = np.argmax(gain)
-    half = gain[top] / np.sqrt(2)
-    low = np.interp(half, gain[:top + 1], f[:top + 1])
-    high = np.interp(half, gain[top:][::-1], f[top:][::-1])
-    return f[top] / (high - low)
 
 
 def published(caps):
