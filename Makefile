@@ -10,7 +10,7 @@ speed_fast := 1
 speed_slow := 0
 speed      := $(speed_$(SPEED))
 
-.PHONY: all clkctl benches tables typical balance noise headroom rules crossings flow test signoff record model datasheet layout layout-plot clean
+.PHONY: all clkctl benches tables typical balance noise headroom rules crossings flow test signoff record model fault-model datasheet layout layout-plot clean
 
 all: clkctl benches build/layout/integrator.gds build/extracted/integrator_merged.spice
 
@@ -97,9 +97,22 @@ layout: build/layout/integrator.gds
 layout-plot: build/layout/integrator.gds
 	$(PYTHON) layout/plot.py $< doc/integrator_layout.png
 
-# not built yet: each stands in signoff/pending
-model datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# block benches and the product model at the three corners for one
+# speed, mismatch off; no whole-filter run and no cached parameters
+model: all
+	@test -n "$(speed)" || { echo "SPEED is fast or slow"; exit 2; }
+	signoff sim $(CONFIG) model_blocks --corner tt,slow_cold,fast_hot --at speed=$(speed) --samples 0 -j 3 --out build/model-$(SPEED)
+	$(PYTHON) scripts/model_report.py build/model-$(SPEED) --speed $(speed)
+
+# model figures that the Miller fault moves, outside CI (a fault reruns
+# its row at every corner, speed and sample)
+fault-model:
+	bash scripts/fault_model.sh tests/faults/miller_halved.patch 1
+
+# datasheet from the committed sign-off record and the model
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py doc/datasheet/signoff_record.json --out doc/datasheet
+	$(PYTHON) scripts/datasheet.py doc/datasheet/signoff_record.json --out doc/datasheet.rst
 
 clean:
 	rm -rf build

@@ -131,6 +131,26 @@ def tone_phasor(samples, cycles_per_sample, pole=None, harmonics=1, drift=False)
     return complex(a, -b)
 
 
+def thd_db(samples, cycles_per_sample, harmonics=5):
+    """Total harmonic distortion (dB) of a tone: the root sum of the
+    amplitudes of harmonics 2 to the given order over the fundamental's,
+    all fitted together beside a constant."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 4 * harmonics or not np.all(np.isfinite(samples)):
+        raise MeasureError("a THD needs four finite samples or more for each fitted term")
+    if not 0 < cycles_per_sample * harmonics < 0.5:
+        raise MeasureError("the tone and its harmonics must lie between 0 and half the sample rate")
+    n = np.arange(samples.size)
+    columns = [np.ones(n.size)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(2 * np.pi * order * cycles_per_sample * n), np.sin(2 * np.pi * order * cycles_per_sample * n)]
+    coef, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
+    amplitudes = np.hypot(coef[1::2], coef[2::2])
+    if amplitudes[0] == 0:
+        raise MeasureError("no fundamental in the record")
+    return float(20 * np.log10(np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0]))
+
+
 def corrected_notch(response, measured, cycles_per_sample):
     """Notch of a fitted response corrected by a tone measured near it. The
     fit's error at the tone is taken as constant across the notch, so the

@@ -16,7 +16,10 @@ Phase 2 (damped): x and Ce's A plate at agnd, Cb's A plate on v1.
 Ci joins vin to the damped summing node in both phases.
 
 A charge q1 enters sn at the start of phase 1 and q2 at the start of
-phase 2. A phase settles as exp(-time / tau) from its first value.
+phase 2. A phase settles as exp(-time / tau) from its first value. The
+end of phase 2 here is the instant C1b's plate leaves sn (p2e falls); the
+next stage reads vout when phi2 falls, read_step later, as the damped
+integrator's own switches open.
 """
 
 from dataclasses import dataclass, field, replace
@@ -45,6 +48,8 @@ class Parameters:
     settle1: float = 0.0      # exp(-time / tau) left of each phase's step
     settle2: float = 0.0
     gain_slope: float = 0.0   # relative fall of A per volt squared of output
+    gain_tilt: float = 0.0    # relative fall of A per volt of output
+    read_step: float = 0.0    # vout's move from C1b's sampling to the instant the output is read
 
 
 def ideal(caps):
@@ -52,13 +57,14 @@ def ideal(caps):
     return Parameters(caps=dict(caps))
 
 
-def _gain(gain, output, slope):
-    return gain / (1 + slope * output * output) if np.isfinite(gain) else gain
+def _gain(gain, output, slope, tilt=0.0):
+    """A0 / A = 1 + tilt v + slope v^2 at an output v from agnd."""
+    return gain / (1 + tilt * output + slope * output * output) if np.isfinite(gain) else gain
 
 
-def _follows(gain, output, offset, slope=0.0):
+def _follows(gain, output, offset, slope=0.0, tilt=0.0):
     """Summing-node voltage that an OTA of finite gain leaves."""
-    gain = _gain(gain, output, slope)
+    gain = _gain(gain, output, slope, tilt)
     return offset - (output / gain if np.isfinite(gain) else 0.0)
 
 
@@ -76,14 +82,14 @@ class State:
     vin: float = 0.0    # input at the end of the phase
 
 
-def _solve_output(charge, load, gain, offset, slope, start, settle):
+def _solve_output(charge, load, gain, offset, slope, start, settle, tilt=0.0):
     """Output that balances the island's charge: charge = load (sn) - C v,
     written as a function of the output through the OTA. Settles from start."""
     # sn = offset - v / A; island: total * sn - coupling * v = charge
     total, coupling = load
     output = start
     for _ in range(4):
-        inverse = 1 / _gain(gain, output, slope) if np.isfinite(gain) else 0.0
+        inverse = 1 / _gain(gain, output, slope, tilt) if np.isfinite(gain) else 0.0
         output = (total * offset - charge) / (coupling + total * inverse)
     return output + settle * (start - output)
 
@@ -98,16 +104,16 @@ def phase1(state, vin, p):
                + (ca + p.co2) * state.m + p.q1)
     total = c["C2"] + c["CP"] + p.cq + 2 * ca + p.co2
     coupling = c["C2"] + c["CP"]
-    v1 = _solve_output(carried, (total, coupling), p.a1, p.x0, p.gain_slope, state.v1, p.settle1)
-    sn = _follows(p.a1, v1, p.x0, p.gain_slope)
+    v1 = _solve_output(carried, (total, coupling), p.a1, p.x0, p.gain_slope, state.v1, p.settle1, p.gain_tilt)
+    sn = _follows(p.a1, v1, p.x0, p.gain_slope, p.gain_tilt)
 
     # damped: x and Cb, Ce join; Ci follows vin
     carried_d = c["D"] * (state.snd - state.vout) + c["Ci"] * (state.snd - state.vin) - c["Cb"] * state.ab
     total_d = c["D"] + c["Ci"] + c["Cb"] + c["Ce"]
     coupling_d = c["D"] + c["Ce"]
     vout = _solve_output(carried_d + c["Ci"] * vin, (total_d, coupling_d), p.a2, p.x0d, p.gain_slope,
-                         state.vout, p.settle1)
-    snd = _follows(p.a2, vout, p.x0d, p.gain_slope)
+                         state.vout, p.settle1, p.gain_tilt)
+    snd = _follows(p.a2, vout, p.x0d, p.gain_slope, p.gain_tilt)
     return State(v1=v1, sn=sn, m=0.0, vout=vout, snd=snd, ab=0.0, vin=vin)
 
 
@@ -120,8 +126,8 @@ def phase2(state, vin, p):
     # damped: x leaves, only D and Ci on its node
     carried_d = c["D"] * (state.snd - state.vout) + c["Ci"] * (state.snd - state.vin)
     vout = _solve_output(carried_d + c["Ci"] * vin, (c["D"] + c["Ci"], c["D"]), p.a2, p.x0d, p.gain_slope,
-                         state.vout, p.settle2)
-    snd = _follows(p.a2, vout, p.x0d, p.gain_slope)
+                         state.vout, p.settle2, p.gain_tilt)
+    snd = _follows(p.a2, vout, p.x0d, p.gain_slope, p.gain_tilt)
 
     # o1 (at agnd) and o2 (at sn) join: CA1 (o1 to sn) and CA2 (o2 to agnd)
     # undamped: B plates join at zero charge, q leaves at agnd
@@ -137,8 +143,8 @@ def phase2(state, vin, p):
     # eliminate m: m = (carried_m + CA sn) / node_m
     total_eff = total - ca * ca / node_m
     drive_eff = drive + ca * carried_m / node_m
-    v1 = _solve_output(drive_eff, (total_eff, c["C2"]), p.a1, p.x0, p.gain_slope, state.v1, p.settle2)
-    sn = _follows(p.a1, v1, p.x0, p.gain_slope)
+    v1 = _solve_output(drive_eff, (total_eff, c["C2"]), p.a1, p.x0, p.gain_slope, state.v1, p.settle2, p.gain_tilt)
+    sn = _follows(p.a1, v1, p.x0, p.gain_slope, p.gain_tilt)
     m = (carried_m + ca * sn) / node_m
     return State(v1=v1, sn=sn, m=m, vout=vout, snd=snd, ab=v1, vin=vin)
 
@@ -147,14 +153,14 @@ def phase2(state, vin, p):
 # Runs
 # ======================================================================
 def run(p, vin_phase1, vin_phase2, state=None):
-    """vout at the end of each phase 2 for input samples at the ends of
-    phases 1 and 2, with the final state."""
+    """vout where it is read at the end of each phase 2, for input samples
+    at the ends of phases 1 and 2, with the final state."""
     state = state or State(sn=p.x0, snd=p.x0d)
     out = np.empty(len(vin_phase2))
     for n, (first, second) in enumerate(zip(vin_phase1, vin_phase2)):
         state = phase1(state, first, p)
         state = phase2(state, second, p)
-        out[n] = state.vout
+        out[n] = state.vout + p.read_step
     return out, state
 
 
@@ -169,7 +175,7 @@ def response(p, cycles_per_sample, held=False):
     """Complex gain at phase-2 ends for a continuous tone, from one period's
     linear map, or for an input that steps at each phase-2 end and is held.
     Offsets, charges and the gain's output dependence are left out."""
-    quiet = replace(p, x0=0.0, x0d=0.0, q1=0.0, q2=0.0, gain_slope=0.0)
+    quiet = replace(p, x0=0.0, x0d=0.0, q1=0.0, q2=0.0, gain_slope=0.0, gain_tilt=0.0)
     names = ("v1", "sn", "m", "vout", "snd", "ab", "vin")
 
     def period(vector, first, second):
@@ -195,3 +201,16 @@ def response(p, cycles_per_sample, held=False):
 def notch(p, guess=1 / 75.3, held=False):
     """Notch as a fraction of the clock."""
     return measure.response_notch(lambda f: response(p, f, held), guess)
+
+
+def thd(p, amplitude, cycles_per_sample, periods=8192, record=2048, harmonics=5):
+    """THD (dB) of vout at phase-2 ends for a continuous tone of the given
+    amplitude (volts from agnd), from a long record: the first periods
+    let the poles' ringing die, and the last record samples are fitted
+    with the tone and its harmonics beside a constant."""
+    n = np.arange(periods)
+    # the input is sampled at the end of phase 1, half a period before phase 2 ends
+    first = amplitude * np.cos(2 * np.pi * cycles_per_sample * (n - 0.5))
+    second = amplitude * np.cos(2 * np.pi * cycles_per_sample * n)
+    out, _ = run(p, first, second)
+    return measure.thd_db(out[-record:], cycles_per_sample, harmonics)

@@ -2,9 +2,11 @@
 # openloop.py   undamped integrator alone, open loop
 # ----------------------------------------------------------------------
 """The undamped integrator with its clock generator and bias, both inputs
-at agnd and the damped integrator's phase-2 branch as the load on v1. With
-the loop open, the charge left on sn each clock period shows as a drift of
-v1 at the falling edges of phi2, of C2 per volt."""
+at agnd, and as the load on v1 either the damped integrator's phase-2
+branch (the integrator alone) or the whole damped integrator, which also
+loads the clock generator as in the filter. With the loop open, the charge
+left on sn each clock period shows as a drift of v1 at the falling edges
+of phi2, of C2 per volt."""
 
 import re
 import resource
@@ -26,7 +28,7 @@ DECK = """\
 vdd    vdd      0      {{vdd}}
 vag    agsrc    0      {agnd}
 rag    agsrc    agnd   100
-vref   refsrc   0      {ref:.6g}
+vref   refsrc   0      {ref_source}
 rref   refsrc   ref    100
 
 * filter clock through 50 ohm with 1 ns edges, bias mode through 50 ohm
@@ -40,35 +42,64 @@ rfullb fullbsrc fullb  50
 xbias  vbp vbn vdd 0 bias
 xgen   ck p1 p1b p1e p1eb p2 p2b p2e p2eb phi2 vdd 0 clkgen
 xcphi  phi2 0 cap_cmim w=11.5u l=11.5u
-xint   agnd agnd v1 agnd ref vbp vbn full fullb p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 integrator
+xint   {vin} agnd v1 agnd ref vbp vbn full fullb p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 integrator
 
-* phase-2 branch of the damped integrator (Cb, 8 units) as the load on v1
-xsload v1 ld p2 p2b vdd 0 tgate w=4u l=0.5u
 {load}
 
 * The clock generator has no operating point at ss and -20 C without a
 * first guess; this is its state while ck is low.
 .nodeset v(p1)=0 v(p1e)=0 v(p2)={{vdd}} v(p2e)={{vdd}} v(phi2)={{vdd}}
-.ic v(v1)={agnd} v(xint.sn)={ref:.6g} v(xint.q)={agnd} v(xint.o1)={agnd} v(xint.o2)={agnd} v(xint.b)={agnd}
+.ic {load_ic}v(v1)={agnd} v(xint.sn)={ref:.6g} v(xint.q)={agnd} v(xint.o1)={agnd} v(xint.o2)={agnd} v(xint.b)={agnd}
 .option method=gear reltol=1e-4
 .tran {step:.4e} {stop:.6e} 0 2n
 .control
-save v(v1) v(phi2)
+save v(v1) v(phi2){saves}
 run
 rusage tranpoints
-wrdata wave.txt v(v1) v(phi2)
+wrdata wave.txt v(v1) v(phi2){saves}
 .endc
 .end
 """
 
 
-def text(header, netlist, speed, ref=deck.AGND, cycles=CYCLES):
-    """Deck of the open-loop integrator at a speed."""
+BRANCH = "* phase-2 branch of the damped integrator (Cb, 8 units) as the load on v1\n" \
+         "xsload v1 ld p2 p2b vdd 0 tgate w=4u l=0.5u\n"
+
+# The damped integrator as in the filter: v1 on its Cb branch, its output
+# vd on the next stage's 1 pF, with the top level's wire estimates. Its
+# switches load the clock generator as in the filter, and both inputs
+# take agnd through the whole-filter benches' 1 kohm source, which the
+# switches' edges kick through C1a and Ci.
+DAMPED = """\
+* the damped integrator as the load on v1 and on the clock generator
+rin    agnd   vin    1k
+xdamp  vin v1 vd agnd vbp vbn full fullb p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 damped
+xcl    vd     0      cap_cmim w=25.8u l=25.8u
+cwv1   v1     0      15f
+cwvd   vd     0      15f
+"""
+DAMPED_NODES = ("vd", "xdamp.sn", "xdamp.x", "xdamp.ab", "xdamp.ae")
+
+
+def text(header, netlist, speed, ref=deck.AGND, cycles=CYCLES, damped=False, step=None, saves=()):
+    """Deck of the open-loop integrator at a speed. With damped, the whole
+    damped integrator is the load; step = (time, volts) moves OTA1's
+    reference by volts at that time."""
     period = 1 / deck.filter_clock(speed)
-    load = "\n".join(f"xcb{i}   ld agnd cap_cmim w=5.77u l=5.77u" for i in range(capacitors.COUNTS["Cb"]))
-    return DECK.format(header=header, netlist=netlist, agnd=deck.AGND, ref=ref, full=int(speed), fullb=1 - int(speed),
-                       delay=period / 4, width=period / 2 - 1e-9, period=period, step=period / 50,
-                       stop=(cycles + 0.75) * period, load=load)
+    if damped:
+        load, load_ic = DAMPED, "".join(f"v({node})={deck.AGND} " for node in DAMPED_NODES)
+    else:
+        load = BRANCH + "\n".join(f"xcb{i}   ld agnd cap_cmim w=5.77u l=5.77u" for i in range(capacitors.COUNTS["Cb"]))
+        load_ic = ""
+    ref_source = f"{ref:.6g}"
+    if step:
+        at, volts = step
+        ref_source = f"pwl(0 {ref:.6g} {at:.6e} {ref:.6g} {at + 1e-9:.6e} {ref + volts:.6g})"
+    return DECK.format(header=header, netlist=netlist, agnd=deck.AGND, ref=ref, ref_source=ref_source,
+                       vin="vin" if damped else "agnd",
+                       full=int(speed), fullb=1 - int(speed), delay=period / 4, width=period / 2 - 1e-9,
+                       period=period, step=period / 50, stop=(cycles + 0.75) * period, load=load, load_ic=load_ic,
+                       saves="".join(f" v({node})" for node in saves))
 
 
 def drift(work, speed, vdd, ref=deck.AGND, cycles=CYCLES, settle=SETTLE):
@@ -95,3 +126,52 @@ def charge(slope):
     """Charge returned to sn per period (C) for a drift of v1 per period.
     The whole loop cancels it through C1b, so q / C1b is the filter's output offset."""
     return slope * capacitors.farads("C2")
+
+
+# ======================================================================
+# Model block: charge and balance gain in one run
+# ======================================================================
+STEP_CYCLES = 9
+STEP_AFTER = 4      # OTA1's reference steps a tenth of a period after this phi2 fall
+STEP_V = 20e-3
+
+
+def stepped(work, speed, vdd, files, volts=STEP_V, cycles=STEP_CYCLES, after=STEP_AFTER):
+    """Open-loop run with the damped integrator as the load and OTA1's
+    reference stepped by volts after the phi2 fall numbered after. Returns
+    a dict: drift, v1's change per period before the step; per_volt, its
+    change per volt of reference after it; read_step, the damped output's
+    move from C1b's sampling (p2e falls) to the output's (phi2 falls);
+    phase_s, the mean length of phase 2 (phi2 high); cpu_s and points.
+    The first fall, from the initial state, and the first after the step
+    are left out."""
+    work = Path(work)
+    period = 1 / deck.filter_clock(speed)
+    # phi2 falls as ck rises, a quarter period after each period's start
+    at = (after + 0.25 + 0.1) * period
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = deck.ngspice(text(*files, speed, cycles=cycles, damped=True, step=(at, volts), saves=("vd", "p2e")), work)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", log)
+    if not points:
+        raise deck.RunError(f"no time point count in {work}/ngspice.log")
+    t, (v1, phi2, vd, p2e) = deck.read_wrdata(work / "wave.txt", 4)
+    falls = measure.crossings(t, phi2, vdd / 2, falling=True)
+    rises = measure.crossings(t, phi2, vdd / 2, falling=False)
+    ends = measure.crossings(t, p2e, vdd / 2, falling=True)
+    if falls.size < cycles + 1:
+        raise deck.RunError(f"{falls.size} phase-2 ends, {cycles + 1} expected")
+    samples = measure.sample(t, v1, falls)
+    first = float(np.polyfit(np.arange(1, after + 1), samples[1:after + 1], 1)[0])
+    second = float(np.polyfit(np.arange(after + 2, cycles + 1), samples[after + 2:cycles + 1], 1)[0])
+    reads, highs = [], []
+    for fall in falls[1:after + 1]:
+        earlier = ends[(ends < fall) & (ends > fall - period / 4)]
+        if earlier.size != 1 or not np.any(rises < fall):
+            raise deck.RunError(f"no p2e fall or phi2 rise before the phi2 fall at {fall:.4e} s")
+        # 0.2 ns ahead of the crossing, before the switch's own edge reaches vd
+        reads.append(float(measure.sample(t, vd, [fall])[0] - measure.sample(t, vd, [earlier[0] - 0.2e-9])[0]))
+        highs.append(fall - rises[rises < fall].max())
+    seconds = (used.ru_utime - before.ru_utime) + (used.ru_stime - before.ru_stime)
+    return {"drift": first, "per_volt": (second - first) / volts, "read_step": float(np.mean(reads)),
+            "phase_s": float(np.mean(highs)), "cpu_s": seconds, "points": int(points[1])}

@@ -10,14 +10,19 @@ import subprocess
 from datetime import datetime, timezone
 from pathlib import Path
 
+from bakquad import blocks
+
 # ----------------------------------------------------------------------
 # What each bench prints
 # ----------------------------------------------------------------------
 # "one" figures must be printed exactly once in a run, "each" figures once
 # or more (one a feedback phase or output level), kept in printed order.
 BENCHES = {
-    "model":     ("command.log", {"transistor_offset_mv": "one"}),
-    "notch":     ("command.log", {"depth_db": "one", "freq_error_pct": "one", "notch_hz": "one"}),
+    "model":     ("command.log", {"transistor_offset_mv": "one", "model_offset_mv": "one", "offset_error_mv": "one",
+                                  "notch_error_pct": "one", "thd_db": "one",
+                                  **{name: "one" for name in blocks.PRINTED}}),
+    "notch":     ("command.log", {"depth_db": "one", "tone_depth_db": "one", "freq_error_pct": "one", "notch_hz": "one"}),
+    "noise":     ("command.log", {"output_uvrms": "one"}),
     "stability": ("command.log", {"pm_deg": "each", "pm_worst_deg": "one"}),
     "startup":   ("run.log",     {"t_start_us": "one"}),
     "supply":    ("command.log", {"idd_ma": "one"}),

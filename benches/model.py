@@ -1,18 +1,72 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# model.py   whole-filter output offset on transistors, per sample
+# model.py   whole-filter output offset on transistors, and the product
+#            model with its parameters from block benches, per sample
 # ----------------------------------------------------------------------
+"""transistor_offset_mv is the whole filter on transistors with the run's
+mismatch. The block benches (bakquad/blocks.py) then run at the same
+corner with the kit's mismatch off, and the product model (bakquad/model.py)
+takes their figures: model_offset_mv, offset_error_mv (model less
+transistors), notch_error_pct and thd_db are from the model. The model
+gives the systematic mean, the same for every sample of a corner.
+
+With --blocks-only (make model) the whole-filter transient is left out,
+and with it transistor_offset_mv and offset_error_mv."""
+
+import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from bakquad import bench, deck, measure  # noqa: E402
+from bakquad import bench, blocks, deck, measure, model  # noqa: E402
 
 WINDOW = 8
 SETTLE = 1
 AGREE_V = 0.05e-3
+NOTCH_RATIO = 75.3        # the specification's notch, fclk/75.3
+THD_AMPLITUDE = 0.15      # 300 mVpp
+THD_RATIO = 106           # the full-scale tone of the headroom run, where vout swings most
+
+parser = argparse.ArgumentParser(description=__doc__)
+parser.add_argument("--blocks-only", action="store_true", help="block benches and model, no whole-filter run")
+args = parser.parse_args()
 
 speed, vdd, folder = bench.environment()
+
+
+def model_figures():
+    """Block benches at this corner, mismatch off, and the model."""
+    found = blocks.run(folder / "blocks", speed, vdd)
+    p = blocks.parameters(found)
+    print("model: model_offset_mv, offset_error_mv, notch_error_pct and thd_db are from the model "
+          "with block-bench parameters at this corner, mismatch off", file=sys.stderr)
+    return found, {
+        "model_offset_mv": model.offset(p) * 1e3,
+        "notch_error_pct": (model.notch(p) * NOTCH_RATIO - 1) * 100,
+        "thd_db": model.thd(p, THD_AMPLITUDE, 1 / THD_RATIO),
+        "block_charge_fc": found.charge_c * 1e15,
+        "block_balance_mv_per_mv": found.balance,
+        "block_read_step_mv": found.read_step_v * 1e3,
+        "block_ota_gain_db": 20 * np.log10(found.gain[0.0]),
+        "block_ota_gain_low_db": 20 * np.log10(found.gain[-0.2]),
+        "block_ota_gain_high_db": 20 * np.log10(found.gain[0.2]),
+        "block_crossover_mhz": found.crossover_hz / 1e6,
+        "block_phase_margin_deg": found.phase_margin_deg,
+        "block_switch_ohm": found.switch_ohm,
+        "block_phase2_ns": found.phase_s * 1e9,
+        "block_settle": p.settle2,
+        "block_cpu_s": found.cpu_s,
+        "block_points": found.points,
+    }
+
+
+if args.blocks_only:
+    found, figures = model_figures()
+    bench.report(**figures, cpu_s=found.cpu_s)
+    sys.exit(0)
+
 save = ("vout", "phi2", "agnd", "xdut." + bench.BIAS_NODE)
 run = deck.Transient(speed, SETTLE + 2 * WINDOW, save=save)
 (t, (vout, phi2, agnd, vnr, _)), seconds, points = deck.run(run, folder, "offset")
@@ -32,4 +86,8 @@ first = measure.constant_beside_ringing(error[:WINDOW], pole)
 second = measure.constant_beside_ringing(error[WINDOW:2 * WINDOW], pole)
 if abs(second - first) > AGREE_V:
     raise deck.RunError(f"offset windows differ by {abs(second - first) * 1e3:.3f} mV: not settled")
-bench.report(transistor_offset_mv=second * 1e3, window_change_mv=(second - first) * 1e3, cpu_s=seconds, points=points)
+
+found, figures = model_figures()
+figures["offset_error_mv"] = figures["model_offset_mv"] - second * 1e3
+bench.report(transistor_offset_mv=second * 1e3, window_change_mv=(second - first) * 1e3, **figures,
+             cpu_s=seconds + found.cpu_s, points=points)

@@ -277,3 +277,18 @@ def test_notch_depth_of_a_tone_beside_the_notch():
     assert 20 * np.log10(1 / floor) == pytest.approx(expected, abs=0.5)
     assert notch / deepest == pytest.approx(1.0, abs=5e-4)
     assert 20 * np.log10(1 / abs(response)) < expected - 5
+
+
+# ----------------------------------------------------------------------
+# THD
+# ----------------------------------------------------------------------
+def test_thd_of_known_harmonics():
+    n = np.arange(2048)
+    f = 1 / 106
+    x = 0.2 + np.cos(2 * np.pi * f * n + 0.3) + 0.01 * np.cos(4 * np.pi * f * n) + 0.001 * np.sin(6 * np.pi * f * n)
+    assert measure.thd_db(x, f) == pytest.approx(20 * np.log10(np.hypot(0.01, 0.001)), abs=1e-6)
+
+
+def test_thd_refuses_harmonics_past_half_the_rate():
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(np.ones(100), 0.2, harmonics=5)

@@ -82,3 +82,27 @@ def test_otas_offsets_and_finite_gain():
     base = model.notch(model.Parameters())
     assert abs(model.notch(model.Parameters(a1=3000, a2=3000)) / base - 1) < 2e-3
     assert abs(model.notch(model.Parameters(settle1=0.01, settle2=0.01)) / base - 1) > 2e-3
+
+
+# ----------------------------------------------------------------------
+# Output read step and the long record
+# ----------------------------------------------------------------------
+def test_read_step_moves_the_offset_and_not_the_response():
+    base = model.Parameters(a1=1e4, a2=1e4, q2=0.2e-15)
+    moved = model.Parameters(a1=1e4, a2=1e4, q2=0.2e-15, read_step=-1e-3)
+    assert model.offset(moved) - model.offset(base) == pytest.approx(-1e-3, abs=1e-9)
+    f = np.array([0.003, 1 / 75.3, 0.02])
+    assert np.allclose(model.response(moved, f), model.response(base, f), rtol=0, atol=1e-12)
+
+
+def test_thd_of_a_linear_model_is_at_the_numerical_floor():
+    assert model.thd(model.Parameters(), 0.15, 1 / 106) < -200
+
+
+def test_thd_grows_with_the_gain_tilt_and_slope():
+    mild = model.thd(model.Parameters(a1=1e4, a2=1e4, gain_slope=3.0), 0.15, 1 / 106)
+    strong = model.thd(model.Parameters(a1=1e4, a2=1e4, gain_slope=30.0), 0.15, 1 / 106)
+    tilted = model.thd(model.Parameters(a1=1e4, a2=1e4, gain_tilt=5.0), 0.15, 1 / 106)
+    assert -200 < mild < -60
+    assert strong > mild + 15
+    assert tilted > -200

@@ -49,9 +49,19 @@ VALUES = [
     ("notch_depth", "tt speed=1", "41.25", "dB", "schematic"),
 ]
 
+BLOCK_FIGURES = {"block_ota_gain_low_db": 71.7, "block_ota_gain_db": 75.4, "block_ota_gain_high_db": 75.2,
+                 "block_crossover_mhz": 5.47, "block_phase_margin_deg": 59.1, "block_switch_ohm": 2900.3,
+                 "block_charge_fc": -0.362, "block_balance_mv_per_mv": 0.107, "block_read_step_mv": -1.02,
+                 "block_phase2_ns": 388.9, "block_cpu_s": 24.5, "block_points": 9800.0}
 MODEL_LOG = ("deck: no operating point in offset; seeded from a power-up of 830 nodes\n"
              "transistor_offset_mv = -2.8813\n"
              "window_change_mv = 0.0279822\n"
+             "model: model_offset_mv, offset_error_mv, notch_error_pct and thd_db are from the model\n"
+             "model_offset_mv = -2.5\n"
+             "notch_error_pct = -0.66\n"
+             "thd_db = -80.8\n"
+             + "".join(f"{name} = {value}\n" for name, value in BLOCK_FIGURES.items())
+             + "offset_error_mv = 0.3813\n"
              "cpu_s = 115.332\n")
 NOTCH_LOG = ("depth_db = 41.25\n"
              "tone_depth_db = 38.2511\n"
@@ -111,11 +121,13 @@ def test_known_answers(run):
 
     [model] = result["runs"]["model"]
     assert model["corner"] == "fast_hot" and model["speed"] == 0 and model["sample"] == 2
-    assert model["figures"] == {"transistor_offset_mv": -2.8813}
+    assert model["figures"] == {"transistor_offset_mv": -2.8813, "model_offset_mv": -2.5, "offset_error_mv": 0.3813,
+                                "notch_error_pct": -0.66, "thd_db": -80.8, **BLOCK_FIGURES}
     assert model["integrator"] is None
     assert model["messages"][0].startswith("deck: no operating point")
     [notch] = result["runs"]["notch"]
-    assert notch["figures"] == {"depth_db": 41.25, "freq_error_pct": -0.28247, "notch_hz": 16950.7}
+    assert notch["figures"] == {"depth_db": 41.25, "tone_depth_db": 38.2511, "freq_error_pct": -0.28247,
+                                "notch_hz": 16950.7}
     assert notch["integrator"] == "extracted"
     assert "sample" not in notch
 

@@ -1,0 +1,165 @@
+# ----------------------------------------------------------------------
+# blocks.py   block benches that give the product model its parameters
+# ----------------------------------------------------------------------
+"""Each block runs at the corner of the sign-off run that calls it, on the
+cells that signoff hands over, with the kit's mismatch off: the model
+gives the systematic mean. The OTA deck is the ota_ac bench itself (its
+open-loop gain at three output levels and its loop crossover at a
+feedback factor near 0.4), the switch is the C1 input transmission gate,
+and the integrator is the open-loop run of bakquad/openloop.py with the
+whole damped integrator as its load."""
+
+import re
+import resource
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from bakquad import capacitors, deck, model, openloop
+
+ROOT = Path(__file__).resolve().parents[1]
+OTA_DECK = ROOT / "benches" / "ota_ac.sp"
+LEVELS_V = (-0.2, 0.0, 0.2)   # output levels of the ota_ac deck's gain loop, in its order
+
+# The C1 input switch of the integrator (xsa1), at agnd with 1 mV across
+SWITCH = """\
+* C1 input switch at agnd, on
+.include "{header}"
+.include "{netlist}"
+vdd  vdd 0 {{vdd}}
+va   a   0 {agnd}
+vb   b   0 {agnd_plus}
+xsw  a b vdd 0 vdd 0 tgate w=1u l=0.5u
+.control
+set num_threads=1
+op
+let ohm = 1e-3 / i(vb)
+echo "switch_ohm = $&ohm"
+.endc
+.end
+"""
+
+
+@dataclass
+class Blocks:
+    gain: dict            # OTA open-loop gain (V/V) at each output level from agnd
+    crossover_hz: float   # OTA loop crossover at the ota_ac deck's feedback factor
+    phase_margin_deg: float
+    switch_ohm: float     # C1 input switch on resistance at agnd
+    charge_c: float       # charge returned to sn a period, integrator open loop (openloop.charge)
+    balance: float        # filter output offset per volt of OTA1 offset (mV/mV)
+    read_step_v: float    # damped output's move from C1b's sampling to the output's
+    phase_s: float        # length of phase 2 (phi2 high)
+    cpu_s: float
+    points: int
+
+
+def mismatch_free(header, folder):
+    """A copy of the run's header that loads each kit section without its
+    mismatch (section NAME_mismatch becomes NAME)."""
+    text = Path(header).read_text()
+    plain, count = re.subn(r"(?m)^(\.lib\s+\S+\s+\S+?)_mismatch\s*$", r"\1", text)
+    path = Path(folder) / "header_no_mismatch.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {header} with {count} sections loaded without mismatch\n" + plain)
+    return path
+
+
+def _echoed(log, name):
+    values = re.findall(rf"(?m)^{name} = (\S+)", log)
+    if not values:
+        raise deck.RunError(f"the block deck printed no {name}")
+    return [float(value) for value in values]
+
+
+def _cpu(before):
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def ota(header, netlist, speed, folder):
+    """Gain at the three output levels, loop crossover and phase margin."""
+    body = OTA_DECK.read_text()
+    # the speed comes from the run's header
+    body, count = re.subn(r"(?m)^\.param speed = \S+\n", "", body)
+    if count != 1:
+        raise deck.RunError(f"{OTA_DECK} no longer sets its speed in one .param line")
+    text = f'* OTA block of the model\n.include "{header}"\n.include "{netlist}"\n' + body.split("\n", 1)[1]
+    log = deck.ngspice(text, Path(folder) / "ota")
+    gains = _echoed(log, "gain_db")
+    if len(gains) != len(LEVELS_V):
+        raise deck.RunError(f"the OTA deck printed {len(gains)} gains, {len(LEVELS_V)} expected")
+    return ({level: 10 ** (db / 20) for level, db in zip(LEVELS_V, gains)},
+            _echoed(log, "crossover_mhz")[0] * 1e6, _echoed(log, "pm_deg")[0])
+
+
+def switch(header, netlist, folder):
+    log = deck.ngspice(SWITCH.format(header=header, netlist=netlist, agnd=deck.AGND, agnd_plus=deck.AGND + 1e-3),
+                       Path(folder) / "switch")
+    return abs(_echoed(log, "switch_ohm")[0])
+
+
+def run(folder, speed, vdd):
+    """Every block at the run's corner, mismatch off."""
+    folder = Path(folder)
+    header, netlist = deck.signoff_files()
+    plain = mismatch_free(header, folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    gain, crossover, margin = ota(plain, netlist, speed, folder)
+    ohm = switch(plain, netlist, folder)
+    cpu = _cpu(before)
+    found = openloop.stepped(folder / "integrator", speed, vdd, (plain, netlist))
+    balance = found["per_volt"] * capacitors.COUNTS["C2"] / capacitors.COUNTS["C1b"]
+    return Blocks(gain=gain, crossover_hz=crossover, phase_margin_deg=margin, switch_ohm=ohm,
+                  charge_c=openloop.charge(found["drift"]), balance=balance, read_step_v=found["read_step"],
+                  phase_s=found["phase_s"], cpu_s=cpu + found["cpu_s"], points=found["points"])
+
+
+def gain_terms(gain):
+    """Gain at agnd and the relative fall per volt (tilt) and per volt
+    squared (slope) of 1 / A with the output level: A0 / A(v) = 1 + tilt v + slope v^2."""
+    a0 = gain[0.0]
+    low, high = a0 / gain[-0.2] - 1, a0 / gain[0.2] - 1
+    return a0, (high - low) / 0.4, (high + low) / 2 / 0.04
+
+
+def settle_fraction(crossover_hz, ohm, phase_s):
+    """exp(-phase / tau) left of a phase's step: the OTA's loop time
+    constant and the switch's with the C1 plate it charges, added."""
+    tau = 1 / (2 * np.pi * crossover_hz) + ohm * capacitors.farads("C1a")
+    return float(np.exp(-phase_s / tau))
+
+
+def parameters(found):
+    """Model parameters from the blocks. Both OTAs are the same cell. The
+    charge that the open-loop integrator returns to sn each period enters
+    at the start of phase 2 as charge into sn, hence its sign; the damped
+    output's read step is added where the output is read."""
+    a0, tilt, slope = gain_terms(found.gain)
+    settle = settle_fraction(found.crossover_hz, found.switch_ohm, found.phase_s)
+    return model.Parameters(a1=a0, a2=a0, gain_slope=slope, gain_tilt=tilt, q2=-found.charge_c,
+                            settle1=settle, settle2=settle, read_step=found.read_step_v)
+
+
+# Figures that the model bench prints for the blocks, and the fields they fill
+PRINTED = {
+    "block_ota_gain_low_db": None, "block_ota_gain_db": None, "block_ota_gain_high_db": None,
+    "block_crossover_mhz": "crossover_hz", "block_phase_margin_deg": "phase_margin_deg",
+    "block_switch_ohm": "switch_ohm", "block_charge_fc": "charge_c", "block_balance_mv_per_mv": "balance",
+    "block_read_step_mv": "read_step_v", "block_phase2_ns": "phase_s", "block_cpu_s": "cpu_s",
+    "block_points": "points",
+}
+SCALE = {"crossover_hz": 1e6, "charge_c": 1e-15, "read_step_v": 1e-3, "phase_s": 1e-9}
+
+
+def from_figures(figures):
+    """Blocks from the figures that a model bench run printed (name: value)."""
+    missing = [name for name in PRINTED if name not in figures]
+    if missing:
+        raise KeyError(f"the run printed no {', '.join(missing)}")
+    gain = {level: 10 ** (figures[name] / 20) for level, name in
+            zip(LEVELS_V, ("block_ota_gain_low_db", "block_ota_gain_db", "block_ota_gain_high_db"))}
+    fields = {field: figures[name] * SCALE.get(field, 1.0) for name, field in PRINTED.items() if field}
+    fields["points"] = int(fields["points"])
+    return Blocks(gain=gain, **fields)
