@@ -19,7 +19,7 @@ from bakquad import blocks
 # or more (one a feedback phase or output level), kept in printed order.
 BENCHES = {
     "model":     ("command.log", {"transistor_offset_mv": "one", "model_offset_mv": "one", "offset_error_mv": "one",
-                                  "notch_error_pct": "one", "thd_db": "one",
+                                  "notch_error_pct": "one", "thd_db": "one", "model_sigma_mv": "one",
                                   **{name: "one" for name in blocks.PRINTED}}),
     "notch":     ("command.log", {"depth_db": "one", "tone_depth_db": "one", "freq_error_pct": "one", "notch_hz": "one"}),
     "noise":     ("command.log", {"output_uvrms": "one"}),

@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from bakquad import bench, blocks, deck, measure, model  # noqa: E402
+from bakquad import bench, blocks, deck, measure, model, spread  # noqa: E402
 
 WINDOW = 8
 SETTLE = 1
@@ -40,12 +40,16 @@ def model_figures():
     """Block benches at this corner, mismatch off, and the model."""
     found = blocks.run(folder / "blocks", speed, vdd)
     p = blocks.parameters(found)
+    sigma, from_ota, from_switches = spread.output_sigma(found.balance, vdd)
     print("model: model_offset_mv, offset_error_mv, notch_error_pct and thd_db are from the model "
           "with block-bench parameters at this corner, mismatch off", file=sys.stderr)
     return found, {
         "model_offset_mv": model.offset(p) * 1e3,
         "notch_error_pct": (model.notch(p) * NOTCH_RATIO - 1) * 100,
         "thd_db": model.thd(p, THD_AMPLITUDE, 1 / THD_RATIO),
+        # an estimate from the kit's mismatch coefficients (bakquad/spread.py)
+        "model_sigma_mv": sigma * 1e3, "model_sigma_ota_mv": from_ota * 1e3,
+        "model_sigma_switches_mv": from_switches * 1e3,
         "block_charge_fc": found.charge_c * 1e15,
         "block_balance_mv_per_mv": found.balance,
         "block_read_step_mv": found.read_step_v * 1e3,

@@ -37,19 +37,7 @@ DECK = """\
 .include "{netlist}"
 .param speed = {speed}
 
-* supplies, analog ground and mode
-vvdd   vdd    0      {{vdd}}
-vref   ref    0      0.35
-ragnd  ref    agnd   100
-vfull  fullsrc  0    {{speed*vdd}}
-vfullb fullbsrc 0    {{(1-speed)*vdd}}
-rfull  fullsrc  full   50
-rfullb fullbsrc fullb  50
-xbias  vbp    vbn    vdd  0    bias
-
-* input through 1 kohm at agnd
-rin    agnd   vin    1k
-{cells}
+""" + stability_deck.SUPPLIES + """{cells}
 * {name}
 {phases}xdut {ports} {cell}_noise
 

@@ -226,15 +226,36 @@ fast_hot, speed 0  -4.71                -0.282, -2.77       -1.94
 =================  ===================  ==================  ==========
 
 The residual is systematic, since the mismatch was off, and it is larger
-than the 0.5 mV within which the model must agree with the transistors. In
-the whole filter the clock generator also drives the damped integrator's
-switches and the clock comes from the clock controller's cells, so the
-phase edges on sn are slower than in the open-loop bench, where the clock
-generator drives the integrator and the Cb branch alone. That difference
-is the likely cause and has not been confirmed. Until the integrator's
-block bench reproduces the clock load of the whole filter, the model's
-offset would miss the transistors by 1 to 2 mV, so
-model_offset_agreement stays in ``signoff/pending``.
+than the 0.5 mV within which the model must agree with the transistors.
+
+Cause. The open-loop bench left out three things that the whole filter
+has, and each was added in turn at the same two corners (scratch runs
+outside CI, mismatch off, 24 and 12 cycles). First, the whole damped
+integrator as the load: its switches load the clock generator and its Cb
+branch loads v1 as in the filter. Second, the whole-filter benches' 1 kohm
+source on vin, which the switches' edges kick through C1a and Ci. Third,
+the damped output's step between the instant C1b samples it (p2e falls,
+bottom-plate sampling) and the instant the offset is read (phi2 falls, 1.2
+ns later), when the damped integrator's own switches open. The results are
+given in the following table, in mV at the output.
+
+==============================  =============  =================
+Open-loop bench                 tt, speed 1    fast_hot, speed 0
+==============================  =============  =================
+Integrator alone, Cb branch     -1.55          -2.77
+With the damped integrator      -2.47          -4.07
+and the 1 kohm input source     -2.14          -3.55
+and the read step               -2.53          -4.57
+Whole filter                    -2.62          -4.71
+==============================  =============  =================
+
+The clock driver of the clock controller made no difference (-2.48 against
+-2.47 mV at tt, speed 1, with ck through a kit buffer). The model bench's
+integrator block is now the third line: the integrator open loop with the
+damped integrator as its load and the 1 kohm source, with the read step
+measured on the damped output and added in the model where the output is
+read (``bakquad/openloop.py``, ``bakquad/blocks.py``). The residual left is
+0.09 and 0.14 mV.
 
 2 Benches and simulation
 ========================

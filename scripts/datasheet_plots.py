@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# datasheet_plots.py   offset and notch depth plots from the record
+# datasheet_plots.py   magnitude, offset and notch depth plots from the record
 # ----------------------------------------------------------------------
 import argparse
 import json
@@ -9,9 +9,13 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from bakquad import biquad, blocks, deck, measure, model  # noqa: E402
 
 SPEEDS = {0: ("1.28 MHz (speed 0)", "#3070b0"), 1: ("5.12 MHz (speed 1)", "#d07020")}
 LIMIT_COLOUR = "#c02020"
@@ -136,6 +140,55 @@ def notch_depth(configuration, path):
     save(figure, path)
 
 
+# ----------------------------------------------------------------------
+# Magnitude response: the model's curve and the transistors' notch
+# ----------------------------------------------------------------------
+def model_parameters(configuration, corner, speed):
+    """The model's parameters from the first model run at a corner and speed."""
+    for entry in runs(configuration, "model"):
+        if entry["corner"] == corner and entry.get("speed") == speed:
+            return blocks.parameters(blocks.from_figures(entry["figures"]))
+    raise PlotError(f"the record has no model run at {corner} speed {speed}")
+
+
+def magnitude(configuration, path, corner="tt"):
+    notches = [entry for entry in runs(configuration, "notch") if entry["corner"] == corner]
+    figure, axes = plt.subplots(1, len(SPEEDS), figsize=SIZE, sharey=True)
+    dc_db = 20 * np.log10(abs(biquad.dc_gain()))
+    for axis, (speed, (label, colour)) in zip(axes, SPEEDS.items()):
+        fclk = deck.filter_clock(speed)
+        f = np.linspace(fclk / 2000, fclk / 40, 2000)
+        p = model_parameters(configuration, corner, speed)
+        gain = np.abs(model.response(p, f / fclk))
+        axis.plot(f / 1e3, 20 * np.log10(np.maximum(gain, 1e-6)), color=colour, linewidth=1, label="model")
+        for entry in notches:
+            if entry.get("speed") != speed:
+                continue
+            figures = entry["figures"]
+            tone = measure_tone(fclk)
+            axis.plot([tone / 1e3], [dc_db - figures["tone_depth_db"]], "k^", markersize=5,
+                      label="transistors, tone")
+            axis.plot([figures["notch_hz"] / 1e3], [dc_db - figures["depth_db"]], "ko", markersize=4,
+                      label="transistors, notch")
+        axis.set_title(label, fontsize=8)
+        axis.set_xlabel("Frequency (kHz)", fontsize=9)
+        axis.set_ylim(-80, 10)
+        axis.tick_params(labelsize=8)
+        axis.grid(linewidth=0.3)
+    axes[0].set_ylabel("Gain (dB)", fontsize=9)
+    axes[0].legend(fontsize=7, loc="lower left")
+    entries = runs(configuration, "notch")
+    figure.suptitle(f"Magnitude response at {corner}: the model with block-bench parameters,\nthe notch on "
+                    f"{source(entries)}; sign-off run of {configuration['date'][:10]}", fontsize=8)
+    figure.tight_layout()
+    save(figure, path)
+
+
+def measure_tone(fclk):
+    """The notch bench's tone: the design's notch for a continuous input."""
+    return measure.response_notch(biquad.continuous_response, 1 / 75.3) * fclk
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draws the datasheet plots from the sign-off record.")
     parser.add_argument("record", nargs="?", default="doc/datasheet/signoff_record.json")
@@ -144,12 +197,13 @@ def main(argv=None):
 
     try:
         configuration = json.loads(Path(args.record).read_text())["configurations"]["bakquad"]
+        magnitude(configuration, Path(args.out) / "magnitude.png")
         offset_histogram(configuration, Path(args.out) / "offset_histogram.png")
         notch_depth(configuration, Path(args.out) / "notch_depth.png")
     except (OSError, KeyError, json.JSONDecodeError, PlotError) as error:
         print(f"datasheet_plots: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    print(f"datasheet_plots: wrote {args.out}/offset_histogram.png and notch_depth.png")
+    print(f"datasheet_plots: wrote {args.out}/magnitude.png, offset_histogram.png and notch_depth.png")
     return 0
 
 

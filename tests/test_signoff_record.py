@@ -60,6 +60,7 @@ MODEL_LOG = ("deck: no operating point in offset; seeded from a power-up of 830 
              "model_offset_mv = -2.5\n"
              "notch_error_pct = -0.66\n"
              "thd_db = -80.8\n"
+             "model_sigma_mv = 0.58\n"
              + "".join(f"{name} = {value}\n" for name, value in BLOCK_FIGURES.items())
              + "offset_error_mv = 0.3813\n"
              "cpu_s = 115.332\n")
@@ -122,7 +123,7 @@ def test_known_answers(run):
     [model] = result["runs"]["model"]
     assert model["corner"] == "fast_hot" and model["speed"] == 0 and model["sample"] == 2
     assert model["figures"] == {"transistor_offset_mv": -2.8813, "model_offset_mv": -2.5, "offset_error_mv": 0.3813,
-                                "notch_error_pct": -0.66, "thd_db": -80.8, **BLOCK_FIGURES}
+                                "notch_error_pct": -0.66, "thd_db": -80.8, "model_sigma_mv": 0.58, **BLOCK_FIGURES}
     assert model["integrator"] is None
     assert model["messages"][0].startswith("deck: no operating point")
     [notch] = result["runs"]["notch"]
@@ -209,6 +210,10 @@ def test_worst_row_in_any_order(run):
 
 
 def test_record_written_and_plotted(run, tmp_path):
+    # the magnitude plot draws the model at tt at both speeds
+    for folder in ("tt_speed_0_sample_1", "tt_speed_1_sample_1"):
+        (run / "spec" / "model" / folder).mkdir()
+        (run / "spec" / "model" / folder / "command.log").write_text(MODEL_LOG)
     out = tmp_path / "record.json"
     script = ROOT / "scripts" / "signoff_record.py"
     env = dict(os.environ, PYTHONPATH=str(ROOT))
@@ -233,8 +238,21 @@ def test_record_written_and_plotted(run, tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "scripts" / "datasheet_plots.py"), str(out),
                            "--out", str(tmp_path)], capture_output=True, text=True, env=env)
     assert done.returncode == 0, done.stderr
-    for name in ("offset_histogram.png", "notch_depth.png"):
+    for name in ("magnitude.png", "offset_histogram.png", "notch_depth.png"):
         assert 0 < (tmp_path / name).stat().st_size < 60_000
+
+    sheet = tmp_path / "datasheet.rst"
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "datasheet.py"), str(out), "--out", str(sheet)],
+                          capture_output=True, text=True, env=env)
+    assert done.returncode == 0, done.stderr
+    text = sheet.read_text()
+    for number, title in enumerate(("Function", "Pins", "Conditions", "Results against the specification",
+                                    "Magnitude response", "Output offset", "Notch", "Product model",
+                                    "Drawn integrator", "Open items"), 1):
+        assert f"\n{number}. {title}\n" in text
+    # the offset table: three samples of -2.8813 mV at tt speed 0, the model's -2.5 mV and their difference
+    assert "     - -2.88\n     - 0.00\n     - 2.88\n     - -2.50\n     - +0.38\n     - 0.58\n" in text
+    assert "|mean|" not in text and "\\|mean\\|" in text
 
 
 def test_missing_folder_fails_the_script(tmp_path):

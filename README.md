@@ -132,9 +132,23 @@ check of the drawn integrator), `make signoff` and `make layout`, which
 draws the integrator and runs `signoff run signoff/integrator.toml` on it
 (DRC, LVS, extraction and the extracted stability bench). After both
 sign-off runs, `make record` writes `doc/datasheet/signoff_record.json`
-and its offset and notch depth plots from `build/signoff`. The drawing
-needs gdstk and matplotlib, and the plots need matplotlib. `make model` and
-`make datasheet` are not built yet and fail with a message.
+and its plots from `build/signoff`. The drawing needs gdstk and matplotlib,
+and the plots need matplotlib.
+
+The product model and the datasheet:
+
+    make model SPEED=slow
+    make datasheet
+
+`make model` runs the model's block benches (OTA, C1 input switch, and the
+integrator open loop with the damped integrator as its load) at the three
+corners for one speed with the kit's mismatch off, and the model on their
+figures, with no whole-filter run; it writes `build/model-SPEED/model.md`,
+`model.json` and `magnitude.png` (doc/model.rst). `make datasheet` writes
+`doc/datasheet.rst` and its plots from the committed sign-off record and
+the model. `make fault-model` runs the block benches and the model with
+and without the planted Miller fault (tests/faults/miller_halved.patch)
+and writes the figures that it moves to `build/fault-model/comparison.md`.
 
 ## Contents
 
