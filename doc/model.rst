@@ -1,0 +1,159 @@
+.. ----------------------------------------------------------------------
+.. model.rst   the product model, its block benches and its figures
+.. ----------------------------------------------------------------------
+
+=================
+Product model
+=================
+
+1 Equations
+===========
+
+The model (``bakquad/model.py``) follows the charge on each summing node
+at the start of each phase, one function a phase, with the plate names of
+the integrator's design note: C1a, C1b, C2, CP, CA1 and CA2 with the nodes
+sn, q, o1 and o2 in the undamped integrator, and Ci, D, Cb and Ce with the
+shared plate x in the damped one. With every non-ideal term at zero it
+gives the sampled-data transfer function of ``bakquad/biquad.py`` to
+1e-12, and it reproduces the published example (a 1.7 kHz notch with a Q
+of 30 at a 128 kHz clock) from the phase equations
+(``tests/test_model.py``, which also catches a factor of 2 and swapped
+capacitors). The non-ideal terms are:
+
+- each OTA's finite gain, which falls with its output level:
+  A0 / A(v) = 1 + tilt v + slope v^2;
+- incomplete settling: each phase ends a fraction exp(-t / tau) short of
+  its step;
+- charge into sn at the start of each phase;
+- OTA offsets at both summing nodes, through the correlated double
+  sampling, and strays on the switched plates (the charge balance of
+  ``bakquad/balance.py`` is reproduced exactly);
+- the damped output's read step: the move of vout between the instant C1b
+  samples it (p2e falls) and the instant the next stage reads it (phi2
+  falls, 1.2 ns later), as the damped integrator's own switches open;
+- capacitor values as the unit counts with the kit's unit capacitor.
+
+The kT/C noise, and OTA1's white and flicker noise through the correlated
+double sampling, are in the noise estimate (``bakquad/noise.py``,
+doc/noise.rst), which uses the same charge equations.
+
+2 Parameters from block benches
+===============================
+
+The model bench (``benches/model.py``) runs the blocks in the following
+table in every run, at the run's corner, on the cells that signoff hands
+over (the drawn integrator extracted), with the kit's mismatch off: each
+kit section is loaded without its mismatch (``bakquad/blocks.py``). A
+block deck would draw its own mismatch, unrelated to the whole filter's
+even at the same seed, so the model gives the systematic mean.
+
+=================================  =======================================  ============================
+Block                              Deck                                     Parameter
+=================================  =======================================  ============================
+OTA                                ``benches/ota_ac.sp``: open-loop gain    a1, a2, tilt, slope; tau
+                                   at agnd and agnd +- 0.2 V, loop
+                                   crossover at a feedback factor near 0.4
+C1 input switch                    transmission gate at agnd, 1 mV across   tau (with C1a)
+Undamped integrator, open loop     ``bakquad/openloop.py``: 9 clock         q2, read step, balance gain,
+with the damped integrator as      periods, OTA1's reference stepped by     phase length
+its load and the 1 kohm input      20 mV after the fourth
+source
+=================================  =======================================  ============================
+
+The integrator block's load and source follow the whole filter: with the
+integrator alone and its inputs on agnd the model missed the whole
+filter's offset by 1 to 2 mV (design notes, section 1.8). The blocks took
+20 to 28 CPU-s a run in the runs of section 3 and in scratch runs of the
+model bench, against a budget of 30 CPU-s.
+
+The model bench prints, per mismatch sample and beside the whole filter's
+transistor_offset_mv: model_offset_mv, offset_error_mv (model less
+transistors), notch_error_pct (the model's notch for a continuous tone,
+read at phi2's fall, against fclk/75.3) and thd_db (300 mVpp at fclk/106,
+the headroom run's tone, from a record of 8,192 periods of which the last
+2,048 are fitted). All four are from the model, and so is model_sigma_mv
+(section 4).
+
+3 Figures of make model
+=======================
+
+``make model SPEED=fast`` and ``make model SPEED=slow``, run on commit
+59a500d of 2026-12-24, gave the figures in the following table. They are
+from the model with block benches on the extracted integrator, mismatch
+off.
+
+==================================  ===========  ===========  ===========  ===========  ===========  ===========
+Figure                              tt, 1        slow_cold,   fast_hot,    tt, 0        slow_cold,   fast_hot,
+                                                 1            1                         0            0
+==================================  ===========  ===========  ===========  ===========  ===========  ===========
+Output offset (mV)                  -2.53        -1.73        -3.90        -2.90        -1.83        -4.58
+Notch error against fclk/75.3 (%)   -0.72        -0.88        -0.68        -0.65        -0.65        -0.66
+THD, 300 mVpp at fclk/106 (dB)      -88.9        -92.8        -77.3        -96.4        -97.7        -80.8
+Charge returned to sn (fC)          -0.218       -0.163       -0.321       -0.232       -0.157       -0.363
+Output read step (mV)               -0.39        -0.13        -0.74        -0.62        -0.29        -1.02
+OTA gain at agnd (dB)               83.4         86.8         75.8         82.5         88.4         75.4
+OTA loop crossover (MHz)            10.97        9.01         12.88        4.41         3.50         5.47
+Settling left of a phase            1.5e-3       4.9e-3       5.1e-4       2.3e-5       2.1e-4       1.8e-6
+==================================  ===========  ===========  ===========  ===========  ===========  ===========
+
+The whole filter's mean offset over six mismatch samples, in the
+clean-clone CI run of commit 668233c (the same circuits), was -2.60,
+-1.48 and -4.07 mV at speed 1 and -2.94, -1.74 and -4.74 mV at speed 0,
+in the order of the table: the model lies within 0.04 to 0.25 mV of it.
+The sign-off run of the datasheet repeats the comparison sample by sample.
+
+The model's notch lies 0.65 to 0.88 % below fclk/75.3, inside the
+specification's 1.5 %, and 0.33 to 0.75 % below the transistors' notch
+at the same corner (-0.13 to -0.32 % in the same CI run). The model holds
+no wiring strays on the signal plates and samples vin only at the ends of
+the phases, where Ci takes it continuously; which of these moves the
+notch has not been run. At speed 1 the settling term moves the model's
+notch down by up to 0.24 % (slow_cold), while the transistors' notch moves
+up from speed 0 to speed 1, so the model's single-pole settling does not
+describe the transistors there.
+
+4 Spread from the mismatch coefficients
+=======================================
+
+``bakquad/spread.py`` estimates the output offset's sigma from the kit's
+Pelgrom coefficients without a mismatch run. It adds in power OTA1's
+input-pair threshold difference through the balance gain, and, for each
+NMOS switch with a channel end on sn, the charge that its threshold
+spread (W L Cox dVt) and its length spread (channel charge times dL / L)
+leave on sn, half of it for a switch with one end on sn. It reads the
+switches from ``circuits/integrator.sp`` and the coefficients and oxide
+thickness from the kit's model files.
+
+It gives 0.55 to 0.62 mV, nearly all from the switches, against 0.18 to
+0.34 mV for the transistors over six samples in the CI run of commit
+668233c: it overestimates by about two. The half share of a through
+switch's charge and the fixed 0.45 V threshold in the overdrive are
+assumptions that no run has checked; the clock generator's mismatch,
+which skews a switch against its dummy, is left out.
+
+5 Figures that the Miller fault moves
+=====================================
+
+The planted fault ``tests/faults/miller_halved.patch`` halves the OTAs'
+Miller capacitor; in CI it is caught by the phase margin row.
+``make fault-model`` runs the block benches and the model with and
+without it, on the schematic, since the patched copy's layout no longer
+matches its schematic. The run on commit 07eb771 of 2026-12-24, at
+speed 1, moved the figures in the following table (without / with the
+fault).
+
+==================================  ================  ================  ================
+Figure                              tt                slow_cold         fast_hot
+==================================  ================  ================  ================
+OTA loop crossover (MHz)            10.97 / 19.15     9.01 / 15.93      12.88 / 22.16
+OTA loop phase margin (deg)         66.6 / 43.5       68.0 / 45.6       65.5 / 41.9
+Settling left of a phase            1.5e-3 / 1.5e-5   4.9e-3 / 9.4e-5   5.1e-4 / 2.7e-6
+Notch error (%)                     -0.72 / -0.64     -0.88 / -0.64     -0.68 / -0.66
+Output offset (mV)                  -1.97 / -2.00     -0.33 / -0.30     -3.93 / -3.87
+==================================  ================  ================  ================
+
+The model's settling takes the crossover alone, so the halved capacitor
+shortens its time constant and moves the notch up by 0.03 to 0.24 %; the
+lost phase margin, which would ring, does not enter the model. THD and
+the OTA gain do not move. The schematic's offsets differ from the
+extracted integrator's, whose CA was sized for its drawn strays.
