@@ -85,6 +85,11 @@ def ota(header, netlist, speed, folder):
     body, count = re.subn(r"(?m)^\.param speed = \S+\n", "", body)
     if count != 1:
         raise deck.RunError(f"{OTA_DECK} no longer sets its speed in one .param line")
+    # half the ota_ac bench's points per decade from 1 kHz: the crossover
+    # lies at 3 to 25 MHz and the loop gain at 1 kHz is not used here
+    body, count = re.subn(r"(?m)^ac dec 40 100 1e9$", "ac dec 20 1e3 1e9", body)
+    if count != 2:
+        raise deck.RunError(f"{OTA_DECK} no longer holds its two loop-gain sweeps")
     text = f'* OTA block of the model\n.include "{header}"\n.include "{netlist}"\n' + body.split("\n", 1)[1]
     log = deck.ngspice(text, Path(folder) / "ota")
     gains = _echoed(log, "gain_db")

@@ -81,10 +81,11 @@ cwvd   vd     0      15f
 DAMPED_NODES = ("vd", "xdamp.sn", "xdamp.x", "xdamp.ab", "xdamp.ae")
 
 
-def text(header, netlist, speed, ref=deck.AGND, cycles=CYCLES, damped=False, step=None, saves=()):
+def text(header, netlist, speed, ref=deck.AGND, cycles=CYCLES, damped=False, step=None, saves=(), stop=None):
     """Deck of the open-loop integrator at a speed. With damped, the whole
     damped integrator is the load; step = (time, volts) moves OTA1's
-    reference by volts at that time."""
+    reference by volts at that time. The run stops at stop (seconds), or
+    half a period after the last phi2 fall."""
     period = 1 / deck.filter_clock(speed)
     if damped:
         load, load_ic = DAMPED, "".join(f"v({node})={deck.AGND} " for node in DAMPED_NODES)
@@ -98,7 +99,7 @@ def text(header, netlist, speed, ref=deck.AGND, cycles=CYCLES, damped=False, ste
     return DECK.format(header=header, netlist=netlist, agnd=deck.AGND, ref=ref, ref_source=ref_source,
                        vin="vin" if damped else "agnd",
                        full=int(speed), fullb=1 - int(speed), delay=period / 4, width=period / 2 - 1e-9,
-                       period=period, step=period / 50, stop=(cycles + 0.75) * period, load=load, load_ic=load_ic,
+                       period=period, step=period / 50, stop=stop or (cycles + 0.75) * period, load=load, load_ic=load_ic,
                        saves="".join(f" v({node})" for node in saves))
 
 
@@ -131,8 +132,8 @@ def charge(slope):
 # ======================================================================
 # Model block: charge and balance gain in one run
 # ======================================================================
-STEP_CYCLES = 9
-STEP_AFTER = 4      # OTA1's reference steps a tenth of a period after this phi2 fall
+STEP_CYCLES = 5
+STEP_AFTER = 2      # OTA1's reference steps a tenth of a period after this phi2 fall
 STEP_V = 20e-3
 
 
@@ -143,14 +144,16 @@ def stepped(work, speed, vdd, files, volts=STEP_V, cycles=STEP_CYCLES, after=STE
     change per volt of reference after it; read_step, the damped output's
     move from C1b's sampling (p2e falls) to the output's (phi2 falls);
     phase_s, the mean length of phase 2 (phi2 high); cpu_s and points.
-    The first fall, from the initial state, and the first after the step
-    are left out."""
+    The first period, from the initial state, and the period that holds
+    the step are left out."""
     work = Path(work)
     period = 1 / deck.filter_clock(speed)
     # phi2 falls as ck rises, a quarter period after each period's start
     at = (after + 0.25 + 0.1) * period
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = deck.ngspice(text(*files, speed, cycles=cycles, damped=True, step=(at, volts), saves=("vd", "p2e")), work)
+    # the run ends a tenth of a period after the last phi2 fall
+    log = deck.ngspice(text(*files, speed, cycles=cycles, damped=True, step=(at, volts), saves=("vd", "p2e"),
+                            stop=(cycles + 0.35) * period), work)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", log)
     if not points:
@@ -161,17 +164,23 @@ def stepped(work, speed, vdd, files, volts=STEP_V, cycles=STEP_CYCLES, after=STE
     ends = measure.crossings(t, p2e, vdd / 2, falling=True)
     if falls.size < cycles + 1:
         raise deck.RunError(f"{falls.size} phase-2 ends, {cycles + 1} expected")
-    samples = measure.sample(t, v1, falls)
-    first = float(np.polyfit(np.arange(1, after + 1), samples[1:after + 1], 1)[0])
-    second = float(np.polyfit(np.arange(after + 2, cycles + 1), samples[after + 2:cycles + 1], 1)[0])
-    reads, highs = [], []
-    for fall in falls[1:after + 1]:
+    # Each period is read 1 ns before p2e falls, while phase 2 is still
+    # held: on the edge itself the switches' kicks scatter v1 by 10 uV.
+    quiet = []
+    for fall in falls:
         earlier = ends[(ends < fall) & (ends > fall - period / 4)]
-        if earlier.size != 1 or not np.any(rises < fall):
-            raise deck.RunError(f"no p2e fall or phi2 rise before the phi2 fall at {fall:.4e} s")
-        # 0.2 ns ahead of the crossing, before the switch's own edge reaches vd
-        reads.append(float(measure.sample(t, vd, [fall])[0] - measure.sample(t, vd, [earlier[0] - 0.2e-9])[0]))
-        highs.append(fall - rises[rises < fall].max())
+        if earlier.size != 1:
+            raise deck.RunError(f"no p2e fall just before the phi2 fall at {fall:.4e} s")
+        quiet.append(earlier[0] - 1e-9)
+    quiet = np.array(quiet)
+    # phase 2 of each whole period; the run starts inside the first one
+    highs = [fall - rises[rises < fall].max() for fall in falls[1:] if np.any(rises < fall)]
+    if len(highs) < cycles:
+        raise deck.RunError(f"{len(highs)} whole phases 2, {cycles} expected")
+    samples = measure.sample(t, v1, quiet)
+    first = float(np.polyfit(np.arange(1, after + 1), samples[1:after + 1], 1)[0])
+    second = float(np.polyfit(np.arange(after + 1, cycles + 1), samples[after + 1:cycles + 1], 1)[0])
+    reads = measure.sample(t, vd, falls[1:after + 1]) - measure.sample(t, vd, quiet[1:after + 1])
     seconds = (used.ru_utime - before.ru_utime) + (used.ru_stime - before.ru_stime)
     return {"drift": first, "per_volt": (second - first) / volts, "read_step": float(np.mean(reads)),
             "phase_s": float(np.mean(highs)), "cpu_s": seconds, "points": int(points[1])}

@@ -426,6 +426,20 @@ point seeds every node. Sample 2 at slow_cold and speed 1 then read
 -1.55 mV, beside -1.08 to -2.00 mV of the samples that converged. The
 bench says so on its error output.
 
+2.12 Open-loop drift read on the clock edge
+-------------------------------------------
+
+The open-loop runs read v1 at each fall of phi2, where the switches open.
+In the model's first integrator block (seven periods, scratch runs) the
+change of v1 from one period to the next then differed by up to 30 uV at
+slow_cold, speed 0, where the drift is 76 uV a period, so the block needed
+nine periods and took 22 to 35 CPU-s a run in CI. Read 1 ns before p2e
+falls, while phase 2 still holds, the same runs differ by less than
+0.6 uV from the second period on (tt, slow_cold and fast_hot at speed 0;
+at tt, speed 1, the second period lies 2 uV from the later ones). The
+model's block now runs five periods in 14 to 18 CPU-s. The balance and
+injection benches still read on the edge and fit 17 periods.
+
 3 Logic
 =======
 

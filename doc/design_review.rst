@@ -53,14 +53,15 @@ or not yet measured at every corner, as listed in ``signoff/pending``.
      - serious
      - C1, C2, CP and the CA pair are one 50 fF unit cell. CA is derived with
        the estimated strays and the null is found by the balance bench.
-     - ``balance`` bench. The model gives 0.17 and 0.08 mV per mV per %.
-       The drawn and extracted integrator is not built yet.
+     - ``balance`` bench, on the extracted integrator. The charge balance
+       gives 0.17 and 0.08 mV per mV per %.
    * - R4
      - A 300 mVpp tone at fclk/91 swings v1 below the 0.15 V where the OTA
        keeps its gain.
      - serious
      - C2 is 39 units and Cb 8 units, which scales v1 down 1.4 times.
-     - Full-scale transient at slow_cold: not built yet (pending).
+     - ``headroom`` bench (``make headroom``, slow_cold, 1.14 V): v1 keeps
+       53 mV inside agnd +- 0.2 V, vout reaches agnd - 0.202 V (pending).
    * - R5
      - With the phases held, sn has no DC path and the loop gain reads a
        false margin.
@@ -188,15 +189,17 @@ or not yet measured at every corner, as listed in ``signoff/pending``.
      - A fault aimed at a model-bench row reruns 36 whole-filter runs.
      - fatal (CI time)
      - The circuit fault that moves a model figure is aimed at
-       phase_margin.
-     - CI time and its run table.
+       phase_margin; the model figures that it moves are run outside CI.
+     - CI time and its run table; ``make fault-model`` (doc/model.rst,
+       section 5).
    * - L9
      - A 2.4 mV spread makes the six-sample mean of model less transistors
        err by about 1.4 mV.
      - serious
      - Spread brought under 0.35 mV sigma (L2); the model's block benches
        run with mismatch off.
-     - model_offset_agreement (the model is not built yet: pending).
+     - model_offset_agreement in the ``model`` bench at every corner and
+       both speeds (doc/model.rst).
    * - L10
      - LVS refuses ideal elements, and ota.sp and integrator.sp held
        wire-estimate capacitors.

@@ -54,17 +54,20 @@ OTA                                ``benches/ota_ac.sp``: open-loop gain    a1, 
                                    at agnd and agnd +- 0.2 V, loop
                                    crossover at a feedback factor near 0.4
 C1 input switch                    transmission gate at agnd, 1 mV across   tau (with C1a)
-Undamped integrator, open loop     ``bakquad/openloop.py``: 9 clock         q2, read step, balance gain,
+Undamped integrator, open loop     ``bakquad/openloop.py``: 5 clock         q2, read step, balance gain,
 with the damped integrator as      periods, OTA1's reference stepped by     phase length
-its load and the 1 kohm input      20 mV after the fourth
-source
+its load and the 1 kohm input      20 mV after the second, v1 read 1 ns
+source                             before each fall of p2e
 =================================  =======================================  ============================
 
 The integrator block's load and source follow the whole filter: with the
 integrator alone and its inputs on agnd the model missed the whole
-filter's offset by 1 to 2 mV (design notes, section 1.8). The blocks took
-20 to 28 CPU-s a run in the runs of section 3 and in scratch runs of the
-model bench, against a budget of 30 CPU-s.
+filter's offset by 1 to 2 mV (design notes, section 1.8). v1 is read 1 ns
+before p2e falls, while phase 2 still holds: read on phi2's fall, it
+scattered by 10 uV a period (design notes, section 2.12). The first period
+leaves the initial state; the second gives the drift, the third holds the
+step, and the last two give the drift with the step. The blocks took 14
+to 18 CPU-s a run in the runs of section 3, against a budget of 30 CPU-s.
 
 The model bench prints, per mismatch sample and beside the whole filter's
 transistor_offset_mv: model_offset_mv, offset_error_mv (model less
@@ -77,30 +80,31 @@ the headroom run's tone, from a record of 8,192 periods of which the last
 3 Figures of make model
 =======================
 
-``make model SPEED=fast`` and ``make model SPEED=slow``, run on commit
-59a500d of 2026-12-24, gave the figures in the following table. They are
-from the model with block benches on the extracted integrator, mismatch
-off.
+``make model SPEED=fast`` and ``make model SPEED=slow``, run on the
+commit that brought the block to five periods (2026-12-24), gave the
+figures in the following table. They are from the model with block
+benches on the extracted integrator, mismatch off.
 
 ==================================  ===========  ===========  ===========  ===========  ===========  ===========
 Figure                              tt, 1        slow_cold,   fast_hot,    tt, 0        slow_cold,   fast_hot,
                                                  1            1                         0            0
 ==================================  ===========  ===========  ===========  ===========  ===========  ===========
-Output offset (mV)                  -2.53        -1.73        -3.90        -2.90        -1.83        -4.58
+Output offset (mV)                  -2.55        -1.72        -3.88        -2.79        -1.77        -4.49
 Notch error against fclk/75.3 (%)   -0.72        -0.88        -0.68        -0.65        -0.65        -0.66
-THD, 300 mVpp at fclk/106 (dB)      -88.9        -92.8        -77.3        -96.4        -97.7        -80.8
-Charge returned to sn (fC)          -0.218       -0.163       -0.321       -0.232       -0.157       -0.363
+THD, 300 mVpp at fclk/106 (dB)      -88.9        -92.8        -77.3        -96.4        -97.7        -80.9
+Charge returned to sn (fC)          -0.219       -0.162       -0.319       -0.221       -0.150       -0.354
 Output read step (mV)               -0.39        -0.13        -0.74        -0.62        -0.29        -1.02
 OTA gain at agnd (dB)               83.4         86.8         75.8         82.5         88.4         75.4
-OTA loop crossover (MHz)            10.97        9.01         12.88        4.41         3.50         5.47
-Settling left of a phase            1.5e-3       4.9e-3       5.1e-4       2.3e-5       2.1e-4       1.8e-6
+OTA loop crossover (MHz)            10.97        9.01         12.89        4.41         3.50         5.48
+Settling left of a phase            1.5e-3       4.9e-3       5.1e-4       2.3e-5       2.0e-4       1.8e-6
 ==================================  ===========  ===========  ===========  ===========  ===========  ===========
 
 The whole filter's mean offset over six mismatch samples, in the
-clean-clone CI run of commit 668233c (the same circuits), was -2.60,
+clean-clone CI run of commit a3990e9 (the same circuits), was -2.60,
 -1.48 and -4.07 mV at speed 1 and -2.94, -1.74 and -4.74 mV at speed 0,
-in the order of the table: the model lies within 0.04 to 0.25 mV of it.
-The sign-off run of the datasheet repeats the comparison sample by sample.
+in the order of the table: the model lies 0.03 to 0.25 mV from it, the
+transistors more negative at tt and fast_hot and less at slow_cold. The
+sign-off run of the datasheet repeats the comparison sample by sample.
 
 The model's notch lies 0.65 to 0.88 % below fclk/75.3, inside the
 specification's 1.5 %, and 0.33 to 0.75 % below the transistors' notch

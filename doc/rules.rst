@@ -111,5 +111,5 @@ LU.b flags only N+ that the grown ties do not touch at all.
 
 ``make rules`` runs the script on ``build/layout/integrator.gds``, cell
 integrator, and writes its report to ``build/rules/integrator.txt``. It fails
-with "no such file" until the drawn integrator exists. It has not yet run on
-the drawn integrator.
+with "no such file" until the drawn integrator exists. CI runs it after
+drawing the integrator, before the tests.

@@ -43,6 +43,7 @@ def test_open_loop_deck_with_the_damped_load_and_a_reference_step():
     assert "xdamp  vin v1 vd" in text and "xsload" not in text
     assert "pwl(0 0.35 1.000000e-06 0.35 1.001000e-06 0.37)" in text
     assert "wrdata wave.txt v(v1) v(phi2) v(vd) v(p2e)" in text
+    assert " 5.350000e-06 0 2n" in openloop.text("h.spice", "n.spice", 0, cycles=5, damped=True, stop=5.35e-6)
     alone = openloop.text("h.spice", "n.spice", 1)
     assert "xsload v1 ld p2 p2b" in alone and "xint   agnd agnd v1" in alone and "xdamp" not in alone
 
