@@ -38,7 +38,7 @@ REQUIRED = {
 }
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (.*)$")
-MESSAGE_LINE = re.compile(r"^[\w.-]+: ")
+MESSAGE_LINE = re.compile(r"^(?:[\w.-]+: |# )")
 RUN_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)(?:_speed_(?P<speed>\d+))?(?:_sample_(?P<sample>\d+))?$")
 LIMIT = re.compile(r"\((?:at least (?P<min>[-+0-9.eE]+))?(?:, )?(?:at most (?P<max>[-+0-9.eE]+))?\)")
 CORNER = re.compile(r"^(?P<corner>\w+?)(?: speed=(?P<speed>\d+))?(?:,|$)")
@@ -296,10 +296,17 @@ def read_configuration(folder, required=()):
     values = read_values(folder / "spec" / "values.csv")
     figures = report.get("figures", {})
     names = {item["name"] for item in spec["items"]}
-    stray = sorted(set(values) - names)
+    # stretch rows are printed in the notes, not as items
+    stretch = {}
+    for note in spec.get("notes", []):
+        match = re.match(r"stretch row (\w+), (.*)$", note)
+        if match:
+            stretch[match[1]] = {"name": match[1], "status": "stretch", "text": match[2]}
+    stray = sorted(set(values) - names - set(stretch))
     if stray:
         raise RecordError(f"{folder}/spec/values.csv: rows {', '.join(stray)} are not in report.json")
     rows = [summarize_row(item, values.get(item["name"], []), figures) for item in spec["items"]]
+    rows += [summarize_row(item, values.get(name, []), figures) for name, item in stretch.items() if name in values]
 
     order = corner_order(values)
     runs = {}

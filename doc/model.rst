@@ -81,8 +81,8 @@ the headroom run's tone, from a record of 8,192 periods of which the last
 =======================
 
 ``make model SPEED=fast`` and ``make model SPEED=slow``, run on the
-commit that brought the block to five periods (2026-12-24), gave the
-figures in the following table. They are from the model with block
+working tree of commit a13afda (2026-12-24), gave the figures in the
+following table. They are from the model with block
 benches on the extracted integrator, mismatch off.
 
 ==================================  ===========  ===========  ===========  ===========  ===========  ===========

@@ -262,3 +262,28 @@ def test_missing_folder_fails_the_script(tmp_path):
     assert done.returncode == 1
     assert "no such run folder" in done.stderr
     assert not (tmp_path / "record.json").exists()
+
+
+def test_stretch_row_read_from_its_note(run):
+    report = json.loads((run / "report.json").read_text())
+    report["checks"]["spec"]["notes"].append(
+        "stretch row output_noise, missed on the schematic: 1218.34 uV (at most 200) at fast_hot speed=1; "
+        "2 values from 917.83 to 1218.3, 2 outside")
+    (run / "report.json").write_text(json.dumps(report))
+    write_values(run / "spec" / "values.csv", VALUES + [
+        ("output_noise", "fast_hot speed=1", "1218.34", "uV", "schematic"),
+        ("output_noise", "tt speed=0", "917.83", "uV", "schematic")])
+    noise = run / "spec" / "noise" / "tt_speed_0"
+    noise.mkdir(parents=True)
+    (noise / "command.log").write_text("# estimate from .noise of the held phases\noutput_uvrms = 917.83\n")
+    result = read(run)
+    rows = {row["name"]: row for row in result["rows"]}
+    assert rows["output_noise"]["status"] == "stretch"
+    assert rows["output_noise"]["worst"] == 1218.34 and rows["output_noise"]["limit"] == {"min": None, "max": 200.0}
+    assert result["runs"]["noise"][0]["messages"] == ["# estimate from .noise of the held phases"]
+
+
+def test_row_in_values_but_neither_item_nor_stretch_raises(run):
+    write_values(run / "spec" / "values.csv", VALUES + [("output_noise", "tt speed=0", "917.83", "uV", "schematic")])
+    with pytest.raises(record.RecordError, match="output_noise are not in report.json"):
+        read(run)

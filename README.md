@@ -41,17 +41,16 @@ The top cell (`circuits/bakquad.sp`) has the ports in the following table.
 
 ## Results
 
-The figures below were printed by the clean-clone CI run of this version
-(`.ci/run`, `signoff run signoff/bakquad.toml` and
+The figures below were printed by the clean-clone CI run of 2026-12-24 on
+commit a13afda, whose circuits and benches this version keeps (`.ci/run`, `signoff run signoff/bakquad.toml` and
 `signoff run signoff/integrator.toml`), with the offset-compensated
 integrator drawn and extracted (Magic's netlist with the fingers of each
 transistor merged) and every other block as its schematic: the source
 column says "extracted" where the integrator's extraction is in the run.
 The clock controller runs as its synthesised netlist of kit cells in a
 gate-level co-simulation. Rows not met stand with their reasons in
-`signoff/pending`. The noise, logic and flow rows were printed by
-`signoff sim` runs of the same benches (`make noise` and `make flow`)
-before that CI run, which runs them again.
+`signoff/pending`. The datasheet (`doc/datasheet.rst`, `make datasheet`)
+gives every row from the same run, with the model's curves.
 
 The filter function and the output offset at each corner and speed are
 given in the following table (speed 1 is 5.12 MHz, speed 0 is 1.28 MHz).
@@ -68,6 +67,25 @@ is |mean| + 3 sigma over six mismatch samples.
 | fast_hot, 1 | 54.5 dB | 37.0 dB | -0.23 % | -4.07, 0.30 mV | 4.98 mV | extracted | notch, model |
 | fast_hot, 0 | 50.9 dB | 38.2 dB | -0.29 % | -4.74, 0.33 mV | 5.73 mV | extracted | notch, model |
 | Limit | 35 dB or more | | ±1.5 % (tt) | | 3 mV | | |
+
+The product model's figures in the same run are given in the following
+table. They are from the model (`bakquad/model.py`, doc/model.rst) with its
+parameters from block benches that the model bench runs at each corner with
+the kit's mismatch off (the integrator extracted), beside the transistors'
+mean over the six samples.
+
+| Corner, speed | Model offset | Model less transistors, mean | Notch error, model | THD, 300 mVpp, model | Offset sigma, mismatch estimate |
+|---------------|--------------|------------------------------|--------------------|----------------------|---------------------------------|
+| tt, 1 | -2.55 mV | +0.06 mV | -0.72 % | -88.9 dB | 0.58 mV |
+| tt, 0 | -2.79 mV | +0.16 mV | -0.65 % | -96.4 dB | 0.58 mV |
+| slow_cold, 1 | -1.72 mV | -0.24 mV | -0.88 % | -92.8 dB | 0.55 mV |
+| slow_cold, 0 | -1.77 mV | -0.02 mV | -0.65 % | -97.7 dB | 0.55 mV |
+| fast_hot, 1 | -3.88 mV | +0.19 mV | -0.68 % | -77.3 dB | 0.61 mV |
+| fast_hot, 0 | -4.49 mV | +0.25 mV | -0.66 % | -80.9 dB | 0.62 mV |
+| Limit | | ±0.5 mV | ±1.5 % | -55 dB (stretch row) | |
+
+The sigma estimate (`bakquad/spread.py`) reads about twice the
+transistors' sigma; doc/model.rst, section 4, gives what it leaves out.
 
 The stability, start-up and block figures are given in the following
 table, each as its worst over the corners and both speeds unless a corner
@@ -93,10 +111,11 @@ is named.
 The rule script (`make rules`) finds no violation of LU.b and the
 wide-metal spacing rules on the drawn integrator. The crossings of the
 corners were run once (`make crossings`) and are given in
-`doc/crossings.rst`. A whole-filter offset run takes 86 to 153 CPU-s and a
-notch bench 371 to 407 CPU-s in this CI run, where the aims are 150 and
-300 CPU-s; the design notes (section 2.9) compare them with the first
-landing's.
+`doc/crossings.rst`. In this CI run a whole-filter offset run took 93 to
+185 CPU-s, the model's block benches 15 to 24 CPU-s beside it, and a notch
+bench 415 to 448 CPU-s, where the aims are 150, 30 and 300 CPU-s; the
+design notes (section 2.9) compare them with the first landing's. The whole
+CI took 21 min 38 s and 153 CPU-minutes on 8 cores.
 
 The drawn integrator is shown below (`make layout-plot`).
 
@@ -163,5 +182,5 @@ and writes the figures that it moves to `build/fault-model/comparison.md`.
 | layout | drawing of the integrator from the kit's PCells, and its picture |
 | tables | device and switch tables |
 | signoff | sign-off configuration, locked limits and open items |
-| doc | design notes, review table, integrator note, clock controller layout, noise estimate, device tables, rule check, crossings, datasheet record and plots |
+| doc | datasheet with its sign-off record and plots, product model, design notes, review table, integrator note, clock controller layout, noise estimate, device tables, rule check, crossings |
 | tests | pytest tests, planted faults |
