@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------
 """Each block runs at the corner of the sign-off run that calls it, on the
 cells that signoff hands over, with the kit's mismatch off: the model
-gives the systematic mean. The OTA deck is the ota_ac bench itself (its
+gives the systematic mean. The OTA deck is the ota_ac bench's deck, with
+its speed from the run's header and half its points per decade (its
 open-loop gain at three output levels and its loop crossover at a
 feedback factor near 0.4), the switch is the C1 input transmission gate,
 and the integrator is the open-loop run of bakquad/openloop.py with the

@@ -4,9 +4,11 @@
 """The undamped integrator with its clock generator and bias, both inputs
 at agnd, and as the load on v1 either the damped integrator's phase-2
 branch (the integrator alone) or the whole damped integrator, which also
-loads the clock generator as in the filter. With the loop open, the charge
-left on sn each clock period shows as a drift of v1 at the falling edges
-of phi2, of C2 per volt."""
+loads the clock generator as in the filter; with the latter, the input
+takes agnd through the benches' 1 kohm source. With the loop open, the
+charge left on sn each clock period shows as a drift of v1 from period to
+period, of C2 per volt: drift() reads v1 at the falling edges of phi2,
+stepped() 1 ns before p2e falls."""
 
 import re
 import resource
