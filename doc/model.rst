@@ -63,11 +63,13 @@ source                             before each fall of p2e
 The integrator block's load and source follow the whole filter: with the
 integrator alone and its inputs on agnd the model missed the whole
 filter's offset by 1 to 2 mV (design notes, section 1.8). v1 is read 1 ns
-before p2e falls, while phase 2 still holds: read on phi2's fall, it
-scattered by 10 uV a period (design notes, section 2.12). The first period
-leaves the initial state; the second gives the drift, the third holds the
-step, and the last two give the drift with the step. The blocks took 14
-to 18 CPU-s a run in the runs of section 3, against a budget of 30 CPU-s.
+before p2e falls, while phase 2 still holds: read on phi2's fall, its
+change differed by up to 30 uV from period to period (design notes,
+section 2.12). The first period leaves the initial state; the second
+gives the drift, the third holds the step, and the last two give the
+drift with the step. The blocks took 14 to 18 CPU-s a run in the runs of
+section 3 and 13 to 21 CPU-s in the clean-clone CI run of commit dc1bc1e,
+against a budget of 30 CPU-s.
 
 The model bench prints, per mismatch sample and beside the whole filter's
 transistor_offset_mv: model_offset_mv, offset_error_mv (model less
