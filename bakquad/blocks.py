@@ -11,7 +11,6 @@ and the integrator is the open-loop run of bakquad/openloop.py with the
 whole damped integrator as its load."""
 
 import re
-import resource
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -74,11 +73,6 @@ def _echoed(log, name):
     return [float(value) for value in values]
 
 
-def _cpu(before):
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-
 def ota(header, netlist, speed, folder):
     """Gain at the three output levels, loop crossover and phase margin."""
     body = OTA_DECK.read_text()
@@ -111,10 +105,10 @@ def run(folder, speed, vdd):
     folder = Path(folder)
     header, netlist = deck.signoff_files()
     plain = mismatch_free(header, folder)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = deck.child_cpu()
     gain, crossover, margin = ota(plain, netlist, speed, folder)
     ohm = switch(plain, netlist, folder)
-    cpu = _cpu(before)
+    cpu = deck.child_cpu() - start
     found = openloop.stepped(folder / "integrator", speed, vdd, (plain, netlist))
     balance = found["per_volt"] * capacitors.COUNTS["C2"] / capacitors.COUNTS["C1b"]
     return Blocks(gain=gain, crossover_hz=crossover, phase_margin_deg=margin, switch_ohm=ohm,

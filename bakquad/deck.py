@@ -169,6 +169,12 @@ def ngspice(text, work):
     return log
 
 
+def child_cpu():
+    """CPU seconds (user and system) of every finished child so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def signoff_files():
     """The models and cells that signoff hands to a command bench."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -182,7 +188,7 @@ def run(transient, folder, name="run"):
     return the waveform columns and the run's CPU seconds and points."""
     work = Path(folder) / name
     files = signoff_files()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = child_cpu()
     try:
         log = ngspice(transient.text(*files), work)
     except RunError:
@@ -195,10 +201,9 @@ def run(transient, folder, name="run"):
         state = read_state(work / "power_up" / "state.raw")
         print(f"deck: no operating point in {work}; seeded from a power-up of {len(state)} nodes", file=sys.stderr)
         log = ngspice(replace(transient, nodeset=state).text(*files), work)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = child_cpu() - start
     points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", log)
     columns = read_wrdata(work / "wave.txt", len(transient.save) + 1)
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return columns, seconds, int(points[1]) if points else -1
 
 

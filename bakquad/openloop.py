@@ -11,7 +11,6 @@ period, of C2 per volt: drift() reads v1 at the falling edges of phi2,
 stepped() 1 ns before p2e falls."""
 
 import re
-import resource
 from pathlib import Path
 
 import numpy as np
@@ -109,9 +108,9 @@ def drift(work, speed, vdd, ref=deck.AGND, cycles=CYCLES, settle=SETTLE):
     """Mean change of v1 per clock period at the falling edges of phi2,
     with the run's CPU seconds and accepted points."""
     work = Path(work)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = deck.child_cpu()
     log = deck.ngspice(text(*deck.signoff_files(), speed, ref, cycles), work)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = deck.child_cpu() - start
     points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", log)
     if not points:
         raise deck.RunError(f"no time point count in {work}/ngspice.log")
@@ -121,7 +120,6 @@ def drift(work, speed, vdd, ref=deck.AGND, cycles=CYCLES, settle=SETTLE):
         raise deck.RunError(f"{edges.size} phase-2 edges after settling, {cycles - settle - 1} expected")
     samples = measure.sample(t, v1, edges)
     slope = float(np.polyfit(np.arange(samples.size), samples, 1)[0])
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return slope, seconds, int(points[1])
 
 
@@ -152,11 +150,11 @@ def stepped(work, speed, vdd, files, volts=STEP_V, cycles=STEP_CYCLES, after=STE
     period = 1 / deck.filter_clock(speed)
     # phi2 falls as ck rises, a quarter period after each period's start
     at = (after + 0.25 + 0.1) * period
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = deck.child_cpu()
     # the run ends a tenth of a period after the last phi2 fall
     log = deck.ngspice(text(*files, speed, cycles=cycles, damped=True, step=(at, volts), saves=("vd", "p2e"),
                             stop=(cycles + 0.35) * period), work)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = deck.child_cpu() - start
     points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", log)
     if not points:
         raise deck.RunError(f"no time point count in {work}/ngspice.log")
@@ -167,7 +165,7 @@ def stepped(work, speed, vdd, files, volts=STEP_V, cycles=STEP_CYCLES, after=STE
     if falls.size < cycles + 1:
         raise deck.RunError(f"{falls.size} phase-2 ends, {cycles + 1} expected")
     # Each period is read 1 ns before p2e falls, while phase 2 is still
-    # held: on the edge itself the switches' kicks scatter v1 by 10 uV.
+    # held: on the edge itself the switches' kicks scatter v1 by up to 30 uV.
     quiet = []
     for fall in falls:
         earlier = ends[(ends < fall) & (ends > fall - period / 4)]
@@ -183,6 +181,5 @@ def stepped(work, speed, vdd, files, volts=STEP_V, cycles=STEP_CYCLES, after=STE
     first = float(np.polyfit(np.arange(1, after + 1), samples[1:after + 1], 1)[0])
     second = float(np.polyfit(np.arange(after + 1, cycles + 1), samples[after + 1:cycles + 1], 1)[0])
     reads = measure.sample(t, vd, falls[1:after + 1]) - measure.sample(t, vd, quiet[1:after + 1])
-    seconds = (used.ru_utime - before.ru_utime) + (used.ru_stime - before.ru_stime)
     return {"drift": first, "per_volt": (second - first) / volts, "read_step": float(np.mean(reads)),
             "phase_s": float(np.mean(highs)), "cpu_s": seconds, "points": int(points[1])}

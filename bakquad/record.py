@@ -342,6 +342,14 @@ def read_configuration(folder, required=()):
     return record
 
 
+def bench_runs(configuration, bench):
+    """The runs of a bench in a configuration of the record, which must hold some."""
+    entries = configuration["runs"].get(bench)
+    if not entries:
+        raise RecordError(f"the record has no {bench} runs")
+    return entries
+
+
 def build_record(folders, script="scripts/signoff_record.py"):
     """folders maps a configuration's name to its run folder."""
     configurations = {name: read_configuration(folder, REQUIRED.get(name, ()))

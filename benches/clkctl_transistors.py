@@ -3,7 +3,6 @@
 # clkctl_transistors.py   clock controller as kit-cell transistors
 # ----------------------------------------------------------------------
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -80,12 +79,11 @@ text = DECK.format(header=header, cells=cell_library(), netlist=NETLIST, period=
                    up=SEQUENCE.speed_up, up_end=SEQUENCE.speed_up + 1e-9,
                    down=SEQUENCE.speed_down, down_end=SEQUENCE.speed_down + 1e-9, stop=STOP)
 
-before = resource.getrusage(resource.RUSAGE_CHILDREN)
+start = deck.child_cpu()
 deck.ngspice(text, folder / "clkctl")
-after = resource.getrusage(resource.RUSAGE_CHILDREN)
 t, (ck, full, fullb) = deck.read_wrdata(folder / "clkctl" / "wave.txt", 3)
 
 result = clock_check.check(t, ck, full, fullb, vdd, SEQUENCE)
 for failure in result.failures:
     print(f"clkctl: {failure}")
-bench.report(**result.figures, cpu_s=(after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime))
+bench.report(**result.figures, cpu_s=deck.child_cpu() - start)

@@ -2,7 +2,6 @@
 # ----------------------------------------------------------------------
 # integrator_stability.py   phase margin of OTA1 in the extracted integrator
 # ----------------------------------------------------------------------
-import resource
 import sys
 from pathlib import Path
 
@@ -19,7 +18,7 @@ BIAS = ROOT / "circuits/bias.sp"
 
 speed, _, folder = bench.environment()
 header, netlist = deck.signoff_files()
-before = resource.getrusage(resource.RUSAGE_CHILDREN)
+start = deck.child_cpu()
 
 # OTA1's output devices onto x, the rest of the integrator on out
 try:
@@ -48,5 +47,4 @@ for state, levels in STATES.items():
     bench.report(**{f"{state}_loop_1k_db": gain_1k, f"{state}_crossover_mhz": crossing / 1e6, f"{state}_offset_mv": offset * 1e3})
     bench.report(pm_deg=margin)
 
-after = resource.getrusage(resource.RUSAGE_CHILDREN)
-bench.report(pm_worst_deg=measure.worst(margins), cpu_s=(after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime))
+bench.report(pm_worst_deg=measure.worst(margins), cpu_s=deck.child_cpu() - start)

@@ -18,6 +18,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from bakquad import biquad, deck  # noqa: E402
+from bakquad.record import RecordError, bench_runs  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = {"bakquad": ROOT / "signoff" / "bakquad.limits.toml", "integrator": ROOT / "signoff" / "integrator.limits.toml"}
@@ -98,13 +99,6 @@ def pending_rows():
             key, _, reason = line.partition(" ")
             rows.append((key, reason.strip()))
     return rows
-
-
-def runs(configuration, bench):
-    entries = configuration["runs"].get(bench)
-    if not entries:
-        raise DatasheetError(f"the record has no {bench} runs")
-    return entries
 
 
 def groups(entries):
@@ -252,7 +246,7 @@ def magnitude_section(record):
 def offset_section(record):
     configuration = record["configurations"]["bakquad"]
     rows = []
-    for (corner, speed), entries in groups(runs(configuration, "model")).items():
+    for (corner, speed), entries in groups(bench_runs(configuration, "model")).items():
         values = [entry["figures"]["transistor_offset_mv"] for entry in entries]
         errors = [entry["figures"]["offset_error_mv"] for entry in entries]
         mean, sigma = mean_sigma(values)
@@ -262,7 +256,7 @@ def offset_section(record):
     return "\n".join([
         heading(6, "Output offset"),
         "The following table gives the untrimmed output offset of the whole filter on transistors",
-        f"({integrator_words(runs(configuration, 'model'))}) over the mismatch samples, and the model's",
+        f"({integrator_words(bench_runs(configuration, 'model'))}) over the mismatch samples, and the model's",
         "mean offset from block benches at the same corner with the kit's mismatch off, in mV. The",
         "model gives the systematic mean, the same for every sample; its agreement is the mean of",
         "model less transistors over the samples. The last column estimates the spread from the kit's",
@@ -277,9 +271,9 @@ def offset_section(record):
 def notch_section(record):
     configuration = record["configurations"]["bakquad"]
     model_error = {key: entries[0]["figures"]["notch_error_pct"]
-                   for key, entries in groups(runs(configuration, "model")).items()}
+                   for key, entries in groups(bench_runs(configuration, "model")).items()}
     rows = []
-    for (corner, speed), entries in groups(runs(configuration, "notch")).items():
+    for (corner, speed), entries in groups(bench_runs(configuration, "notch")).items():
         figures = entries[0]["figures"]
         model = model_error.get((corner, speed))
         rows.append((corner, SPEED_WORDS[speed], f"{figures['depth_db']:.1f}", f"{figures['notch_hz'] / 1e3:.3f}",
@@ -287,7 +281,7 @@ def notch_section(record):
     return "\n".join([
         heading(7, "Notch"),
         "The following table gives the notch of the whole filter on transistors "
-        f"({integrator_words(runs(configuration, 'notch'))}), as depth below the DC gain and as",
+        f"({integrator_words(bench_runs(configuration, 'notch'))}), as depth below the DC gain and as",
         "frequency with its error against fclk/75.3, beside the model's frequency error at the same",
         "corner. The specification judges the frequency on transistors at tt and by the model at",
         "every corner.", "",
@@ -299,7 +293,7 @@ def notch_section(record):
 def model_section(record):
     configuration = record["configurations"]["bakquad"]
     rows = []
-    for (corner, speed), entries in groups(runs(configuration, "model")).items():
+    for (corner, speed), entries in groups(bench_runs(configuration, "model")).items():
         f = entries[0]["figures"]
         rows.append((corner, SPEED_WORDS[speed], f"{f['block_ota_gain_db']:.1f}", f"{f['block_crossover_mhz']:.2f}",
                      f"{f['block_switch_ohm']:.0f}", f"{f['block_charge_fc']:.3f}", f"{f['block_read_step_mv']:.2f}",
@@ -354,7 +348,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         text = build(json.loads(args.record.read_text()))
-    except (OSError, KeyError, ValueError, DatasheetError) as error:
+    except (OSError, KeyError, ValueError, DatasheetError, RecordError) as error:
         print(f"datasheet: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     args.out.write_text(text)

@@ -16,6 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from bakquad import biquad, blocks, deck, measure, model  # noqa: E402
+from bakquad.record import RecordError, bench_runs  # noqa: E402
 
 SPEEDS = {0: ("1.28 MHz (speed 0)", "#3070b0"), 1: ("5.12 MHz (speed 1)", "#d07020")}
 LIMIT_COLOUR = "#c02020"
@@ -34,13 +35,6 @@ def row(configuration, name):
                 raise PlotError(f"row {name} has no values in the record")
             return entry
     raise PlotError(f"row {name} is not in the record")
-
-
-def runs(configuration, bench):
-    entries = configuration["runs"].get(bench)
-    if not entries:
-        raise PlotError(f"the record has no {bench} runs")
-    return entries
 
 
 def corners(entries):
@@ -71,7 +65,7 @@ def save(figure, path):
 # Output offset over the mismatch samples
 # ----------------------------------------------------------------------
 def offset_histogram(configuration, path):
-    entries = runs(configuration, "model")
+    entries = bench_runs(configuration, "model")
     limit = row(configuration, "output_offset")["limit"]
     values = [entry["figures"]["transistor_offset_mv"] for entry in entries]
     samples = max(entry.get("sample", 1) for entry in entries)
@@ -113,7 +107,7 @@ def offset_histogram(configuration, path):
 # Notch depth against corner
 # ----------------------------------------------------------------------
 def notch_depth(configuration, path):
-    entries = runs(configuration, "notch")
+    entries = bench_runs(configuration, "notch")
     limit = row(configuration, "notch_depth")["limit"]
     order = corners(entries)
 
@@ -145,14 +139,14 @@ def notch_depth(configuration, path):
 # ----------------------------------------------------------------------
 def model_parameters(configuration, corner, speed):
     """The model's parameters from the first model run at a corner and speed."""
-    for entry in runs(configuration, "model"):
+    for entry in bench_runs(configuration, "model"):
         if entry["corner"] == corner and entry.get("speed") == speed:
             return blocks.parameters(blocks.from_figures(entry["figures"]))
     raise PlotError(f"the record has no model run at {corner} speed {speed}")
 
 
 def magnitude(configuration, path, corner="tt"):
-    notches = [entry for entry in runs(configuration, "notch") if entry["corner"] == corner]
+    notches = [entry for entry in bench_runs(configuration, "notch") if entry["corner"] == corner]
     figure, axes = plt.subplots(1, len(SPEEDS), figsize=SIZE, sharey=True)
     dc_db = 20 * np.log10(abs(biquad.dc_gain()))
     for axis, (speed, (label, colour)) in zip(axes, SPEEDS.items()):
@@ -177,7 +171,7 @@ def magnitude(configuration, path, corner="tt"):
         axis.grid(linewidth=0.3)
     axes[0].set_ylabel("Gain (dB)", fontsize=9)
     axes[0].legend(fontsize=7, loc="lower left")
-    entries = runs(configuration, "notch")
+    entries = bench_runs(configuration, "notch")
     figure.suptitle(f"Magnitude response at {corner}: the model with block-bench parameters,\nthe notch on "
                     f"{source(entries)}; sign-off run of {configuration['date'][:10]}", fontsize=8)
     figure.tight_layout()
@@ -200,7 +194,7 @@ def main(argv=None):
         magnitude(configuration, Path(args.out) / "magnitude.png")
         offset_histogram(configuration, Path(args.out) / "offset_histogram.png")
         notch_depth(configuration, Path(args.out) / "notch_depth.png")
-    except (OSError, KeyError, json.JSONDecodeError, PlotError) as error:
+    except (OSError, KeyError, json.JSONDecodeError, PlotError, RecordError) as error:
         print(f"datasheet_plots: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     print(f"datasheet_plots: wrote {args.out}/magnitude.png, offset_histogram.png and notch_depth.png")
