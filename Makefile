@@ -49,9 +49,12 @@ build/extracted/integrator_merged.spice: build/layout/integrator.gds scripts/mer
 tables:
 	$(PYTHON) tables/sweep.py --out build/tables
 
+# The supply bench runs without --at: each supply row names its own speed,
+# and a forced speed would judge the other speed's row at this one.
 typical: all
 	@test -n "$(speed)" || { echo "SPEED is fast or slow"; exit 2; }
-	signoff sim $(CONFIG) notch supply --corner tt --at speed=$(speed) --out build/typical-$(SPEED)
+	signoff sim $(CONFIG) notch --corner tt --at speed=$(speed) --out build/typical-$(SPEED)/notch
+	signoff sim $(CONFIG) supply --corner tt --out build/typical-$(SPEED)/supply
 
 # output offset per volt of OTA1 offset at the drawn CA, every corner and speed
 balance: all

@@ -257,7 +257,7 @@ def run_commit(folder, inputs):
             differ.append(path)
     return {
         "commit": head,
-        "commit_source": f"git rev-parse HEAD in {top} when the record was written",
+        "commit_source": "git rev-parse HEAD in the project's root when the record was written",
         "inputs_at_commit": {"compared": compared, "differ": differ},
     }
 
@@ -350,16 +350,41 @@ def bench_runs(configuration, bench):
     return entries
 
 
+def project_roots(folders):
+    """The checkouts that hold the run folders, and this one."""
+    roots = {str(Path(__file__).resolve().parents[1])}
+    for folder in folders:
+        top = git(folder, "rev-parse", "--show-toplevel")
+        if top:
+            roots.add(top.decode().strip())
+    return sorted(roots, key=len, reverse=True)
+
+
+def relative(value, roots):
+    """value with every path under one of roots written from that root."""
+    if isinstance(value, dict):
+        return {key: relative(item, roots) for key, item in value.items()}
+    if isinstance(value, list):
+        return [relative(item, roots) for item in value]
+    if isinstance(value, str):
+        for root in roots:
+            value = value.replace(root + "/", "")
+        return value
+    return value
+
+
 def build_record(folders, script="scripts/signoff_record.py"):
-    """folders maps a configuration's name to its run folder."""
+    """folders maps a configuration's name to its run folder. Paths are
+    written from the project's root, so the record holds no folder of the
+    machine that made it."""
     configurations = {name: read_configuration(folder, REQUIRED.get(name, ()))
                       for name, folder in folders.items()}
-    return {
+    return relative({
         "generated_by": f"{script} from {' and '.join(str(folder) for folder in folders.values())};"
                         " regenerate it with make record rather than editing it",
         "sources": {name: str(folder) for name, folder in folders.items()},
         "configurations": configurations,
-    }
+    }, project_roots(folders.values()))
 
 
 # ----------------------------------------------------------------------

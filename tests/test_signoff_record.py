@@ -287,3 +287,13 @@ def test_row_in_values_but_neither_item_nor_stretch_raises(run):
     write_values(run / "spec" / "values.csv", VALUES + [("output_noise", "tt speed=0", "917.83", "uV", "schematic")])
     with pytest.raises(record.RecordError, match="output_noise are not in report.json"):
         read(run)
+
+
+def test_paths_written_from_the_root():
+    value = {"folder": "/m/main/build/signoff/bakquad", "notes": ["deck: no operating point in /m/main/build/x; seeded"],
+             "other": "/m/mainline/build", "count": 3}
+    assert record.relative(value, ["/m/main"]) == {
+        "folder": "build/signoff/bakquad", "notes": ["deck: no operating point in build/x; seeded"],
+        "other": "/m/mainline/build", "count": 3}
+    # the longer of two nested roots is taken first
+    assert record.relative("/m/main/sub/build/a", ["/m/main/sub", "/m/main"]) == "build/a"
