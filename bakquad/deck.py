@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bakquad import measure
+from bakquad import capacitors, measure
 
 MASTER_HZ = 5.12e6
 AGND = 0.35
@@ -59,10 +59,13 @@ class Transient:
     reset_ns: float = 300.0
     reltol: float = 1e-4
     nodeset: dict = None
+    preset: dict = None      # node: volts in place of agnd (PRESET names, and vout)
+    held: tuple = None       # (v1 - sn of OTA1, vout - sn of OTA2, o1 and o2 less agnd), volts
+    stop_s: float = None     # in place of the middle of the last phase 2
 
     @property
     def stop(self):
-        return mid_phase(self.speed, self.cycles, 2)
+        return self.stop_s or mid_phase(self.speed, self.cycles, 2)
 
     def text(self, header, netlist):
         period = 1 / MASTER_HZ
@@ -101,12 +104,40 @@ class Transient:
             "",
         ]
         preset = {"xdut." + node: AGND for node in PRESET} | {"vout": AGND}
+        for node, value in (self.preset or {}).items():
+            key = node if node == "vout" else "xdut." + node
+            if key not in preset:
+                raise RunError(f"{node} is not a preset node")
+            preset[key] = value
+        if self.held:
+            c2, d, plates = self.held
+            # Bench-only preset. For the operating point each OTA output is
+            # tied to its summing node through a set voltage, so that the OTA
+            # sits at its own offset and C2 and D hold the charge of the
+            # balance; the ties open 1 ps into the run. Only o1 and o2, which
+            # float in phase 2, keep an initial condition.
+            lines += [
+                "* operating-point ties, open from 1 ps on",
+                "vtie   tie    0      pwl(0 1 1p 0)",
+                "stie1  xdut.v1 tie1  tie 0 tie",
+                f"vtie1  tie1   xdut.xint.sn  {c2:.6g}",
+                "stie2  vout   tie2   tie 0 tie",
+                f"vtie2  tie2   xdut.xdamp.sn {d:.6g}",
+                ".model tie sw vt=0.5 vh=0.1 ron=1 roff=1e18",
+                "",
+            ]
+            preset = {"xdut.xint.o1": AGND + plates, "xdut.xint.o2": AGND + plates}
         # The clock generator's operating point diverges at ss and -20 C
         # without a first guess. This is its state while reset holds ck low.
         lines.append(".nodeset v(xdut.p1)=0 v(xdut.p1e)=0 v(xdut.p2)={vdd} v(xdut.p2e)={vdd} v(phi2)={vdd}")
         if self.nodeset:
             lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in self.nodeset.items()))
-        lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in preset.items()))
+        # The co-simulated clock controller gives its outputs only once the
+        # run has started, so for the operating point fullb is held at the
+        # level that reset gives it (quarter bias), as full is by its buffer.
+        preset["xdut.fullb"] = "{vdd}"
+        lines.append(".ic " + " ".join(f"v({node})={value if isinstance(value, str) else f'{value:.6g}'}"
+                                       for node, value in preset.items()))
         lines += [
             f".option method=gear reltol={self.reltol:g}",
             # A longer step ceiling stalls on the clock edges.
@@ -224,3 +255,67 @@ def phase2_samples(t, vout, phi2, vdd, skip=0):
     if edges.size < 4:
         raise RunError("fewer than four phase-2 edges in the run")
     return edges, measure.sample(t, vout, edges)
+
+
+# ======================================================================
+# States preset from the charge balance
+# ======================================================================
+PRESET_SAVE = ("xdut.v1", "vout", "xdut.xint.sn", "xdut.xdamp.sn", "agnd", "phi2", "xdut.full")
+PRESET_LEAD = 20e-9     # states read this long before a phi2 fall, in phase 2
+
+
+def balance_states(offset1, offset2, output):
+    """(v1 - sn, vout - sn of OTA2, CA plates less agnd) of the settled
+    filter in phase 2, for OTA offsets offset1 and offset2 and an output
+    offset, without the switches' charge. Over a period the damped
+    integrator takes no net charge, with its input at agnd:
+    Cb (v1 - agnd + X2) + Ce (X2 - Vo) = 0."""
+    ratio = capacitors.COUNTS["Ce"] / capacitors.COUNTS["Cb"]
+    v1 = -(1 + ratio) * offset2 + ratio * output
+    return (v1 - offset1, output - offset2, offset1 / 2)
+
+
+def period_map():
+    """A of the charge equations from one phase-2 instant to the next, on
+    the deviations of C2's state (v1) and D's state (vout) from where they
+    settle: vout moves in phase 1 by Cb v1 against D and Ce, and v1 in
+    phase 2 by C1b vout over C2."""
+    count = capacitors.COUNTS
+    damp = count["D"] / (count["D"] + count["Ce"])
+    feed = count["Cb"] / (count["D"] + count["Ce"])
+    gain = count["C1b"] / count["C2"]
+    return np.array([[1 - gain * feed, -gain * damp], [feed, damp]])
+
+
+def balanced_start(speed, vdd, output, folder):
+    """Preset for the whole-filter run. A short run of the same deck from
+    the charge balance with no OTA offset reads C2's and D's states at the
+    phase-2 instants of its first clock periods (at speed 1, two periods
+    after the change to full bias, which steps both). Where they settle
+    follows from the design's period map, and the preset is moved by what
+    brings the first period there. Returns the held states and the short
+    run's CPU seconds."""
+    guess = balance_states(0.0, 0.0, output)
+    periods = 3 if int(speed) else 2
+    stop = (1.04e-6 + (periods - 0.4) * 4 / MASTER_HZ)
+    probe = Transient(speed, 1, save=PRESET_SAVE, held=guess, stop_s=stop)
+    (t, (v1, vout, sn1, sn2, agnd, phi2, full, _)), seconds, _ = run(probe, folder, "preset")
+    falls = measure.crossings(t, phi2, vdd / 2, falling=True)
+    if falls.size != periods:
+        raise RunError(f"{falls.size} phi2 falls in the preset run, {periods} expected")
+
+    at = falls - PRESET_LEAD
+    c2 = measure.sample(t, v1, at) - measure.sample(t, sn1, at)
+    d = measure.sample(t, vout, at) - measure.sample(t, sn2, at)
+    offset1 = measure.sample(t, sn1, at[:1])[0] - measure.sample(t, agnd, at[:1])[0]
+    bias = measure.sample(t, full, at) > vdd / 2
+    # full bias comes on between the first and second instants at speed 1
+    if bias[0] or bool(bias[-1]) != bool(int(speed)):
+        raise RunError("full bias does not change where expected: the controller's start has moved")
+
+    a = period_map()
+    states = np.column_stack([c2, d])
+    step = states[-1] - a @ states[-2]
+    settled = np.linalg.solve(np.eye(2) - a, step)
+    start = np.array(guess[:2]) + np.linalg.solve(a, settled - states[1])
+    return (float(start[0]), float(start[1]), offset1 / 2), seconds

@@ -14,6 +14,7 @@ With --blocks-only (make model) the whole-filter transient is left out,
 and with it transistor_offset_mv and offset_error_mv."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -28,6 +29,7 @@ AGREE_V = 0.05e-3
 NOTCH_RATIO = 75.3        # the specification's notch, fclk/75.3
 THD_AMPLITUDE = 0.15      # 300 mVpp
 THD_RATIO = 106           # the full-scale tone of the headroom run, where vout swings most
+LONG_FROM = (60, 150, 250)  # periods from which a long run is read
 
 parser = argparse.ArgumentParser(description=__doc__)
 parser.add_argument("--blocks-only", action="store_true", help="block benches and model, no whole-filter run")
@@ -71,8 +73,17 @@ if args.blocks_only:
     bench.report(**figures, cpu_s=found.cpu_s)
     sys.exit(0)
 
+# The model's offset and a short run of the same deck preset the states
+# from the charge balance, so that the loop starts near where it settles.
+# A run of periods (parameter periods, outside CI) checks the short
+# run against one that has settled.
+long_periods = int(float(os.environ.get("SIGNOFF_PERIODS", "0")))
+
+found, figures = model_figures()
+held, preset_s = deck.balanced_start(speed, vdd, figures["model_offset_mv"] * 1e-3, folder)
+
 save = ("vout", "phi2", "agnd", "xdut." + bench.BIAS_NODE)
-run = deck.Transient(speed, SETTLE + 2 * WINDOW, save=save)
+run = deck.Transient(speed, SETTLE + 2 * WINDOW, save=save, held=held)
 (t, (vout, phi2, agnd, vnr, _)), seconds, points = deck.run(run, folder, "offset")
 bench.check_bias(t, vnr)
 
@@ -91,7 +102,25 @@ second = measure.constant_beside_ringing(error[WINDOW:2 * WINDOW], pole)
 if abs(second - first) > AGREE_V:
     raise deck.RunError(f"offset windows differ by {abs(second - first) * 1e3:.3f} mV: not settled")
 
-found, figures = model_figures()
 figures["offset_error_mv"] = figures["model_offset_mv"] - second * 1e3
-bench.report(transistor_offset_mv=second * 1e3, window_change_mv=(second - first) * 1e3, **figures,
-             cpu_s=seconds + found.cpu_s, points=points)
+ring = error[:2 * WINDOW] - second
+bench.report(transistor_offset_mv=second * 1e3, window_change_mv=(second - first) * 1e3,
+             ring_mv=float(np.max(np.abs(ring))) * 1e3, **figures,
+             cpu_s=seconds + preset_s + found.cpu_s, preset_cpu_s=preset_s, points=points)
+
+if long_periods:
+    if long_periods < LONG_FROM[-1] + 2 * WINDOW:
+        raise deck.RunError(f"a run of {long_periods} periods is too short to read from period {LONG_FROM[-1]}")
+    run = deck.Transient(speed, long_periods, save=save, held=held)
+    (t, (vout, phi2, agnd, vnr, _)), seconds, points = deck.run(run, folder, "long")
+    bench.check_bias(t, vnr)
+    edges = measure.crossings(t, phi2, vdd / 2, falling=True)
+    edges = edges[edges > deck.mid_phase(speed, 0, 2) - 0.5 / deck.filter_clock(speed)]
+    if edges.size < long_periods - 1:
+        raise deck.RunError(f"{edges.size} phase-2 samples in the long run, {long_periods - 1} expected")
+    error = measure.sample(t, vout, edges) - measure.sample(t, agnd, edges)
+    for start in LONG_FROM:
+        settled = measure.constant_beside_ringing(error[start:], pole)
+        bench.report(**{f"long_offset_from_{start}_mv": settled * 1e3,
+                        f"long_less_short_from_{start}_mv": (settled - second) * 1e3})
+    bench.report(long_cpu_s=seconds, long_points=points)
