@@ -41,6 +41,29 @@ def sample(t, v, times):
     return np.interp(times, t, v)
 
 
+def matched_edges(reads, ends, span):
+    """For each read instant, the one end edge within span of it (before
+    or after). A read with none or with two fails."""
+    reads = np.asarray(reads, dtype=float)
+    ends = np.asarray(ends, dtype=float)
+    if reads.size == 0 or span <= 0:
+        raise MeasureError("no read instants, or no span to pair them in")
+    matched = []
+    for read in reads:
+        near = ends[np.abs(ends - read) < span]
+        if near.size != 1:
+            raise MeasureError(f"{near.size} end edges within {span:.3e} s of the read at {read:.6e} s")
+        matched.append(near[0])
+    return np.array(matched)
+
+
+def read_steps(t, v, reads, ends, lead=1e-9, span=50e-9):
+    """v at each read instant less v lead before its paired end edge
+    (the sampling instant of the stage that drives v)."""
+    held = matched_edges(reads, ends, span) - lead
+    return sample(t, v, reads) - sample(t, v, held)
+
+
 # ---------------------------------------------------------------------
 # Tones and responses
 # ---------------------------------------------------------------------

@@ -4,9 +4,10 @@
 #            model with its parameters from block benches, per sample
 # ----------------------------------------------------------------------
 """transistor_offset_mv is the whole filter on transistors with the run's
-mismatch. The block benches (bakquad/blocks.py) then run at the same
-corner with the kit's mismatch off, and the product model (bakquad/model.py)
-takes their figures: model_offset_mv, offset_error_mv (model less
+mismatch, and read_step_mv the mean move of vout from 1 ns before p2e
+falls to phi2's fall over the same window. The block benches
+(bakquad/blocks.py) then run at the same corner with the kit's mismatch
+off, and the product model (bakquad/model.py) takes their figures: model_offset_mv, offset_error_mv (model less
 transistors), notch_error_pct and thd_db are from the model. The model
 gives the systematic mean, the same for every sample of a corner.
 
@@ -25,6 +26,7 @@ from bakquad import bench, blocks, deck, measure, model, spread  # noqa: E402
 WINDOW = 8
 SETTLE = 1
 AGREE_V = 0.05e-3
+READ_LEAD = 1e-9
 NOTCH_RATIO = 75.3        # the specification's notch, fclk/75.3
 THD_AMPLITUDE = 0.15      # 300 mVpp
 THD_RATIO = 106           # the full-scale tone of the headroom run, where vout swings most
@@ -71,9 +73,9 @@ if args.blocks_only:
     bench.report(**figures, cpu_s=found.cpu_s)
     sys.exit(0)
 
-save = ("vout", "phi2", "agnd", "xdut." + bench.BIAS_NODE)
+save = ("vout", "phi2", "agnd", "xdut." + bench.BIAS_NODE, "xdut.p2e")
 run = deck.Transient(speed, SETTLE + 2 * WINDOW, save=save)
-(t, (vout, phi2, agnd, vnr, _)), seconds, points = deck.run(run, folder, "offset")
+(t, (vout, phi2, agnd, vnr, p2e, _)), seconds, points = deck.run(run, folder, "offset")
 bench.check_bias(t, vnr)
 
 # phase-2 samples against the analog ground at the same instants
@@ -91,7 +93,15 @@ second = measure.constant_beside_ringing(error[WINDOW:2 * WINDOW], pole)
 if abs(second - first) > AGREE_V:
     raise deck.RunError(f"offset windows differ by {abs(second - first) * 1e3:.3f} mV: not settled")
 
+# The next stage reads vout as phi2 falls, C1b samples it as p2e falls:
+# the read step is the output's move between them, against vout 1 ns
+# before p2e falls, while phase 2 still holds.
+ends = measure.crossings(t, p2e, vdd / 2, falling=True)
+read_step = measure.read_steps(t, vout, edges[WINDOW:2 * WINDOW], ends, lead=READ_LEAD,
+                               span=0.25 / deck.filter_clock(speed)).mean()
+
 found, figures = model_figures()
+figures["read_step_mv"] = read_step * 1e3
 figures["offset_error_mv"] = figures["model_offset_mv"] - second * 1e3
 bench.report(transistor_offset_mv=second * 1e3, window_change_mv=(second - first) * 1e3, **figures,
              cpu_s=seconds + found.cpu_s, points=points)

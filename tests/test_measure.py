@@ -32,6 +32,26 @@ def test_garbled_waveforms_fail(bad):
         measure.crossings(bad[0], bad[1], 0.5)
 
 
+
+def test_read_step_against_the_paired_edge():
+    # v steps by 3 mV at 10.5 ns in each 100 ns period; edges at 10 ns, reads at 12 ns
+    t = np.linspace(0, 400e-9, 40001)
+    v = 0.35 + 3e-3 * ((t % 100e-9) > 10.5e-9) + 1e-3 * np.floor(t / 100e-9)
+    ends = np.arange(4) * 100e-9 + 10e-9
+    reads = ends[1:] + 2e-9
+    steps = measure.read_steps(t, v, reads, ends, lead=1e-9, span=20e-9)
+    assert np.allclose(steps, 3e-3, atol=1e-6)
+    # a read before its edge, the order the clock may now give, pairs the same edge
+    early = measure.read_steps(t, v, ends[1:] - 0.2e-9, ends, lead=1e-9, span=20e-9)
+    assert np.allclose(early, 0.0, atol=1e-6)
+
+
+@pytest.mark.parametrize("ends", [[], [110e-9, 112e-9], [150e-9]])
+def test_read_step_needs_one_edge_per_read(ends):
+    t = np.linspace(0, 200e-9, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.read_steps(t, np.zeros_like(t), [112e-9], ends, span=20e-9)
+
 # tones
 def test_tone_amplitude_and_sign():
     n = np.arange(400)
