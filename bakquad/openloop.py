@@ -166,13 +166,11 @@ def stepped(work, speed, vdd, files, volts=STEP_V, cycles=STEP_CYCLES, after=STE
         raise deck.RunError(f"{falls.size} phase-2 ends, {cycles + 1} expected")
     # Each period is read 1 ns before p2e falls, while phase 2 is still
     # held: on the edge itself the switches' kicks scatter v1 by up to 30 uV.
-    quiet = []
-    for fall in falls:
-        earlier = ends[(ends < fall) & (ends > fall - period / 4)]
-        if earlier.size != 1:
-            raise deck.RunError(f"no p2e fall just before the phi2 fall at {fall:.4e} s")
-        quiet.append(earlier[0] - 1e-9)
-    quiet = np.array(quiet)
+    # phi2 may fall just before or just after p2e.
+    try:
+        quiet = measure.matched_edges(falls, ends, period / 4) - 1e-9
+    except measure.MeasureError as error:
+        raise deck.RunError(f"phi2 and p2e falls do not pair: {error}") from error
     # phase 2 of each whole period; the run starts inside the first one
     highs = [fall - rises[rises < fall].max() for fall in falls[1:] if np.any(rises < fall)]
     if len(highs) < cycles:

@@ -54,7 +54,7 @@ let gap21   = 1
 let gapphi  = 1
 let lead1   = 1
 let lead2   = 1
-let lag     = 1
+let phlead  = 1
 let skew    = 0
 let edge    = 0
 let misses  = 0
@@ -153,7 +153,8 @@ foreach k 2 3 4
     let misses = misses + 1
   end
 
-  * p1 falls in cycle k before p2 rises, p2 falls before p1 rises
+  * p1 falls in cycle k before p2 rises, p2 falls before p1 rises, and
+  * phi2 falls no later than p2e
   let t2r   = (p2er + p2r - abs(p2er - p2r))/2
   let t1r   = (p1er + p1r - abs(p1er - p1r))/2
   let x     = t2r - p1f
@@ -166,8 +167,8 @@ foreach k 2 3 4
   let lead1 = (lead1 + x - abs(lead1 - x))/2
   let x     = p2f - p2ef
   let lead2 = (lead2 + x - abs(lead2 - x))/2
-  let x   = phf - p2f
-  let lag = (lag + x - abs(lag - x))/2
+  let x      = p2ef - phf
+  let phlead = (phlead + x - abs(phlead - x))/2
 
   * complement skew and p1 edge, worst of the cycle
   let d = vector(8)
@@ -204,7 +205,7 @@ if misses = 0
   let gapphi2_ns  = gapphi*1e9
   let lead1_ns    = lead1*1e9
   let lead2_ns    = lead2*1e9
-  let phi2_lag_ns = lag*1e9
+  let phi2_lead_ns = phlead*1e9
   let skew_ns     = skew*1e9
   let edge_ns     = edge*1e9
   let idd_ua      = -iavg*1e6
@@ -213,7 +214,7 @@ if misses = 0
   echo "gapphi2_ns = $&gapphi2_ns"
   echo "lead1_ns = $&lead1_ns"
   echo "lead2_ns = $&lead2_ns"
-  echo "phi2_lag_ns = $&phi2_lag_ns"
+  echo "phi2_lead_ns = $&phi2_lead_ns"
   echo "skew_ns = $&skew_ns"
   echo "edge_ns = $&edge_ns"
   echo "idd_ua = $&idd_ua"

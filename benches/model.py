@@ -5,11 +5,16 @@
 # ----------------------------------------------------------------------
 """transistor_offset_mv is the whole filter on transistors with the run's
 mismatch, and read_step_mv the mean move of vout from 1 ns before p2e
-falls to phi2's fall over the same window. The block benches
-(bakquad/blocks.py) then run at the same corner with the kit's mismatch
-off, and the product model (bakquad/model.py) takes their figures: model_offset_mv, offset_error_mv (model less
-transistors), notch_error_pct and thd_db are from the model. The model
-gives the systematic mean, the same for every sample of a corner.
+falls to phi2's fall over the same window. phi2_lead_ns, release_delay_ns
+and release_margin_ns are the least time over that window from phi2's
+fall to p2e's, from p2e's to the damped integrator's plate-B releases
+(p2d), and from those to p2's.
+
+The block benches (bakquad/blocks.py) then run at the same corner with the
+kit's mismatch off, and the product model (bakquad/model.py) takes their
+figures: model_offset_mv, offset_error_mv (model less transistors),
+notch_error_pct and thd_db are from the model. The model gives the
+systematic mean, the same for every sample of a corner.
 
 With --blocks-only (make model) the whole-filter transient is left out,
 and with it transistor_offset_mv and offset_error_mv."""
@@ -73,9 +78,9 @@ if args.blocks_only:
     bench.report(**figures, cpu_s=found.cpu_s)
     sys.exit(0)
 
-save = ("vout", "phi2", "agnd", "xdut." + bench.BIAS_NODE, "xdut.p2e")
+save = ("vout", "phi2", "agnd", "xdut." + bench.BIAS_NODE, "xdut.p2e", "xdut.xdamp.p2d", "xdut.p2")
 run = deck.Transient(speed, SETTLE + 2 * WINDOW, save=save)
-(t, (vout, phi2, agnd, vnr, p2e, _)), seconds, points = deck.run(run, folder, "offset")
+(t, (vout, phi2, agnd, vnr, p2e, p2d, p2, _)), seconds, points = deck.run(run, folder, "offset")
 bench.check_bias(t, vnr)
 
 # phase-2 samples against the analog ground at the same instants
@@ -96,12 +101,21 @@ if abs(second - first) > AGREE_V:
 # The next stage reads vout as phi2 falls, C1b samples it as p2e falls:
 # the read step is the output's move between them, against vout 1 ns
 # before p2e falls, while phase 2 still holds.
-ends = measure.crossings(t, p2e, vdd / 2, falling=True)
-read_step = measure.read_steps(t, vout, edges[WINDOW:2 * WINDOW], ends, lead=READ_LEAD,
-                               span=0.25 / deck.filter_clock(speed)).mean()
+span = 0.25 / deck.filter_clock(speed)
+reads = edges[WINDOW:2 * WINDOW]
+ends = measure.matched_edges(reads, measure.crossings(t, p2e, vdd / 2, falling=True), span)
+read_step = measure.read_steps(t, vout, reads, ends, lead=READ_LEAD, span=span).mean()
+
+# order of phase 2's falls on the filter's own loads: phi2, p2e, the
+# damped integrator's plate-B releases, p2
+releases = measure.matched_edges(ends, measure.crossings(t, p2d, vdd / 2, falling=True), span)
+lates = measure.matched_edges(ends, measure.crossings(t, p2, vdd / 2, falling=True), span)
+order = {"phi2_lead_ns": (ends - reads).min() * 1e9, "release_delay_ns": (releases - ends).min() * 1e9,
+         "release_margin_ns": (lates - releases).min() * 1e9}
 
 found, figures = model_figures()
 figures["read_step_mv"] = read_step * 1e3
+figures |= order
 figures["offset_error_mv"] = figures["model_offset_mv"] - second * 1e3
 bench.report(transistor_offset_mv=second * 1e3, window_change_mv=(second - first) * 1e3, **figures,
              cpu_s=seconds + found.cpu_s, points=points)

@@ -16,7 +16,7 @@ xcktp  ckt  ckb  vdd vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
 * Phase 1
 * ==================================================================
 
-* enable: ck high and phi2 low for the gap delay
+* enable: ck high and p2 low for the gap delay
 xe1na  e1n  ckt  x1s  vss sg13_lv_nmos w=1u    l=0.13u ng=1  $ series pair, twice the inverter width
 xe1nb  x1s  g2   vss  vss sg13_lv_nmos w=1u    l=0.13u ng=1
 xe1pa  e1n  ckt  vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
@@ -111,21 +111,27 @@ xb2p   b2   m2n  vdd vdd sg13_lv_pmos w=3.5u  l=0.13u ng=2
 xq2n   p2b  b2   vss vss sg13_lv_nmos w=6u    l=0.13u ng=4
 xq2p   p2b  b2   vdd vdd sg13_lv_pmos w=14u   l=0.13u ng=8
 
-* phi2 buffer, taken from the loaded p2 node so that it can only fall after p2
-xh2an  h2a  p2   vss vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
-xh2ap  h2a  p2   vdd vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
-xh2n   phi2 h2a  vss vss sg13_lv_nmos w=2u    l=0.13u ng=2  $ 200 fF next-stage load
-xh2p   phi2 h2a  vdd vdd sg13_lv_pmos w=5u    l=0.13u ng=4
+* phi2 driver
+* phi2 has its own copy of the early phase's enable gate, two stages
+* ahead of p2e, so that it falls before p2e at any load on p2e: the next
+* stage reads vout at C1b's sampling instant, ahead of every release of
+* phase 2 (p2e, the damped integrator's plate-B delay, then p2).
+xh2na  h2n  ckb  y2h  vss sg13_lv_nmos w=2u    l=0.13u ng=1  $ series pair, twice e2n's
+xh2nb  y2h  g1   vss  vss sg13_lv_nmos w=2u    l=0.13u ng=1
+xh2pa  h2n  ckb  vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
+xh2pb  h2n  g1   vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
+xh2n   phi2 h2n  vss vss sg13_lv_nmos w=6u    l=0.13u ng=4  $ 200 fF next-stage load, as p2e's stage
+xh2p   phi2 h2n  vdd vdd sg13_lv_pmos w=14u   l=0.13u ng=8
 
-* gap delay from phi2 to phase 1
-* The feedback is taken from phi2, not p2, so that p1 cannot close while the
-* next stage is still sampling vout.
-xg2an  g2a  phi2 vss vss sg13_lv_nmos w=0.3u  l=1u    ng=1
-xg2ap  g2a  phi2 vdd vdd sg13_lv_pmos w=0.7u  l=1u    ng=1
-xg2bn  g2b  g2a  vss vss sg13_lv_nmos w=0.3u  l=1u    ng=1
-xg2bp  g2b  g2a  vdd vdd sg13_lv_pmos w=0.7u  l=1u    ng=1
-xg2cn  g2   g2b  vss vss sg13_lv_nmos w=0.3u  l=1u    ng=1
-xg2cp  g2   g2b  vdd vdd sg13_lv_pmos w=0.7u  l=1u    ng=1
+* gap delay from p2 to phase 1
+* The feedback is taken from the loaded p2 node, the last of phase 2's
+* edges, so that p1 and p1e start only after every phase-2 switch is open.
+xg2an  g2a  p2   vss vss sg13_lv_nmos w=0.3u  l=1.1u  ng=1  $ about 1.2 ns, as g1
+xg2ap  g2a  p2   vdd vdd sg13_lv_pmos w=0.7u  l=1.1u  ng=1
+xg2bn  g2b  g2a  vss vss sg13_lv_nmos w=0.3u  l=1.1u  ng=1
+xg2bp  g2b  g2a  vdd vdd sg13_lv_pmos w=0.7u  l=1.1u  ng=1
+xg2cn  g2   g2b  vss vss sg13_lv_nmos w=0.3u  l=1.1u  ng=1
+xg2cp  g2   g2b  vdd vdd sg13_lv_pmos w=0.7u  l=1.1u  ng=1
 
 * ==================================================================
 * Wire loads
@@ -143,6 +149,7 @@ cwa2e  a2e  vss 3f    $ wire estimate
 cwb2e  b2e  vss 3f    $ wire estimate
 cwa2   a2   vss 3f    $ wire estimate
 cwb2   b2   vss 3f    $ wire estimate
+cwh2n  h2n  vss 3f    $ wire estimate
 cwphi2 phi2 vss 5f    $ wire estimate
 
 .ends
