@@ -257,6 +257,100 @@ measured on the damped output and added in the model where the output is
 read (``bakquad/openloop.py``, ``bakquad/blocks.py``). The residual left is
 0.09 and 0.14 mV.
 
+1.9 Output read after the late switches
+---------------------------------------
+
+The next stage reads vout at the fall of phi2, which was buffered from the
+loaded p2 node and so fell 0.23 to 0.48 ns after p2, 1.2 to 1.5 ns after
+C1b sampled vout at the fall of p2e. In that interval the late switches
+opened: xsa1 at the fall of p2 kicked vin, which reaches vout through the
+1 kohm source and the unswitched Ci, and xrq, xrx and xrae released their
+charge into agnd. vout then read 0.35 to 1.65 mV lower than 1 ns before
+p2e fell. The releases on the fall of p2e were also ordered only by
+the thresholds of their drivers: xrx opened on Cb's plate B while xsab
+still held Cb on v1, so its kick could reach v1 just as xrq froze CP's
+charge against it, and 66 uV on v1 at that edge is 0.1 fC on sn, or 1 mV
+at the output.
+
+Three changes were made to the schematics. phi2 now has its own copy of
+phase 2's enable gate (ck low and the phase-1 gap delay ended) and a
+driver as strong as p2e's, two stages ahead of p2e, so that it falls
+before p2e at any load on p2e. The gap delay into phase 1 is taken from
+p2 instead of phi2 and lengthened to the 1.1 um channels of the other gap
+delay, so that phase 1 still starts only after p2 has fallen, 2 ns later
+at tt. In the damped integrator, xrx and xrae open on p2d, a long-channel
+inverter and a fast one after p2e, with p2db one fast stage behind p2d. The order of the falls is
+therefore phi2, p2e (xrq, xsb and xsm), p2d (xrx and xrae), and p2 (xsab,
+xsa1 and xsa2). Cb keeps bottom-plate sampling, because p2d still falls
+before p2.
+
+The clock generator bench (0.5 pF on each phase, 200 fF on phi2) is now a
+sign-off bench with a row for each gap and lead. Its figures at the three
+corners are given in the following table, from ``signoff sim
+signoff/bakquad.toml clkgen --corner tt,slow_cold,fast_hot``, schematic.
+The earlier circuit was run with the earlier deck from the crossings
+configuration, which printed phi2's lag behind p2, so its phi2 lead over
+p2e is given as minus the sum of lead2 and that lag.
+
+==========================  ===========  =======================  =======================
+Figure (ns)                 Row minimum  Before                   After
+                                         (tt, slow_cold, fast)    (tt, slow_cold, fast)
+==========================  ===========  =======================  =======================
+gap12, p1 fall to phase 2   1.0          2.05, 2.30, 1.95         2.45, 2.75, 2.32
+gap21, p2 fall to phase 1   1.0          2.15, 2.57, 1.94         2.03, 2.27, 1.93
+gapphi2, phi2 to phase 1    1.0          1.83, 2.09, 1.71         3.23, 3.63, 3.10
+lead1, p1e over p1          0.5          0.96, 1.02, 0.98         0.96, 1.02, 0.98
+lead2, p2e over p2          0.5          0.97, 1.02, 0.98         0.96, 1.02, 0.98
+phi2 lead over p2e          0.0          -1.29, -1.50, -1.21      0.24, 0.34, 0.18
+==========================  ===========  =======================  =======================
+
+The gaps and leads are bounded at half the 2 ns and 1 ns of the design, as
+in the crossing rows: a gap must hold two of the slowest 10-90 % edges
+(0.38 ns at slow_cold) and a lead one.
+
+The whole filter was run before and after the change with the kit's
+mismatch off (model bench, drawn integrator extracted, ``signoff sim
+signoff/bakquad.toml model --samples 0 --corner tt,slow_cold,fast_hot --at
+speed=0,1 -j 2``). The read step is vout at phi2's fall less vout 1 ns
+before p2e falls, averaged over the offset window. The figures are given
+in the following table in mV, with the least spacing of the falls in the
+filter after the change in ns.
+
+=================  ==============  ==============  ======================  ========================
+Corner and speed   Offset before   Offset after    Read step before/after  phi2-p2e, p2e-p2d, p2d-p2
+=================  ==============  ==============  ======================  ========================
+tt, 0              -2.94           -1.72           -1.05 / 0.000           0.11, 0.45, 0.52
+tt, 1              -2.62           -1.59           -0.80 / 0.000           0.11, 0.45, 0.52
+slow_cold, 0       -1.80           -1.18           -0.52 / 0.000           0.15, 0.50, 0.52
+slow_cold, 1       -1.51           -1.02           -0.35 / 0.000           0.15, 0.50, 0.52
+fast_hot, 0        -4.71           -2.85           -1.65 / 0.001           0.09, 0.42, 0.57
+fast_hot, 1        -4.03           -2.45           -1.37 / 0.001           0.09, 0.42, 0.57
+=================  ==============  ==============  ======================  ========================
+
+The read step is under 1 uV at every corner and speed, against 0.1 mV.
+The offset fell by 0.49 to 1.86 mV, 0.10 to 0.23 mV more than the read
+step that was removed. The runs do not separate that remainder between
+the new order of the releases and the shifted phase-1 start.
+
+The product model now reads 0.32 to 0.72 mV more negative than the whole
+filter (offset_error_mv of the same runs), where it read within -0.21 to
++0.22 mV before. Its integrator block gives the same charge as before
+(-0.152 to -0.356 fC) and a read step under 1 uV, so the model lost the
+block's read step of 0.13 to 1.02 mV. That term had matched the whole
+filter only because the block's read step was smaller than the whole
+filter's (-0.39 against -0.80 mV at tt, speed 1) by about as much as the
+block's charge was larger. The model_offset_agreement row (0.5 mV) is
+therefore missed at tt speed 1 (-0.59 mV), slow_cold speed 1 (-0.60 mV)
+and fast_hot at both speeds (-0.64 and -0.72 mV), with mismatch off. The
+cause of the charge difference between the open-loop block and the closed
+loop is open.
+
+The stability bench at fast_hot and speed 0 (``signoff sim
+signoff/bakquad.toml stability --corner fast_hot --at speed=0 --samples
+0``) gave phase margins of 63.4 to 66.9 degrees over the six loops, the
+same as the same command on the circuits before the change. The whole
+filter was not run with mismatch samples.
+
 2 Benches and simulation
 ========================
 
