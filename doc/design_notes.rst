@@ -348,8 +348,12 @@ loop is open.
 The stability bench at fast_hot and speed 0 (``signoff sim
 signoff/bakquad.toml stability --corner fast_hot --at speed=0 --samples
 0``) gave phase margins of 63.4 to 66.9 degrees over the six loops, the
-same as the same command on the circuits before the change. The whole
-filter was not run with mismatch samples.
+same as the same command on the circuits before the change.
+
+With mismatch, the whole filter was run only at tt and speed 1, for two
+fixed-seed samples (``signoff sim signoff/bakquad.toml model --samples 2
+--corner tt --at speed=1 -j 2``). They gave offsets of -1.73 and -1.76 mV,
+read steps under 0.2 uV and offset_error_mv of -0.46 and -0.42 mV.
 
 2 Benches and simulation
 ========================
