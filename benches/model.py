@@ -4,11 +4,17 @@
 #            model with its parameters from block benches, per sample
 # ----------------------------------------------------------------------
 """transistor_offset_mv is the whole filter on transistors with the run's
-mismatch. The block benches (bakquad/blocks.py) then run at the same
-corner with the kit's mismatch off, and the product model (bakquad/model.py)
-takes their figures: model_offset_mv, offset_error_mv (model less
-transistors), notch_error_pct and thd_db are from the model. The model
-gives the systematic mean, the same for every sample of a corner.
+mismatch, and read_step_mv the mean move of vout from 1 ns before p2e
+falls to phi2's fall over the same window. phi2_lead_ns, release_delay_ns
+and release_margin_ns are the least time over that window from phi2's
+fall to p2e's, from p2e's to the damped integrator's plate-B releases
+(p2d), and from those to p2's.
+
+The block benches (bakquad/blocks.py) then run at the same corner with the
+kit's mismatch off, and the product model (bakquad/model.py) takes their
+figures: model_offset_mv, offset_error_mv (model less transistors),
+notch_error_pct and thd_db are from the model. The model gives the
+systematic mean, the same for every sample of a corner.
 
 With --blocks-only (make model) the whole-filter transient is left out,
 and with it transistor_offset_mv and offset_error_mv."""
@@ -26,6 +32,7 @@ from bakquad import bench, blocks, deck, measure, model, spread  # noqa: E402
 WINDOW = 8
 SETTLE = 1
 AGREE_V = 0.05e-3
+READ_LEAD = 1e-9
 NOTCH_RATIO = 75.3        # the specification's notch, fclk/75.3
 THD_AMPLITUDE = 0.15      # 300 mVpp
 THD_RATIO = 106           # the full-scale tone of the headroom run, where vout swings most
@@ -82,9 +89,9 @@ long_periods = int(float(os.environ.get("SIGNOFF_PERIODS", "0")))
 found, figures = model_figures()
 held, preset_s = deck.balanced_start(speed, vdd, figures["model_offset_mv"] * 1e-3, folder)
 
-save = ("vout", "phi2", "agnd", "xdut." + bench.BIAS_NODE)
+save = ("vout", "phi2", "agnd", "xdut." + bench.BIAS_NODE, "xdut.p2e", "xdut.xdamp.p2d", "xdut.p2")
 run = deck.Transient(speed, SETTLE + 2 * WINDOW, save=save, held=held)
-(t, (vout, phi2, agnd, vnr, _)), seconds, points = deck.run(run, folder, "offset")
+(t, (vout, phi2, agnd, vnr, p2e, p2d, p2, _)), seconds, points = deck.run(run, folder, "offset")
 bench.check_bias(t, vnr)
 
 # phase-2 samples against the analog ground at the same instants
@@ -102,6 +109,23 @@ second = measure.constant_beside_ringing(error[WINDOW:2 * WINDOW], pole)
 if abs(second - first) > AGREE_V:
     raise deck.RunError(f"offset windows differ by {abs(second - first) * 1e3:.3f} mV: not settled")
 
+# The next stage reads vout as phi2 falls, C1b samples it as p2e falls:
+# the read step is the output's move between them, against vout 1 ns
+# before p2e falls, while phase 2 still holds.
+span = 0.25 / deck.filter_clock(speed)
+reads = edges[WINDOW:2 * WINDOW]
+ends = measure.matched_edges(reads, measure.crossings(t, p2e, vdd / 2, falling=True), span)
+read_step = measure.read_steps(t, vout, reads, ends, lead=READ_LEAD, span=span).mean()
+
+# order of phase 2's falls on the filter's own loads: phi2, p2e, the
+# damped integrator's plate-B releases, p2
+releases = measure.matched_edges(ends, measure.crossings(t, p2d, vdd / 2, falling=True), span)
+lates = measure.matched_edges(ends, measure.crossings(t, p2, vdd / 2, falling=True), span)
+order = {"phi2_lead_ns": (ends - reads).min() * 1e9, "release_delay_ns": (releases - ends).min() * 1e9,
+         "release_margin_ns": (lates - releases).min() * 1e9}
+
+figures["read_step_mv"] = read_step * 1e3
+figures |= order
 figures["offset_error_mv"] = figures["model_offset_mv"] - second * 1e3
 ring = error[:2 * WINDOW] - second
 bench.report(transistor_offset_mv=second * 1e3, window_change_mv=(second - first) * 1e3,
@@ -111,7 +135,7 @@ bench.report(transistor_offset_mv=second * 1e3, window_change_mv=(second - first
 if long_periods:
     if long_periods < LONG_FROM[-1] + 2 * WINDOW:
         raise deck.RunError(f"a run of {long_periods} periods is too short to read from period {LONG_FROM[-1]}")
-    run = deck.Transient(speed, long_periods, save=save, held=held)
+    run = deck.Transient(speed, long_periods, save=save[:4], held=held)
     (t, (vout, phi2, agnd, vnr, _)), seconds, points = deck.run(run, folder, "long")
     bench.check_bias(t, vnr)
     edges = measure.crossings(t, phi2, vdd / 2, falling=True)
