@@ -25,12 +25,13 @@ DECK = """\
 .include "{header}"
 .include "{netlist}"
 
-* supply, analog ground and OTA1 reference through 100 ohm
+* supply and analog ground through 100 ohm; OTA1's reference is agnd, as
+* in the filter, so that it takes the same kicks, with any forced offset
+* in series
 vdd    vdd      0      {{vdd}}
 vag    agsrc    0      {agnd}
 rag    agsrc    agnd   100
-vref   refsrc   0      {ref_source}
-rref   refsrc   ref    100
+vref   ref      agnd   {ref_source}
 
 * filter clock through 50 ohm with 1 ns edges, bias mode through 50 ohm
 vck    cksrc    0      pulse(0 {{vdd}} {delay:.6e} 1n 1n {width:.6e} {period:.6e})
@@ -93,10 +94,11 @@ def text(header, netlist, speed, ref=deck.AGND, cycles=CYCLES, damped=False, ste
     else:
         load = BRANCH + "\n".join(f"xcb{i}   ld agnd cap_cmim w=5.77u l=5.77u" for i in range(capacitors.COUNTS["Cb"]))
         load_ic = ""
-    ref_source = f"{ref:.6g}"
+    offset = ref - deck.AGND
+    ref_source = f"{offset:.6g}"
     if step:
         at, volts = step
-        ref_source = f"pwl(0 {ref:.6g} {at:.6e} {ref:.6g} {at + 1e-9:.6e} {ref + volts:.6g})"
+        ref_source = f"pwl(0 {offset:.6g} {at:.6e} {offset:.6g} {at + 1e-9:.6e} {offset + volts:.6g})"
     return DECK.format(header=header, netlist=netlist, agnd=deck.AGND, ref=ref, ref_source=ref_source,
                        vin="vin" if damped else "agnd",
                        full=int(speed), fullb=1 - int(speed), delay=period / 4, width=period / 2 - 1e-9,

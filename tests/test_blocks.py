@@ -41,7 +41,7 @@ def test_open_loop_deck_with_the_damped_load_and_a_reference_step():
     text = openloop.text("h.spice", "n.spice", 1, cycles=10, damped=True, step=(1e-6, 0.02), saves=("vd", "p2e"))
     assert "rin    agnd   vin    1k" in text and "xint   vin agnd v1" in text
     assert "xdamp  vin v1 vd" in text and "xsload" not in text
-    assert "pwl(0 0.35 1.000000e-06 0.35 1.001000e-06 0.37)" in text
+    assert "vref   ref      agnd   pwl(0 0 1.000000e-06 0 1.001000e-06 0.02)" in text
     assert "wrdata wave.txt v(v1) v(phi2) v(vd) v(p2e)" in text
     assert " 5.350000e-06 0 2n" in openloop.text("h.spice", "n.spice", 0, cycles=5, damped=True, stop=5.35e-6)
     alone = openloop.text("h.spice", "n.spice", 1)
