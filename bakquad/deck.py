@@ -61,6 +61,8 @@ class Transient:
     nodeset: dict = None
     preset: dict = None      # node: volts in place of agnd (PRESET names, and vout)
     held: tuple = None       # (v1 - sn of OTA1, vout - sn of OTA2, o1 and o2 less agnd), volts
+    source_ohm: float = 1e3  # input source; 0 ties vin to it
+    agnd_ohm: float = 100.0  # analog ground's source
     stop_s: float = None     # in place of the middle of the last phase 2
 
     @property
@@ -79,7 +81,7 @@ class Transient:
             "* supplies and analog ground through its 100 ohm source",
             "vdd    vdd    0      {vdd}",
             f"vag    agsrc  0      {AGND}",
-            "rag    agsrc  agnd   100",
+            f"rag    agsrc  agnd   {self.agnd_ohm:g}",
             "",
             "* master clock through 50 ohm, 1 ns edges",
             f"vclk   clksrc 0      pulse(0 {{vdd}} {period / 4:.6e} 1n 1n {width:.6e} {period:.6e})",
@@ -91,10 +93,10 @@ class Transient:
             f"vrst   rstsrc 0      pwl(0 0 {self.reset_ns}n 0 {self.reset_ns + 1}n {{vdd}})",
             "rrst   rstsrc rst_n  1k",
             "",
-            "* input through 1 kohm",
+            f"* input through {self.source_ohm:g} ohm",
             *([f"vsig   insrc  tone   {self.vin}", f"vtone  tone   0      {self.tone}"] if self.tone else
               [f"vsig   insrc  0      {self.vin}"]),
-            "rin    insrc  vin    1k",
+            f"rin    insrc  vin    {self.source_ohm:g}" if self.source_ohm else "vin0   insrc  vin    0",
             "",
             "xdut   vin vout phi2 agnd clk speed rst_n vdd 0 bakquad",
             "",
@@ -287,18 +289,19 @@ def period_map():
     return np.array([[1 - gain * feed, -gain * damp], [feed, damp]])
 
 
-def balanced_start(speed, vdd, output, folder):
-    """Preset for the whole-filter run. A short run of the same deck from
+def balanced_start(base, vdd, output, folder):
+    """Preset for the whole-filter run base. A short run of the same deck from
     the charge balance with no OTA offset reads C2's and D's states at the
     phase-2 instants of its first clock periods (at speed 1, two periods
     after the change to full bias, which steps both). Where they settle
     follows from the design's period map, and the preset is moved by what
     brings the first period there. Returns the held states and the short
     run's CPU seconds."""
+    speed = base.speed
     guess = balance_states(0.0, 0.0, output)
     periods = 3 if int(speed) else 2
     stop = (1.04e-6 + (periods - 0.4) * 4 / MASTER_HZ)
-    probe = Transient(speed, 1, save=PRESET_SAVE, held=guess, stop_s=stop)
+    probe = replace(base, cycles=1, save=PRESET_SAVE, held=guess, stop_s=stop)
     (t, (v1, vout, sn1, sn2, agnd, phi2, full, _)), seconds, _ = run(probe, folder, "preset")
     falls = measure.crossings(t, phi2, vdd / 2, falling=True)
     if falls.size != periods:

@@ -86,11 +86,16 @@ if args.blocks_only:
 # run against one that has settled.
 long_periods = int(float(os.environ.get("SIGNOFF_PERIODS", "0")))
 
-found, figures = model_figures()
-held, preset_s = deck.balanced_start(speed, vdd, figures["model_offset_mv"] * 1e-3, folder)
+# The sources of vin and agnd may be changed (parameters source_ohm and
+# agnd_ohm, outside CI) to give the offset's dependence on them.
+sources = {"source_ohm": float(os.environ.get("SIGNOFF_SOURCE_OHM", "1000")),
+           "agnd_ohm": float(os.environ.get("SIGNOFF_AGND_OHM", "100"))}
 
+found, figures = model_figures()
 save = ("vout", "phi2", "agnd", "xdut." + bench.BIAS_NODE, "xdut.p2e", "xdut.xdamp.p2d", "xdut.p2")
-run = deck.Transient(speed, SETTLE + 2 * WINDOW, save=save, held=held)
+run = deck.Transient(speed, SETTLE + 2 * WINDOW, save=save, **sources)
+held, preset_s = deck.balanced_start(run, vdd, figures["model_offset_mv"] * 1e-3, folder)
+run = deck.Transient(speed, SETTLE + 2 * WINDOW, save=save, held=held, **sources)
 (t, (vout, phi2, agnd, vnr, p2e, p2d, p2, _)), seconds, points = deck.run(run, folder, "offset")
 bench.check_bias(t, vnr)
 
@@ -135,7 +140,7 @@ bench.report(transistor_offset_mv=second * 1e3, window_change_mv=(second - first
 if long_periods:
     if long_periods < LONG_FROM[-1] + 2 * WINDOW:
         raise deck.RunError(f"a run of {long_periods} periods is too short to read from period {LONG_FROM[-1]}")
-    run = deck.Transient(speed, long_periods, save=save[:4], held=held)
+    run = deck.Transient(speed, long_periods, save=save[:4], held=held, **sources)
     (t, (vout, phi2, agnd, vnr, _)), seconds, points = deck.run(run, folder, "long")
     bench.check_bias(t, vnr)
     edges = measure.crossings(t, phi2, vdd / 2, falling=True)
