@@ -64,9 +64,10 @@ balance: all
 noise: all
 	signoff sim $(CONFIG) noise --corner tt,slow_cold,fast_hot --at speed=0,1 --samples 0 -j 2 --out build/noise
 
-# full-scale tones at slow_cold and 1.14 V, both OTA outputs, outside CI
+# full-scale tones at slow_cold (1.14 V) and fast_hot, where the OTA's
+# window is narrowest, both OTA outputs, outside CI
 headroom: all
-	signoff sim $(CONFIG) headroom --corner slow_cold --at speed=0,1 --at ratio=91,106 -j 4 --out build/headroom
+	signoff sim $(CONFIG) headroom --corner slow_cold,fast_hot --at speed=0,1 --at ratio=91,106 -j 4 --out build/headroom
 
 # shortest block benches at the corner crossings, outside CI
 crossings: all

@@ -37,13 +37,13 @@ GATES = [
 # order of their row: name, a, b, gate, w, l. The b switches sit at the
 # end nearest C1.
 NSWITCHES = [
-    ("dq",  "sn", "sn",   "p1b", 1.47, 0.13),
+    ("dq",  "sn", "sn",   "p1b", 1.37, 0.13),
     ("sq",  "q",  "sn",   "p1e", 3.0, 0.13),
     ("rq",  "q",  "agnd", "p2e", 3.0, 0.13),
     ("so2", "o2", "sn",   "p1e", 3.0, 0.13),
     ("sm",  "o1", "o2",   "p2e", 3.0, 0.13),
     ("ro1", "o1", "agnd", "p1e", 3.0, 0.13),
-    ("do2", "sn", "sn",   "p1b", 1.47, 0.13),
+    ("do2", "sn", "sn",   "p1b", 1.37, 0.13),
     ("rb",  "b",  "agnd", "p1e", 0.3, 0.13),
     ("sb",  "b",  "sn",   "p2e", 0.3, 0.13),
 ]

@@ -134,6 +134,13 @@ The whole filter at transistor level, at the typical corner:
 
     make typical SPEED=fast
 
+It runs the notch bench at the chosen speed and the supply bench at both
+speeds, since each supply row names its own speed, and prints the
+figures of each run (depth_db, freq_error_pct and notch_hz of the notch,
+idd_ma of the supply) with each row that they are judged against. It ends
+with exit 0 when those rows are met. `make typical SPEED=slow` does the
+same at 1.28 MHz. A run takes about 10 to 15 CPU-minutes.
+
 The tests:
 
     make test
