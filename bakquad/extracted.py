@@ -78,3 +78,24 @@ def break_output(text, cell, out, driver, tap, sense, prefix="xota_"):
     head = f".subckt {cell}_open {' '.join(ports)} {driver} {tap}"
     rewritten = [head, *body, f"rsense {sense} {tap} 1m", f".ends {cell}_open"]
     return "\n".join(rewritten) + "\n", moved
+
+
+def without_couplings(text, pairs):
+    """Text with every wiring capacitor between the nets of each pair
+    deleted, and the count deleted for each pair. A pair with none is an
+    error, so a renamed net cannot pass as a deletion of nothing."""
+    wanted = {frozenset(pair): pair for pair in pairs}
+    dropped = {pair: 0 for pair in pairs}
+    kept = []
+    for line in _lines(text):
+        words = line.split()
+        if words and words[0][0] in "cC" and len(words) >= 4:
+            key = frozenset(words[1:3])
+            if key in wanted:
+                dropped[wanted[key]] += 1
+                continue
+        kept.append(line)
+    empty = [pair for pair, count in dropped.items() if count == 0]
+    if empty:
+        raise NetlistError(f"no wiring capacitor between {', '.join(' and '.join(pair) for pair in empty)}")
+    return "\n".join(kept) + "\n", dropped

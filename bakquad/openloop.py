@@ -11,6 +11,7 @@ period, of C2 per volt: drift() reads v1 at the falling edges of phi2,
 stepped() 1 ns before p2e falls."""
 
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -28,7 +29,7 @@ DECK = """\
 * supply, analog ground and OTA1 reference through 100 ohm
 vdd    vdd      0      {{vdd}}
 vag    agsrc    0      {agnd}
-rag    agsrc    agnd   100
+rag    agsrc    agnd   {agnd_ohm:g}
 vref   refsrc   0      {ref_source}
 rref   refsrc   ref    100
 
@@ -45,11 +46,11 @@ xgen   ck p1 p1b p1e p1eb p2 p2b p2e p2eb phi2 vdd 0 clkgen
 xcphi  phi2 0 cap_cmim w=11.5u l=11.5u
 xint   {vin} agnd v1 agnd ref vbp vbn full fullb p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 integrator
 
-{load}
+{extra}{load}
 
 * The clock generator has no operating point at ss and -20 C without a
 * first guess; this is its state while ck is low.
-.nodeset v(p1)=0 v(p1e)=0 v(p2)={{vdd}} v(p2e)={{vdd}} v(phi2)={{vdd}}
+.nodeset v(p1)=0 v(p1e)=0 v(p2)={{vdd}} v(p2e)={{vdd}} v(phi2)={{vdd}}{nodeset}
 .ic {load_ic}v(v1)={agnd} v(xint.sn)={ref:.6g} v(xint.q)={agnd} v(xint.o1)={agnd} v(xint.o2)={agnd} v(xint.b)={agnd}
 .option method=gear reltol=1e-4
 .tran {step:.4e} {stop:.6e} 0 2n
@@ -73,43 +74,93 @@ BRANCH = "* phase-2 branch of the damped integrator (Cb, 8 units) as the load on
 # switches' edges kick through C1a and Ci.
 DAMPED = """\
 * the damped integrator as the load on v1 and on the clock generator
-rin    agnd   vin    1k
-xdamp  vin v1 vd agnd vbp vbn full fullb p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 damped
+{input}xdamp  {vin} {v1} vd {agnd} vbp vbn full fullb {clocks} vdd 0 damped
 xcl    vd     0      cap_cmim w=25.8u l=25.8u
 cwv1   v1     0      15f
 cwvd   vd     0      15f
 """
 DAMPED_NODES = ("vd", "xdamp.sn", "xdamp.x", "xdamp.ab", "xdamp.ae")
+CLOCKS = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb")
 
 
-def text(header, netlist, speed, ref=deck.AGND, cycles=CYCLES, damped=False, step=None, saves=(), stop=None):
-    """Deck of the open-loop integrator at a speed. With damped, the whole
-    damped integrator is the load; step = (time, volts) moves OTA1's
-    reference by volts at that time. The run stops at stop (seconds), or
-    half a period after the last phi2 fall."""
-    period = 1 / deck.filter_clock(speed)
-    if damped:
-        load, load_ic = DAMPED, "".join(f"v({node})={deck.AGND} " for node in DAMPED_NODES)
+@dataclass(frozen=True)
+class Split:
+    """How the damped integrator meets the undamped one. Each own_ flag
+    takes one of its paths away: own_clocks puts it on a second clock
+    generator from the same ck, own_agnd its agnd port on its own 100 ohm
+    source, own_v1 its v1 port on its own source, with the Cb branch
+    left on v1. source_ohm is vin's source: None for 1 kohm from agnd,
+    0 for vin on agnd itself, else an own source of that resistance."""
+    own_clocks: bool = False
+    own_agnd: bool = False
+    own_v1: bool = False
+    source_ohm: float = None
+    agnd_ohm: float = 100.0
+
+
+def _branch():
+    return BRANCH + "\n".join(f"xcb{i}   ld agnd cap_cmim w=5.77u l=5.77u" for i in range(capacitors.COUNTS["Cb"]))
+
+
+def _damped(split):
+    """The damped load's netlist lines, extra nodesets and vin node."""
+    lines, nodeset = [], ""
+    agnd, clocks = "agnd", " ".join(CLOCKS)
+    if split.own_agnd:
+        agnd = "agndd"
+        lines += [f"vagd   agdsrc   0      {deck.AGND}", "ragd   agdsrc   agndd  100"]
+    if split.own_clocks:
+        clocks = " ".join(name + "d" for name in CLOCKS)
+        lines += [f"xgend  ck {clocks} phi2d vdd 0 clkgen", "xcphid phi2d 0 cap_cmim w=11.5u l=11.5u"]
+        nodeset = " v(p1d)=0 v(p1ed)=0 v(p2d)={vdd} v(p2ed)={vdd} v(phi2d)={vdd}"
+    v1 = "v1"
+    if split.own_v1:
+        v1 = "v1d"
+        lines += [f"vv1d   v1dsrc   0      {deck.AGND}", "rv1d   v1dsrc   v1d    100"]
+    if split.source_ohm is None:
+        source, vin = "rin    agnd   vin    1k\n", "vin"
+    elif split.source_ohm == 0:
+        source, vin = "", agnd
     else:
-        load = BRANCH + "\n".join(f"xcb{i}   ld agnd cap_cmim w=5.77u l=5.77u" for i in range(capacitors.COUNTS["Cb"]))
-        load_ic = ""
+        source, vin = "", "vin"
+        lines += [f"vsig   insrc    0      {deck.AGND}", f"rin    insrc    vin    {split.source_ohm:g}"]
+    extra = "".join(line + "\n" for line in lines)
+    load = DAMPED.format(input=source, vin=vin, v1=v1, agnd=agnd, clocks=clocks)
+    if split.own_v1:
+        load += _branch() + "\n"
+    return extra, load, nodeset, "agnd" if vin == agnd else vin
+
+
+def text(header, netlist, speed, ref=deck.AGND, cycles=CYCLES, damped=False, step=None, saves=(), stop=None,
+         split=Split()):
+    """Deck of the open-loop integrator at a speed. With damped, the whole
+    damped integrator is the load, joined as split says; step = (time,
+    volts) moves OTA1's reference by volts at that time. The run stops at
+    stop (seconds), or half a period after the last phi2 fall."""
+    period = 1 / deck.filter_clock(speed)
+    extra, nodeset, vin = "", "", "agnd"
+    if damped:
+        extra, load, nodeset, vin = _damped(split)
+        load_ic = "".join(f"v({node})={deck.AGND} " for node in DAMPED_NODES)
+    else:
+        load, load_ic = _branch(), ""
     ref_source = f"{ref:.6g}"
     if step:
         at, volts = step
         ref_source = f"pwl(0 {ref:.6g} {at:.6e} {ref:.6g} {at + 1e-9:.6e} {ref + volts:.6g})"
     return DECK.format(header=header, netlist=netlist, agnd=deck.AGND, ref=ref, ref_source=ref_source,
-                       vin="vin" if damped else "agnd",
+                       vin=vin, agnd_ohm=split.agnd_ohm, extra=extra, nodeset=nodeset,
                        full=int(speed), fullb=1 - int(speed), delay=period / 4, width=period / 2 - 1e-9,
                        period=period, step=period / 50, stop=stop or (cycles + 0.75) * period, load=load, load_ic=load_ic,
                        saves="".join(f" v({node})" for node in saves))
 
 
-def drift(work, speed, vdd, ref=deck.AGND, cycles=CYCLES, settle=SETTLE):
+def drift(work, speed, vdd, ref=deck.AGND, cycles=CYCLES, settle=SETTLE, files=None):
     """Mean change of v1 per clock period at the falling edges of phi2,
     with the run's CPU seconds and accepted points."""
     work = Path(work)
     start = deck.child_cpu()
-    log = deck.ngspice(text(*deck.signoff_files(), speed, ref, cycles), work)
+    log = deck.ngspice(text(*(files or deck.signoff_files()), speed, ref, cycles), work)
     seconds = deck.child_cpu() - start
     points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", log)
     if not points:
@@ -135,6 +186,17 @@ def charge(slope):
 STEP_CYCLES = 5
 STEP_AFTER = 2      # OTA1's reference steps a tenth of a period after this phi2 fall
 STEP_V = 20e-3
+
+
+def preceding(edges, falls, period, name):
+    """For each phi2 fall, the one edge within the quarter period before it."""
+    found = []
+    for fall in falls:
+        earlier = edges[(edges < fall) & (edges > fall - period / 4)]
+        if earlier.size != 1:
+            raise deck.RunError(f"no {name} fall just before the phi2 fall at {fall:.4e} s")
+        found.append(earlier[0])
+    return np.array(found)
 
 
 def stepped(work, speed, vdd, files, volts=STEP_V, cycles=STEP_CYCLES, after=STEP_AFTER):
@@ -166,13 +228,7 @@ def stepped(work, speed, vdd, files, volts=STEP_V, cycles=STEP_CYCLES, after=STE
         raise deck.RunError(f"{falls.size} phase-2 ends, {cycles + 1} expected")
     # Each period is read 1 ns before p2e falls, while phase 2 is still
     # held: on the edge itself the switches' kicks scatter v1 by up to 30 uV.
-    quiet = []
-    for fall in falls:
-        earlier = ends[(ends < fall) & (ends > fall - period / 4)]
-        if earlier.size != 1:
-            raise deck.RunError(f"no p2e fall just before the phi2 fall at {fall:.4e} s")
-        quiet.append(earlier[0] - 1e-9)
-    quiet = np.array(quiet)
+    quiet = preceding(ends, falls, period, "p2e") - 1e-9
     # phase 2 of each whole period; the run starts inside the first one
     highs = [fall - rises[rises < fall].max() for fall in falls[1:] if np.any(rises < fall)]
     if len(highs) < cycles:
@@ -183,3 +239,106 @@ def stepped(work, speed, vdd, files, volts=STEP_V, cycles=STEP_CYCLES, after=STE
     reads = measure.sample(t, vd, falls[1:after + 1]) - measure.sample(t, vd, quiet[1:after + 1])
     return {"drift": first, "per_volt": (second - first) / volts, "read_step": float(np.mean(reads)),
             "phase_s": float(np.mean(highs)), "cpu_s": seconds, "points": int(points[1])}
+
+
+# ======================================================================
+# Decomposition: one cause at a time
+# ======================================================================
+SPLIT_CYCLES = 12
+SPLIT_SETTLE = 3
+AFTER_P2 = 0.1e-9
+
+
+def read_instants(t, phi2, p2e, p2, vdd, period):
+    """Per period: 1 ns before p2e falls (C1b's sampling, held), midway
+    between p2e's and p2's falls, AFTER_P2 after p2 falls, and phi2's fall."""
+    falls = measure.crossings(t, phi2, vdd / 2, falling=True)
+    ends = preceding(measure.crossings(t, p2e, vdd / 2, falling=True), falls, period, "p2e")
+    p2_ends = preceding(measure.crossings(t, p2, vdd / 2, falling=True), falls, period, "p2")
+    if np.any(p2_ends <= ends) or np.any(p2_ends >= falls):
+        raise deck.RunError("p2 does not fall between p2e's and phi2's falls")
+    return {"quiet": ends - 1e-9, "between": (ends + p2_ends) / 2, "after_p2": p2_ends + AFTER_P2, "phi2": falls}
+
+
+def split_run(work, speed, vdd, files, ref=deck.AGND, damped=True, split=Split(), cycles=SPLIT_CYCLES,
+              settle=SPLIT_SETTLE):
+    """One open-loop run. Returns drift, v1's change per period read 1 ns
+    before p2e falls; sn, its mean level then; with damped, reads, the damped output's mean move
+    from that instant to each later one (read_instants); cpu_s, points."""
+    work = Path(work)
+    period = 1 / deck.filter_clock(speed)
+    saves = ("p2e", "p2", "xint.sn") + (("vd",) if damped else ())
+    start = deck.child_cpu()
+    log = deck.ngspice(text(*files, speed, ref=ref, cycles=cycles, damped=damped, saves=saves, split=split), work)
+    seconds = deck.child_cpu() - start
+    points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", log)
+    if not points:
+        raise deck.RunError(f"no time point count in {work}/ngspice.log")
+    t, columns = deck.read_wrdata(work / "wave.txt", 2 + len(saves))
+    v1, phi2, p2e, p2, sn = columns[:5]
+    instants = read_instants(t, phi2, p2e, p2, vdd, period)
+    if instants["quiet"].size < cycles:
+        raise deck.RunError(f"{instants['quiet'].size} whole periods, {cycles} expected")
+    kept = slice(settle, cycles)
+    samples = measure.sample(t, v1, instants["quiet"][kept])
+    found = {"drift": float(np.polyfit(np.arange(samples.size), samples, 1)[0]), "cpu_s": seconds,
+             "points": int(points[1]), "sn": float(np.mean(measure.sample(t, sn, instants["quiet"][kept])))}
+    if damped:
+        vd = columns[5]
+        held = measure.sample(t, vd, instants["quiet"][kept])
+        found["reads"] = {name: float(np.mean(measure.sample(t, vd, instants[name][kept]) - held))
+                          for name in ("between", "after_p2", "phi2")}
+    return found
+
+
+def output_mv(drift):
+    """A drift of v1 per period as the filter's output offset (mV)."""
+    return charge(drift) / capacitors.farads("C1b") * 1e3
+
+
+# ======================================================================
+# OTA1's systematic offset
+# ======================================================================
+# OTA1 is the ota cell, so its offset is taken on the cell at unity gain,
+# where out sits at ref + offset and near agnd as in the integrator. The
+# drawn integrator's operating point does not converge with sn closed to
+# out, and its transient start gives the same figure at tt.
+OFFSET_DECK = """\
+* OTA1 at unity gain, output at agnd
+.include "{header}"
+.include "{netlist}"
+
+vdd    vdd      0      {{vdd}}
+vref   refsrc   0      {agnd}
+rref   refsrc   ref    100
+vfull  fullsrc  0      {{{full}*vdd}}
+vfullb fullbsrc 0      {{{fullb}*vdd}}
+rfull  fullsrc  full   50
+rfullb fullbsrc fullb  50
+
+xbias  vbp vbn vdd 0 bias
+xota   ref out out vbp vbn full fullb vdd 0 ota
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+op
+let ota_offset_mv = (v(out) - v(ref)) * 1e3
+echo "ota_offset_mv = $&ota_offset_mv"
+.endc
+.end
+"""
+
+
+def ota_offset(work, speed, files):
+    """OTA1's input offset, sn less ref at unity gain (V), and the run's
+    CPU seconds. A reference at agnd less this puts sn at agnd."""
+    start = deck.child_cpu()
+    text = OFFSET_DECK.format(header=files[0], netlist=files[1], agnd=deck.AGND, full=int(speed), fullb=1 - int(speed))
+    log = deck.ngspice(text, Path(work))
+    if re.search(r"(?i)gmin stepping failed|source stepping failed", log):
+        raise deck.RunError(f"the offset deck in {work} found no operating point")
+    values = re.findall(r"(?m)^ota_offset_mv = (\S+)", log)
+    if len(values) != 1:
+        raise deck.RunError(f"the offset deck in {work} printed no offset")
+    return float(values[0]) * 1e-3, deck.child_cpu() - start

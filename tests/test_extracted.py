@@ -47,3 +47,12 @@ def test_continuation_lines_are_joined():
 def test_a_netlist_without_the_loop_fails(damage):
     with pytest.raises(extracted.NetlistError):
         extracted.break_output(damage(CASE.read_text()), "integrator", "out", "x", "tap", "sn")
+
+
+def test_couplings_are_deleted_by_net_pair():
+    text, dropped = extracted.without_couplings(CASE.read_text(), [("sn", "out")])
+    assert dropped == {("sn", "out"): 1}
+    assert "Cw1" not in text and "Cw0 out xota_out1 1e-15" in text
+    assert "X0 sn out cap_cmim l=5.77u w=5.77u" in text
+    with pytest.raises(extracted.NetlistError):
+        extracted.without_couplings(CASE.read_text(), [("sn", "q")])
