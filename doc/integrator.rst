@@ -463,3 +463,195 @@ The drawn integrator adds wiring coupling from the clocks to sn and the
 plates, which the schematic does not have, and its figures are in
 section 5.
 
+7 Offset decomposition
+======================
+
+The whole filter's output offset with the kit's mismatch off was split into
+its causes at every corner and speed on one netlist: the sign-off
+configuration's cells, with the drawn integrator extracted and CA at 133
+units. Every term is given in mV at the filter's output. A charge Q left
+on sn each period counts as Q / C1b (0.1 fC is 0.98 mV), and a step of the
+damped output after C1b's sampling counts as it is. Every run was made
+with ``--samples 0`` and the kit's sections loaded without mismatch.
+
+7.1 OTA1's systematic offset
+----------------------------
+
+The ``ota_offset`` bench closes the ota cell to unity gain with its
+reference at agnd and the bias and full and fullb levels of the speed, so
+that its output sits at agnd plus the offset, as OTA1's does in the
+integrator. The printed figure (ota_offset_mv) is sn less ref, so a
+reference at agnd less this figure puts sn at agnd. OTA1 in the drawing is
+the same cell, and the extracted integrator's operating point does not
+converge with sn closed to out. With its reference moved by the cell's
+offset, the extracted integrator's sn sat within 4 uV of agnd 1 ns before
+p2e falls in every run of section 7.3. The offsets are given in the
+following table (``signoff sim signoff/bakquad.toml ota_offset --corner
+tt,slow_cold,fast_hot --at speed=0,1 --samples 0``, schematic).
+
+================  ======  ======  ============  ============  ===========  ===========
+Figure            tt, 1   tt, 0   slow_cold, 1  slow_cold, 0  fast_hot, 1  fast_hot, 0
+================  ======  ======  ============  ============  ===========  ===========
+OTA1 offset (mV)  -0.742  +0.687  -0.627        +0.248        -1.249       +1.655
+================  ======  ======  ============  ============  ===========  ===========
+
+7.2 Charge on sn with the offset removed
+----------------------------------------
+
+The ``injection_nulled`` bench is the injection testbench of section 5.4
+with OTA1's reference moved by the offset of section 7.1, so that only
+charge is left on sn. The charge is given in the following table beside
+the injection testbench as it stands. Their difference is OTA1's offset
+through the balance gain. The runs are ``signoff sim
+signoff/bakquad.toml injection_nulled`` and ``injection``, each with
+``--corner tt,slow_cold,fast_hot --at speed=0,1 --samples 0`` (extracted
+integrator).
+
+=======================  ======  ======  ============  ============  ===========  ===========
+Figure                   tt, 1   tt, 0   slow_cold, 1  slow_cold, 0  fast_hot, 1  fast_hot, 0
+=======================  ======  ======  ============  ============  ===========  ===========
+Offset removed (fC)      -0.159  -0.167  -0.112        -0.116        -0.229       -0.300
+Offset removed (mV)      -1.57   -1.64   -1.10         -1.14         -2.25        -2.95
+As it stands (fC)        \-      \-      \-            \-            \-           \-
+As it stands (mV)        \-      \-      \-            \-            \-           \-
+OTA1 offset term (mV)    \-      \-      \-            \-            \-           \-
+CPU, offset removed (s)  129     166     141           169           137          161
+=======================  ======  ======  ============  ============  ===========  ===========
+
+@@PENDING@@
+
+7.3 Damped integrator, input source and read step
+-------------------------------------------------
+
+The ``decomposition`` bench runs the open-loop integrator of
+``bakquad/openloop.py`` with OTA1's reference nulled as above, 12 clock
+periods a run, and fits v1 read 1 ns before p2e falls over periods 4 to 12.
+Each run adds one path to the run before, and each term is the change of
+the output offset from the run before. The runs are given in the
+following table.
+
+=============  ===========================================================
+Run            Integrator and load
+=============  ===========================================================
+alone          the phase-2 branch of Cb on v1 (the injection testbench),
+               vin on agnd
+paths apart    the damped integrator added on a second clock generator
+               from the same ck, with its agnd and vin on their own 100 ohm
+               source and its v1 input on another; the Cb branch stays
+clock load     the damped integrator on the integrator's clock generator
+agnd gates     its agnd and vin on the shared agnd
+Cb branch      its v1 input on v1, in place of the Cb branch
+input source   vin of both integrators from its own source through
+               1 kohm, as in the whole-filter benches
+=============  ===========================================================
+
+The last run is also read at three later instants of each period: midway
+between p2e's and p2's falls, 0.1 ns after p2 falls, and at phi2's fall,
+0.25 ns after p2's. Each read is the damped output's mean move from 1 ns
+before p2e falls, and the one at phi2's fall is the read step that the
+whole filter's offset holds. The terms are given in the following table
+(``signoff sim signoff/bakquad.toml decomposition --corner
+tt,slow_cold,fast_hot --at speed=0,1 --samples 0``, extracted integrator),
+with the OTA term of section 7.2. The whole filter's mean is from
+``signoff sim signoff/bakquad.toml model --samples 0 --corner
+tt,slow_cold,fast_hot --at speed=0,1 -j 1`` (transistor_offset_mv,
+extracted integrator, one run with the mismatch off).
+
+======================  =====  =====  ============  ============  ===========  ===========
+Term                    tt, 1  tt, 0  slow_cold, 1  slow_cold, 0  fast_hot, 1  fast_hot, 0
+======================  =====  =====  ============  ============  ===========  ===========
+Charge on sn, alone     -1.55  -1.63  -1.09         -1.12         -2.22        -2.90
+OTA1 offset term        \-     \-     \-            \-            \-           \-
+Damped, paths apart     +0.00  -0.00  -0.00         -0.00         +0.01        +0.00
+Clock load              +0.01  +0.01  +0.01         +0.01         +0.01        +0.01
+agnd gates              -0.93  -0.95  -0.57         -0.59         -1.29        -1.31
+Cb branch on v1         +0.04  +0.03  -0.01         +0.03         +0.04        +0.03
+1 kohm input source     +0.34  +0.37  +0.21         +0.23         +0.49        +0.54
+Read step, phi2's fall  -0.33  -0.48  -0.12         -0.22         -0.62        -0.81
+Sum                     \-     \-     \-            \-            \-           \-
+Whole filter, mean      -2.62  -2.94  -1.51         -1.80         -4.03        -4.71
+Whole filter less sum   \-     \-     \-            \-            \-           \-
+CPU, decomposition (s)  608    891    712           842           681          812
+======================  =====  =====  ============  ============  ===========  ===========
+
+The run with the damped integrator's paths apart reads within 0.01 mV of
+the integrator alone, and its clock load moves the offset by 0.01 mV in
+every case, so separate clock drivers would remove nothing. Its largest
+term is its agnd gates, -0.57 to -1.31 mV, where the charge that its
+switches move on agnd returns through agnd's 100 ohm source while the
+integrator's plates sample agnd. Its Cb branch on v1 adds -0.01 to
++0.04 mV to the branch alone. The input source term, +0.21 to +0.54 mV,
+has two parts (section 7.4): vin taken off agnd onto a stiff source moves
+the offset by +0.34 to +0.78 mV, and its 1 kohm against 1 ohm by -0.11 to
+-0.29 mV. @@RESID@@
+
+7.4 Read step and drift by path
+-------------------------------
+
+The input source run was repeated with the input source made 1 ohm and,
+apart, with agnd's source made 1 ohm. The damped output's reads and the
+drift of each run are given in the following table, in mV at the output
+(the same bench runs).
+
+======================================  =====  =====  ============  ============  ===========  ===========
+Sources, figure                         tt, 1  tt, 0  slow_cold, 1  slow_cold, 0  fast_hot, 1  fast_hot, 0
+======================================  =====  =====  ============  ============  ===========  ===========
+1 kohm and 100 ohm, between p2e and p2  +0.06  -0.01  +0.03         -0.01         +0.10        +0.00
+1 kohm and 100 ohm, after p2 falls      -0.54  -0.64  -0.21         -0.29         -0.89        -1.02
+1 kohm and 100 ohm, phi2's fall         -0.33  -0.48  -0.12         -0.22         -0.62        -0.81
+1 kohm and 100 ohm, drift               -2.10  -2.16  -1.46         -1.45         -2.96        -3.63
+Input 1 ohm, between p2e and p2         +0.02  +0.00  +0.01         +0.00         +0.03        +0.00
+Input 1 ohm, after p2 falls             +0.01  +0.01  +0.03         +0.02         -0.01        -0.00
+Input 1 ohm, phi2's fall                +0.02  +0.01  +0.02         +0.01         +0.01        +0.01
+Input 1 ohm, drift                      -1.87  -1.98  -1.31         -1.34         -2.68        -3.39
+agnd 1 ohm, between p2e and p2          -0.01  -0.03  -0.01         -0.03         -0.00        -0.03
+agnd 1 ohm, after p2 falls              -0.61  -0.70  -0.33         -0.39         -0.91        -1.05
+agnd 1 ohm, phi2's fall                 -0.38  -0.52  -0.15         -0.24         -0.68        -0.87
+agnd 1 ohm, drift                       -0.63  -0.70  -0.35         -0.34         -1.40        -2.10
+======================================  =====  =====  ============  ============  ===========  ===========
+
+With the input source at 1 ohm every read is within 0.03 mV, and with
+agnd's source at 1 ohm the read at phi2's fall moves by under 0.07 mV, so
+the read step comes by vin. It arrives as p2 falls (-0.21 to -1.02 mV
+0.1 ns later), and part of it has returned by phi2's fall. With agnd's
+source at 1 ohm the drift is -0.34 to -2.10 mV, against -1.45 to
+-3.63 mV with 100 ohm, so agnd's source carries 1.1 to 1.6 mV of the
+open-loop offset, the damped integrator's agnd gates included.
+
+7.5 Wiring term
+---------------
+
+The deletion runs of section 5.4 were continued over the wiring capacitors
+that touch no clock. Each group below was deleted from a copy of the
+extracted netlist (``bakquad.extracted.without_couplings``), a copy of the
+sign-off configuration was pointed at it, and the ``injection_nulled``
+bench was run at tt, speed 1 and at fast_hot, speed 0. A group's share is
+the charge with it less the charge without it. The plate-to-plate and
+plate-to-sn couplings come first, then the strays of the plates and of sn
+to vss and agnd, and the capacitance that Magic adds between the two
+plates of each unit (section 5.6). The runs are given in the following
+table, in fC (extracted integrator, scratch copies outside CI).
+
+=========================================  ===========  ===========  ===========  ===========  ===========
+Deleted                                    fF           tt, 1        Share        fast_hot, 0  Share
+=========================================  ===========  ===========  ===========  ===========  ===========
+none                                                    -0.159                    -0.300
+q to o2                                    31.5         -0.161       +0.002       -0.302       +0.002
+o1 to o2                                   33.4         -0.164       +0.004       -0.306       +0.006
+q to sn                                    24.3         -0.160       +0.000       -0.300       -0.000
+b to q                                     5.3          -0.159       -0.000       -0.299       -0.001
+o2 to sn, b to sn, o1 to q                 4.5          -0.160       +0.001       -0.301       +0.001
+sn to OTA1's tail and folding nodes        12.9         -0.159       -0.000       -0.300       -0.000
+all of the above                           112          -0.166       +0.006       -0.308       +0.008
+b, q, o1 to vss and agnd, o2 to vss        129          -0.158       -0.001       \-           \-
+q to out, o1 to sn, o2 to agnd, sn to out  244          -0.162       +0.002       \-           \-
+sn to vss and agnd                         308          -0.169       +0.010       \-           \-
+=========================================  ===========  ===========  ===========  ===========  ===========
+
+No group carries more than 0.008 fC (0.08 mV) at either case, and the
+plate couplings together carry +0.006 and +0.008 fC, against the wiring
+term of -0.05 to -0.21 fC. The term is therefore not in the wiring that
+touches no clock, and the drawing was left as it is. These runs do not
+separate the drawn devices' junctions from the schematic's, nor the
+schematic's CA count (128 units against 133), both of which the
+comparison with the schematic in section 5.4 also holds.
