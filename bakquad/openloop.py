@@ -8,7 +8,8 @@ loads the clock generator as in the filter; with the latter, the input
 takes agnd through the benches' 1 kohm source. With the loop open, the
 charge left on sn each clock period shows as a drift of v1 from period to
 period, of C2 per volt: drift() reads v1 at the falling edges of phi2,
-stepped() 1 ns before p2e falls."""
+stepped() and split_run() 1 ns before p2e falls. Split joins the damped
+integrator by some of its paths only, for the offset decomposition."""
 
 import re
 from dataclasses import dataclass

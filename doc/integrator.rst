@@ -512,13 +512,18 @@ Figure                   tt, 1   tt, 0   slow_cold, 1  slow_cold, 0  fast_hot, 1
 =======================  ======  ======  ============  ============  ===========  ===========
 Offset removed (fC)      -0.159  -0.167  -0.112        -0.116        -0.229       -0.300
 Offset removed (mV)      -1.57   -1.64   -1.10         -1.14         -2.25        -2.95
-As it stands (fC)        \-      \-      \-            \-            \-           \-
-As it stands (mV)        \-      \-      \-            \-            \-           \-
-OTA1 offset term (mV)    \-      \-      \-            \-            \-           \-
+As it stands (fC)        -0.158  -0.167  -0.121        -0.117        -0.236       -0.282
+As it stands (mV)        -1.55   -1.64   -1.19         -1.15         -2.32        -2.77
+OTA1 offset term (mV)    +0.02   +0.00   -0.09         -0.02         -0.07        +0.18
 CPU, offset removed (s)  129     166     141           169           137          161
 =======================  ======  ======  ============  ============  ===========  ===========
 
-@@PENDING@@
+With the offset removed the charge is -0.112 to -0.300 fC, -1.10 to
+-2.95 mV at the output. OTA1's offset through the balance gain is -0.09 to
++0.18 mV, the offsets of section 7.1 times the balance gains of section 4
+(for example +1.655 mV times +0.108 mV/mV at fast_hot, speed 0). The
+injection testbench as it stands reads the charges of section 5.4 again,
+within 0.001 fC.
 
 7.3 Damped integrator, input source and read step
 -------------------------------------------------
@@ -561,16 +566,16 @@ extracted integrator, one run with the mismatch off).
 Term                    tt, 1  tt, 0  slow_cold, 1  slow_cold, 0  fast_hot, 1  fast_hot, 0
 ======================  =====  =====  ============  ============  ===========  ===========
 Charge on sn, alone     -1.55  -1.63  -1.09         -1.12         -2.22        -2.90
-OTA1 offset term        \-     \-     \-            \-            \-           \-
+OTA1 offset term        +0.02  +0.00  -0.09         -0.02         -0.07        +0.18
 Damped, paths apart     +0.00  -0.00  -0.00         -0.00         +0.01        +0.00
 Clock load              +0.01  +0.01  +0.01         +0.01         +0.01        +0.01
 agnd gates              -0.93  -0.95  -0.57         -0.59         -1.29        -1.31
 Cb branch on v1         +0.04  +0.03  -0.01         +0.03         +0.04        +0.03
 1 kohm input source     +0.34  +0.37  +0.21         +0.23         +0.49        +0.54
 Read step, phi2's fall  -0.33  -0.48  -0.12         -0.22         -0.62        -0.81
-Sum                     \-     \-     \-            \-            \-           \-
+Sum                     -2.40  -2.64  -1.66         -1.69         -3.65        -4.26
 Whole filter, mean      -2.62  -2.94  -1.51         -1.80         -4.03        -4.71
-Whole filter less sum   \-     \-     \-            \-            \-           \-
+Whole filter less sum   -0.21  -0.30  +0.15         -0.11         -0.37        -0.45
 CPU, decomposition (s)  608    891    712           842           681          812
 ======================  =====  =====  ============  ============  ===========  ===========
 
@@ -583,32 +588,45 @@ integrator's plates sample agnd. Its Cb branch on v1 adds -0.01 to
 +0.04 mV to the branch alone. The input source term, +0.21 to +0.54 mV,
 has two parts (section 7.4): vin taken off agnd onto a stiff source moves
 the offset by +0.34 to +0.78 mV, and its 1 kohm against 1 ohm by -0.11 to
--0.29 mV. @@RESID@@
+-0.29 mV.
+
+The whole filter less the sum is -0.45 to +0.15 mV. It holds what closing
+the loop adds (C1b's plate on vout, which the open-loop runs hold at
+agnd), which was not split further. The decomposition bench (12 periods,
+read 1 ns before p2e falls) and the injection testbench (24 periods, read
+on phi2's fall) give the integrator alone within 0.05 mV of each other.
+
+Of the whole filter's -1.51 to -4.71 mV, the integrator's own charge is
+-1.09 to -2.90 mV, the damped integrator's agnd gates -0.57 to -1.31 mV
+and the read step -0.12 to -0.81 mV, while the input source gives back
++0.21 to +0.54 mV. OTA1's offset, the clock load and the Cb branch are
+each within 0.2 mV in every case.
 
 7.4 Read step and drift by path
 -------------------------------
 
-The input source run was repeated with the input source made 1 ohm and,
+The input source run, with the sources as in the filter (1 kohm on vin,
+100 ohm on agnd), was repeated with the input source made 1 ohm and,
 apart, with agnd's source made 1 ohm. The damped output's reads and the
 drift of each run are given in the following table, in mV at the output
 (the same bench runs).
 
-======================================  =====  =====  ============  ============  ===========  ===========
-Sources, figure                         tt, 1  tt, 0  slow_cold, 1  slow_cold, 0  fast_hot, 1  fast_hot, 0
-======================================  =====  =====  ============  ============  ===========  ===========
-1 kohm and 100 ohm, between p2e and p2  +0.06  -0.01  +0.03         -0.01         +0.10        +0.00
-1 kohm and 100 ohm, after p2 falls      -0.54  -0.64  -0.21         -0.29         -0.89        -1.02
-1 kohm and 100 ohm, phi2's fall         -0.33  -0.48  -0.12         -0.22         -0.62        -0.81
-1 kohm and 100 ohm, drift               -2.10  -2.16  -1.46         -1.45         -2.96        -3.63
-Input 1 ohm, between p2e and p2         +0.02  +0.00  +0.01         +0.00         +0.03        +0.00
-Input 1 ohm, after p2 falls             +0.01  +0.01  +0.03         +0.02         -0.01        -0.00
-Input 1 ohm, phi2's fall                +0.02  +0.01  +0.02         +0.01         +0.01        +0.01
-Input 1 ohm, drift                      -1.87  -1.98  -1.31         -1.34         -2.68        -3.39
-agnd 1 ohm, between p2e and p2          -0.01  -0.03  -0.01         -0.03         -0.00        -0.03
-agnd 1 ohm, after p2 falls              -0.61  -0.70  -0.33         -0.39         -0.91        -1.05
-agnd 1 ohm, phi2's fall                 -0.38  -0.52  -0.15         -0.24         -0.68        -0.87
-agnd 1 ohm, drift                       -0.63  -0.70  -0.35         -0.34         -1.40        -2.10
-======================================  =====  =====  ============  ============  ===========  ===========
+====================================  =====  =====  ============  ============  ===========  ===========
+Sources, figure                       tt, 1  tt, 0  slow_cold, 1  slow_cold, 0  fast_hot, 1  fast_hot, 0
+====================================  =====  =====  ============  ============  ===========  ===========
+As in the filter, between p2e and p2  +0.06  -0.01  +0.03         -0.01         +0.10        +0.00
+As in the filter, after p2 falls      -0.54  -0.64  -0.21         -0.29         -0.89        -1.02
+As in the filter, phi2's fall         -0.33  -0.48  -0.12         -0.22         -0.62        -0.81
+As in the filter, drift               -2.10  -2.16  -1.46         -1.45         -2.96        -3.63
+Input 1 ohm, between p2e and p2       +0.02  +0.00  +0.01         +0.00         +0.03        +0.00
+Input 1 ohm, after p2 falls           +0.01  +0.01  +0.03         +0.02         -0.01        -0.00
+Input 1 ohm, phi2's fall              +0.02  +0.01  +0.02         +0.01         +0.01        +0.01
+Input 1 ohm, drift                    -1.87  -1.98  -1.31         -1.34         -2.68        -3.39
+agnd 1 ohm, between p2e and p2        -0.01  -0.03  -0.01         -0.03         -0.00        -0.03
+agnd 1 ohm, after p2 falls            -0.61  -0.70  -0.33         -0.39         -0.91        -1.05
+agnd 1 ohm, phi2's fall               -0.38  -0.52  -0.15         -0.24         -0.68        -0.87
+agnd 1 ohm, drift                     -0.63  -0.70  -0.35         -0.34         -1.40        -2.10
+====================================  =====  =====  ============  ============  ===========  ===========
 
 With the input source at 1 ohm every read is within 0.03 mV, and with
 agnd's source at 1 ohm the read at phi2's fall moves by under 0.07 mV, so
@@ -640,18 +658,26 @@ q to o2                                    31.5         -0.161       +0.002     
 o1 to o2                                   33.4         -0.164       +0.004       -0.306       +0.006
 q to sn                                    24.3         -0.160       +0.000       -0.300       -0.000
 b to q                                     5.3          -0.159       -0.000       -0.299       -0.001
-o2 to sn, b to sn, o1 to q                 4.5          -0.160       +0.001       -0.301       +0.001
+o2 to sn, b to sn, o1 to q                 4.4          -0.160       +0.001       -0.301       +0.001
 sn to OTA1's tail and folding nodes        12.9         -0.159       -0.000       -0.300       -0.000
 all of the above                           112          -0.166       +0.006       -0.308       +0.008
-b, q, o1 to vss and agnd, o2 to vss        129          -0.158       -0.001       \-           \-
-q to out, o1 to sn, o2 to agnd, sn to out  244          -0.162       +0.002       \-           \-
-sn to vss and agnd                         308          -0.169       +0.010       \-           \-
+b, q, o1 to vss and agnd, o2 to vss        103          -0.158       -0.001       -0.299       -0.001
+q to out, o1 to sn, o2 to agnd, sn to out  244          -0.162       +0.002       -0.304       +0.004
+sn to vss and agnd                         308          -0.169       +0.010       -0.324       +0.024
+every capacitor that touches no clock      2,349        -0.037       -0.122       \-           \-
+every wiring capacitor                     2,406        -0.010       -0.150       \-           \-
 =========================================  ===========  ===========  ===========  ===========  ===========
 
-No group carries more than 0.008 fC (0.08 mV) at either case, and the
-plate couplings together carry +0.006 and +0.008 fC, against the wiring
-term of -0.05 to -0.21 fC. The term is therefore not in the wiring that
-touches no clock, and the drawing was left as it is. These runs do not
-separate the drawn devices' junctions from the schematic's, nor the
-schematic's CA count (128 units against 133), both of which the
-comparison with the schematic in section 5.4 also holds.
+The last two rows hold less than half of Magic's wiring, which signoff
+refuses as an extraction, so they were run by the same bench outside
+signoff, on the header and cells of the tt run with the integrator
+replaced. With every wiring capacitor deleted the bench reads -0.010 fC,
+close to the schematic's -0.007 fC (section 6), so the wiring term at tt,
+speed 1 is the wiring's own -0.150 fC. The 57 fF that touch a clock carry
+-0.027 fC of it and the wiring that touches no clock -0.122 fC. None of
+the first ten groups carries more than 0.024 fC (0.24 mV), and the plate
+couplings together carry +0.006 and +0.008 fC, of the opposite sign. The
+term therefore lies in the wiring that these groups leave out (about
+1,580 fF on the OTA's internal nodes, the A plates, the supplies and the
+bias lines), which was not split further, and the drawing was left as it
+is. The last two rows were not run at fast_hot, speed 0.
