@@ -16,7 +16,9 @@ table, with the testbench or run in this project that covers it. Rows L1 to
 L12 come from the review of the first landing and of the plan for the
 corners and the drawn integrator. Rows V1 to V3 come from a review of the
 change to the integrator's switch network (L1, L2) by a reviewer who had
-no part in it, before the change landed. A row that
+no part in it, before the change landed. Rows O1 to O5 come from the
+review of the plan to close the output offset, and rows M1 to M7 from a
+measurement of the landed filter on a clean clone. A row that
 says "pending" names a testbench that exists but whose figure is not yet met
 or not yet measured at every corner, as listed in ``signoff/pending``.
 
@@ -239,6 +241,102 @@ or not yet measured at every corner, as listed in ``signoff/pending``.
      - moderate
      - Own rows on the injection and balance benches.
      - Those rows at every corner and both speeds.
+   * - O1
+     - The read step (-0.4 mV at tt, speed 1, -1.0 mV at fast_hot, speed 0)
+       was measured open loop with vfb at agnd. Most of it comes by vin
+       (xsa1 at p2's fall, through the 1 kohm source and Ci) and by agnd,
+       and the p2e edge lies inside the step.
+     - serious
+     - The damped output is read at four instants with vin and agnd each
+       also on 1 ohm (integrator note, section 7.4). phi2 has its own
+       enable gate and falls before p2e, and phase 1 is still timed from
+       p2's fall (design notes 1.9).
+     - ``decomposition`` bench; own row read_step on the model bench at
+       every corner and both speeds; ``clkgen`` bench rows.
+   * - O2
+     - The damped integrator's term comes by v1 and agnd as well as the
+       clock lines, and the order of xrq against xrx and xrae at p2e's fall
+       follows two drivers' thresholds.
+     - serious
+     - The decomposition splits it by cause: its clock load is 0.01 mV,
+       its agnd gates -0.6 to -1.3 mV. xrx and xrae open on p2d, a
+       long-channel delay after p2e, so the order is fixed by construction.
+     - ``decomposition`` bench; release_delay_ns printed by the model bench.
+   * - O3
+     - A one-off dummy trim at tt cannot hold +-1 mV, because the wiring
+       term does not follow channel charge over the corners, and sizing with
+       the 1 kohm source present also cancels the source's own term.
+     - serious
+     - The deletion runs found no single coupling that carries the wiring
+       term (integrator note, section 7.5), so the drawing was kept. The
+       dummies were sized once from the whole filter at six cases and two
+       widths, fitted with the input source at 0 ohm (design notes 1.10).
+     - model bench, output_offset at every corner and both speeds;
+       ``injection_nulled`` bench.
+   * - O4
+     - The decomposition held OTA1's systematic offset inside the charge
+       row, at two CA counts, and without slow_cold; at slow_cold, speed 1
+       the balance gain times 3 x 2 mV is 0.8 mV.
+     - serious
+     - ``ota_offset`` bench at each corner and speed, and the injection
+       run with OTA1's reference moved by it, at all six cases and 133
+       units. The balance gain at slow_cold, speed 1 stays open.
+     - ``ota_offset``, ``injection_nulled``; integrator_balance (pending).
+   * - O5
+     - The output's full-scale swing has no margin, and the headroom bench
+       had not run at fast_hot, where the OTA's window is narrowest.
+     - serious
+     - ``make headroom`` runs at slow_cold and fast_hot. The output stage
+       is unchanged, so the extracted phase-margin rows stand.
+     - headroom bench (outside CI); fullscale-headroom (pending).
+   * - M1
+     - The output offset missed 3 mV at four of six corner and speed
+       cases, with a mean of -1.5 to -4.7 mV.
+     - serious
+     - The read step removed (O1), the release order fixed (O2), and the
+       dummies on sn sized from a fit over the six cases (O3).
+     - output_offset on the model bench at every corner and both speeds.
+   * - M2
+     - The next stage sampled vout on a transient, 0.4 to 1.0 mV after
+       C1b's sample.
+     - serious
+     - phi2 falls before p2e (O1).
+     - read_step row, within 0.1 mV at every corner and both speeds.
+   * - M3
+     - The full-scale output reaches agnd - 0.202 V at slow_cold.
+     - serious
+     - As O5.
+     - As O5.
+   * - M4
+     - The model's notch lies 0.3 to 0.75 % below the transistors'.
+     - moderate
+     - Not changed here. The cause is to be found with the drawn damped
+       integrator, whose unit counts are set from the model.
+     - model_notch_frequency and notch_frequency rows.
+   * - M5
+     - ``make typical SPEED=fast`` judged supply_current_slow at speed 1
+       and ended with exit 2.
+     - serious
+     - The supply bench runs without a forced speed, so that each supply
+       row is judged at its own speed (design notes 2.15).
+     - ``make typical SPEED=fast`` and ``SPEED=slow`` on a clean clone.
+   * - M6
+     - The short offset run's window rang by 13 mV, and its fit carried a
+       0.19 mV bias at tt, speed 1.
+     - moderate
+     - States preset from the charge balance with the OTAs' offsets and
+       the full-bias step read in a short run of the same deck (design
+       notes 2.14).
+     - ring_mv printed by the model bench; ``model_long`` bench, one case
+       at each speed.
+   * - M7
+     - The notch bench took the difference between the transistors and the
+       design as constant across the notch, and overstated the depth (72.3
+       dB reported where a tone at the reported notch read 43.3 dB).
+     - serious
+     - Two tones on the notch's flanks, with the free ringing after each
+       stop fixing the pole (design notes 2.13).
+     - notch_depth and notch_frequency rows; ``make notch-check``.
 
 2 Checked without change
 ========================
