@@ -54,7 +54,7 @@ class Transient:
     speed: int
     cycles: int
     vin: str = f"dc {AGND}"
-    tone: str = ""
+    tone: str | tuple = ""
     save: tuple = ("vout", "phi2", "vin")
     reset_ns: float = 300.0
     reltol: float = 1e-4
@@ -63,6 +63,15 @@ class Transient:
     @property
     def stop(self):
         return mid_phase(self.speed, self.cycles, 2)
+
+    def source_lines(self):
+        """The input source, with any tones in series below it."""
+        tones = [self.tone] if isinstance(self.tone, str) else list(self.tone)
+        tones = [tone for tone in tones if tone]
+        nodes = ["insrc"] + [f"tone{k + 1}" if len(tones) > 1 else "tone" for k in range(len(tones))] + ["0"]
+        names = ["vsig"] + [f"vtone{k + 1}" if len(tones) > 1 else "vtone" for k in range(len(tones))]
+        return [f"{name:<6} {top:<6} {bottom:<6} {value}"
+                for name, top, bottom, value in zip(names, nodes, nodes[1:], [self.vin] + tones)]
 
     def text(self, header, netlist):
         period = 1 / MASTER_HZ
@@ -89,8 +98,7 @@ class Transient:
             "rrst   rstsrc rst_n  1k",
             "",
             "* input through 1 kohm",
-            *([f"vsig   insrc  tone   {self.vin}", f"vtone  tone   0      {self.tone}"] if self.tone else
-              [f"vsig   insrc  0      {self.vin}"]),
+            *self.source_lines(),
             "rin    insrc  vin    1k",
             "",
             "xdut   vin vout phi2 agnd clk speed rst_n vdd 0 bakquad",

@@ -26,6 +26,16 @@ def test_deck_text_carries_speed_and_loads():
     assert "{1*vdd}" in deck.Transient(1, 10).text("h", "c")
 
 
+def test_tones_in_series_below_the_input():
+    assert deck.Transient(1, 3).source_lines() == ["vsig   insrc  0      dc 0.35"]
+    one = deck.Transient(1, 3, tone="sin(0 0.1 1e4)").source_lines()
+    assert one == ["vsig   insrc  tone   dc 0.35", "vtone  tone   0      sin(0 0.1 1e4)"]
+    chain = deck.Transient(1, 3, "sin(0.35 0.1 1e4)", ("sin(0 0.1 2e4)", "pulse(0 1 1u)")).source_lines()
+    assert [line.split()[:3] for line in chain] == [["vsig", "insrc", "tone1"], ["vtone1", "tone1", "tone2"],
+                                                   ["vtone2", "tone2", "0"]]
+    assert chain[-1].endswith("pulse(0 1 1u)")
+
+
 def test_wrdata_reader(tmp_path):
     path = tmp_path / "wave.txt"
     np.savetxt(path, [[0, 1, 0, 2], [1e-9, 1.5, 1e-9, 2.5]])
