@@ -10,7 +10,7 @@ speed_fast := 1
 speed_slow := 0
 speed      := $(speed_$(SPEED))
 
-.PHONY: all clkctl benches tables typical balance noise headroom rules crossings flow test signoff record model fault-model datasheet layout layout-plot clean
+.PHONY: all clkctl benches tables typical balance noise headroom notch-check rules crossings flow test signoff record model fault-model datasheet layout layout-plot clean
 
 all: clkctl benches build/layout/integrator.gds build/extracted/integrator_merged.spice
 
@@ -64,6 +64,10 @@ noise: all
 # full-scale tones at slow_cold and 1.14 V, both OTA outputs, outside CI
 headroom: all
 	signoff sim $(CONFIG) headroom --corner slow_cold --at speed=0,1 --at ratio=91,106 -j 4 --out build/headroom
+
+# a tone at the notch that the notch bench reports, tt, outside CI
+notch-check: all
+	signoff sim $(CONFIG) notch_check --corner tt --at speed=0,1 --samples 0 -j 2 --out build/notch-check
 
 # shortest block benches at the corner crossings, outside CI
 crossings: all

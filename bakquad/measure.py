@@ -2,6 +2,7 @@
 # measure.py   measurements on simulated waveforms
 # ----------------------------------------------------------------------
 import numpy as np
+from scipy import optimize
 
 
 class MeasureError(ValueError):
@@ -162,6 +163,103 @@ def corrected_notch(response, measured, cycles_per_sample):
     shifted = lambda f: response(f) + error  # noqa: E731
     notch = response_notch(shifted, cycles_per_sample)
     return float(abs(shifted(notch))), notch
+
+
+def segment_phasors(samples, segments, pole=None, harmonics=1, drift=False, fit_pole=False):
+    """Complex amplitudes of tones that follow one another in one record.
+    Each segment is (first, stop, cycles_per_sample), a range of sample
+    indices, and samples outside every segment are left out. A segment
+    whose frequency is None holds no tone. Each tone is fitted with its
+    harmonics inside its own segment, beside a constant, a drift when asked
+    for, and when a pole is given its free ringing, which runs through the
+    record and starts afresh at each later segment. With fit_pole the pole
+    is fitted as well, from the one given. Every phase is referred to
+    sample 0. Returns the phasors of the segments that hold a tone, and the
+    pole."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or not np.all(np.isfinite(samples)):
+        raise MeasureError("a record must be one-dimensional and finite")
+    n = np.arange(samples.size)
+    keep = np.zeros(samples.size, dtype=bool)
+    for first, stop, frequency in segments:
+        if not 0 <= first < stop <= samples.size or stop - first < 12:
+            raise MeasureError(f"segment {first}:{stop} needs twelve or more samples inside the record")
+        if frequency is not None and not 0 < frequency * harmonics < 0.5:
+            raise MeasureError("each tone and its harmonics must lie between 0 and half the sample rate")
+        keep[first:stop] = True
+    if any(later[0] < earlier[1] for earlier, later in zip(segments, segments[1:])):
+        raise MeasureError("segments must follow one another without overlap")
+    tones = [segment for segment in segments if segment[2] is not None]
+    if not tones:
+        raise MeasureError("no segment holds a tone")
+    if fit_pole and pole is None:
+        raise MeasureError("a fitted pole needs a first guess")
+
+    def basis(ring_pole):
+        columns = []
+        for first, stop, frequency in tones:
+            inside = (n >= first) & (n < stop)
+            for order in range(1, harmonics + 1):
+                columns += [inside * np.cos(2 * np.pi * order * frequency * n),
+                            inside * np.sin(2 * np.pi * order * frequency * n)]
+        if ring_pole is not None:
+            ring = complex(ring_pole) ** (n - segments[0][0])
+            columns += [ring.real, ring.imag]
+            # fresh start of the ringing at each later tone
+            for first, _, _ in segments[1:]:
+                columns += [(n >= first) * ring.real, (n >= first) * ring.imag]
+        columns.append(np.ones(n.size))
+        if drift:
+            columns.append(n / samples.size)
+        return np.column_stack(columns)[keep]
+
+    def solve(ring_pole):
+        rows = basis(ring_pole)
+        if np.linalg.matrix_rank(rows) < rows.shape[1]:
+            raise MeasureError("the record does not tell the fitted terms apart")
+        coefficients, *_ = np.linalg.lstsq(rows, samples[keep], rcond=None)
+        return coefficients, rows @ coefficients - samples[keep]
+
+    if fit_pole:
+        guess = np.log(complex(pole))
+        scale = max(np.ptp(samples[keep]), 1e-12)
+        found = optimize.least_squares(lambda s: solve(np.exp(complex(*s)))[1] / scale, [guess.real, guess.imag],
+                                       x_scale=1e-3, xtol=1e-12, ftol=1e-12, gtol=1e-12)
+        pole = np.exp(complex(*found.x))
+        if not found.success or abs(np.log(pole) - guess) > 0.2 * abs(guess.imag):
+            raise MeasureError(f"the fitted pole {pole:.5f} lies far from its guess {np.exp(guess):.5f}")
+    coefficients, _ = solve(pole)
+    step = 2 * harmonics
+    phasors = [complex(coefficients[k * step], -coefficients[k * step + 1]) for k in range(len(tones))]
+    return phasors, (None if pole is None else complex(pole))
+
+
+def flank_notch(response, tones, widen=0.5):
+    """Notch of a design's response corrected by tones measured on both
+    sides of it. The difference between each measured tone and the design
+    is fitted by a straight line in frequency, which takes up both the
+    offset and the slope of the response near the notch, and the floor is
+    the least |response(f) + difference(f)|. tones holds (cycles_per_sample,
+    measured response) pairs, two or more. The notch must lie within the
+    tones' span widened by the given fraction of it on either side.
+    Returns the floor and its frequency."""
+    try:
+        frequency = np.array([float(f) for f, _ in tones])
+        measured = np.array([complex(h) for _, h in tones])
+    except (TypeError, ValueError):
+        raise MeasureError("tones must be (frequency, response) pairs") from None
+    if frequency.size < 2 or np.unique(frequency).size != frequency.size:
+        raise MeasureError("two or more tones at distinct frequencies are needed")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(measured))):
+        raise MeasureError("the measured tones must be finite")
+    centre, span = frequency.mean(), np.ptp(frequency)
+    error = measured - response(frequency)
+    rows = np.column_stack([np.ones(frequency.size), frequency - centre])
+    (offset, slope), *_ = np.linalg.lstsq(rows.astype(complex), error, rcond=None)
+    corrected = lambda f: response(f) + offset + slope * (np.asarray(f) - centre)  # noqa: E731
+    reach = (0.5 + widen) * span
+    notch = response_notch(corrected, centre, span=reach / centre)
+    return float(abs(corrected(notch))), notch
 
 
 def constant_beside_ringing(samples, pole):

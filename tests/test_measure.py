@@ -279,6 +279,167 @@ def test_notch_depth_of_a_tone_beside_the_notch():
     assert 20 * np.log10(1 / abs(response)) < expected - 5
 
 
+# notch from two tones on its flanks
+def flanking_record(caps, uneven, noise=0.0):
+    """The notch bench's run on the phase equations: the low tone, the high
+    tone and the free ringing after the stop, with an output offset, a slow
+    drift and, when asked, seeded noise."""
+    from bakquad import notch
+    change, stop = notch.boundaries()
+    low, high = notch.LOW / notch.RATIO, notch.HIGH / notch.RATIO
+    n = np.arange(notch.segments()[-1][1])
+
+    def tone(m):
+        phase = np.where(m < change, 2 * np.pi * low * m, 2 * np.pi * (low * change + high * (m - change)))
+        return np.where(m < stop, notch.TONE_V * np.sin(phase), 0.0)
+
+    u, uh = tone(n), tone(n - 0.5)
+    uh[0] = 0.0
+    y = simulate_half_sample(u, uh, caps, uneven) + 0.35 + 2e-5 * n / 100
+    return y + noise * np.random.default_rng(7).standard_normal(n.size), u
+
+
+def floored_notch(caps, uneven):
+    """Depth (dB) and frequency of the deepest point of the phase equations."""
+    m = np.arange(600)
+    steps = np.where(m >= 40, 0.01, 0.0) + np.where(m >= 300, 0.01, 0.0)
+    steps_half = np.where(m >= 41, 0.01, 0.0) + np.where(m >= 300, 0.01, 0.0)
+    exact = measure.fit_half_sample(steps, steps_half, simulate_half_sample(steps, steps_half, caps, uneven))
+    true = lambda f: measure.half_sample_response(*exact, f)  # noqa: E731
+    grid = np.linspace(0.97 / 75.3, 1.03 / 75.3, 60001)
+    deepest = grid[np.argmin(np.abs(true(grid)))]
+    poles = np.roots(exact[2])
+    return 20 * np.log10(abs(true(0.0)) / abs(true(deepest))), deepest, poles[np.argmax(poles.imag)]
+
+
+def test_segment_phasors_of_two_tones_beside_ringing():
+    pole = 0.986 * np.exp(2j * np.pi / 89.5)
+    n = np.arange(110)
+    low, high = 1 / 75.9, 1 / 75.2
+    x = 0.3 + 4e-5 * n + 0.03 * (pole ** n * np.exp(0.7j)).real + 0.004 * (n >= 57) * (pole ** n * np.exp(-1j)).real
+    x += np.where(n < 55, 2e-3 * np.cos(2 * np.pi * low * n - 0.8), 1e-3 * np.cos(2 * np.pi * high * n + 2.1))
+    segments = [(3, 53, low), (57, 107, high)]
+    (first, second), found = measure.segment_phasors(x, segments, pole, drift=True)
+    assert first == pytest.approx(2e-3 * np.exp(-0.8j), abs=1e-12)
+    assert second == pytest.approx(1e-3 * np.exp(2.1j), abs=1e-12)
+    # the pole from a guess half a percent off in angle and radius
+    guess = 0.99 * np.exp(2j * np.pi / 89.5 * 1.005)
+    (first, second), found = measure.segment_phasors(x, segments, guess, drift=True, fit_pole=True)
+    assert found == pytest.approx(pole, abs=1e-9)
+    assert first == pytest.approx(2e-3 * np.exp(-0.8j), abs=1e-9)
+    assert second == pytest.approx(1e-3 * np.exp(2.1j), abs=1e-9)
+    # input tones alone, no ringing
+    (tone,), none = measure.segment_phasors(0.1 * np.sin(2 * np.pi * low * n), [(0, 110, low)])
+    assert tone == pytest.approx(-0.1j, abs=1e-12) and none is None
+
+
+@pytest.mark.parametrize("segments", [[], [(3, 10, 0.013)], [(3, 60, 0.013), (50, 100, 0.0133)],
+                                      [(3, 120, 0.013)], [(3, 60, 0.6)]])
+def test_segment_phasors_refuse_bad_segments(segments):
+    with pytest.raises(measure.MeasureError):
+        measure.segment_phasors(np.ones(110), segments)
+
+
+def test_segment_phasors_refuse_garbled_records():
+    x = np.ones(110)
+    with pytest.raises(measure.MeasureError):
+        measure.segment_phasors(np.r_[x[:50], np.nan, x[51:]], [(3, 100, 0.013)])
+    with pytest.raises(measure.MeasureError):
+        measure.segment_phasors(np.ones((2, 55)), [(3, 50, 0.013)])
+    with pytest.raises(measure.MeasureError):
+        measure.segment_phasors(x, [(3, 100, 0.013)], fit_pole=True)
+
+
+def test_flank_notch_takes_offset_and_slope():
+    """A design response whose notch and slope both differ from the
+    filter's: the two tones give the filter's notch exactly, where one tone
+    with the design's slope misses it."""
+    zero, floor = 0.9965 / 75.3, 3e-3
+    true = lambda f: 2.4 * np.exp(0.4j) * (f / zero - 1) * 75.3 + 1j * floor * np.exp(0.4j)  # noqa: E731
+    design = lambda f: 3.1 * np.exp(0.1j) * (f * 75.78 - 1) * 75.3  # noqa: E731
+    low, high = 0.992 / 75.3, 1.001 / 75.3
+    for tones in ([(low, true(low)), (high, true(high))], [(high, true(high)), (low, true(low))]):
+        found, notch = measure.flank_notch(design, tones)
+        assert found == pytest.approx(floor, rel=1e-6)
+        assert notch == pytest.approx(zero, rel=1e-7)
+    # a third tone on the same line changes nothing
+    found, notch = measure.flank_notch(design, [(low, true(low)), (zero, true(zero)), (high, true(high))])
+    assert (found, notch) == pytest.approx((floor, zero), rel=1e-6)
+    single, _ = measure.corrected_notch(design, true(high), high)
+    assert abs(20 * np.log10(single / floor)) > 3
+
+
+def test_flank_notch_refuses_what_it_cannot_place():
+    design = biquad.continuous_response
+    low, high = 0.992 / 75.3, 1.001 / 75.3
+    with pytest.raises(measure.MeasureError):
+        measure.flank_notch(design, [(low, 1e-3)])
+    with pytest.raises(measure.MeasureError):
+        measure.flank_notch(design, [(low, 1e-3), (low, 2e-3)])
+    with pytest.raises(measure.MeasureError):
+        measure.flank_notch(design, [(low, 1e-3), (high, np.nan)])
+    with pytest.raises(measure.MeasureError):
+        measure.flank_notch(design, [(low, "garbled"), (high, 1e-3)])
+    # tones 5 % below the design's notch, read as the design: no notch within reach
+    far = [(f, design(f)) for f in (0.95 / 75.78, 0.951 / 75.78)]
+    with pytest.raises(measure.MeasureError):
+        measure.flank_notch(design, far)
+
+
+@pytest.mark.parametrize("base,uneven", [({"D": 82.2, "Ci": 53.384}, 0.2),
+                                         ({"Cb": 8.1, "Ce": 2.05, "Ci": 51.677}, 0.3)])
+def test_notch_bench_estimate_on_a_moved_notch(base, uneven):
+    """The notch bench's estimate on the phase equations of a biquad whose
+    pole has moved by half a percent and whose notch lies 0.3 % below
+    fclk/75.3 with a floor near 50 dB, the design's notch lying 0.63 %
+    below it: one run of the two tones with its ringing, drift and 1 uV of
+    noise."""
+    from bakquad import notch
+    from bakquad.capacitors import COUNTS
+    caps = dict(COUNTS, **base)
+    expected, deepest, pole = floored_notch(caps, uneven)
+    assert 45 < expected < 52 and -0.4 < (deepest * 75.3 - 1) * 100 < -0.3
+    assert abs(np.angle(pole) / np.angle(notch.bench.design_pole()) - 1) > 4e-3
+
+    y, u = flanking_record(caps, uneven, noise=1e-6)
+    found = notch.estimate(y, u)
+    assert 20 * np.log10(1 / found["floor"]) == pytest.approx(expected, abs=1.0)
+    assert found["notch"] * 75.3 == pytest.approx(deepest * 75.3, abs=2e-4)
+    assert found["pole"] == pytest.approx(pole, abs=2e-4)
+    # neither tone alone reads the floor
+    assert 20 * np.log10(1 / abs(found["low"])) < expected - 5
+    assert 20 * np.log10(1 / abs(found["high"])) < expected - 5
+
+
+def test_notch_bench_estimate_refuses_a_garbled_run():
+    from bakquad import notch
+    from bakquad.capacitors import COUNTS
+    y, u = flanking_record(dict(COUNTS, D=82.2, Ci=53.384), 0.2)
+    with pytest.raises(measure.MeasureError):
+        notch.estimate(y[:80], u[:80])
+    with pytest.raises(measure.MeasureError):
+        notch.estimate(np.where(np.arange(y.size) == 70, np.nan, y), u)
+    # no tone at the input
+    with pytest.raises((measure.MeasureError, ZeroDivisionError)):
+        notch.estimate(y, np.zeros(u.size))
+
+
+@pytest.mark.xfail(strict=True, reason="the single-tone correction takes the design's pole and slope as the "
+                                       "filter's, which overstates the floor of a moved notch")
+def test_single_tone_correction_on_a_moved_notch():
+    from bakquad import notch
+    from bakquad.capacitors import COUNTS
+    caps = dict(COUNTS, D=82.2, Ci=53.384)
+    expected, deepest, _ = floored_notch(caps, 0.2)
+    y, u = flanking_record(caps, 0.2)
+    (first, stop, low), _ = notch.segments()
+    response = measure.tone_phasor(y[first:stop], low, notch.bench.design_pole(), drift=True)
+    response /= measure.tone_phasor(u[first:stop], low)
+    floor, found = measure.corrected_notch(biquad.continuous_response, response, low)
+    assert 20 * np.log10(1 / floor) == pytest.approx(expected, abs=1.0)
+    assert found * 75.3 == pytest.approx(deepest * 75.3, abs=2e-4)
+
+
 # ----------------------------------------------------------------------
 # THD
 # ----------------------------------------------------------------------

@@ -1,0 +1,120 @@
+# ----------------------------------------------------------------------
+# notch.py   notch from two tones on its flanks, one run
+# ----------------------------------------------------------------------
+"""The tone starts at LOW of fclk/75.3, moves phase-continuous to HIGH,
+and then stops, so that the poles ring freely for the last samples of the
+run. Each tone's phasor at the phi2 falls is fitted beside that ringing,
+whose pole is fitted over the whole record, and the two phasors set the
+offset and the slope of the response near the notch."""
+
+import numpy as np
+
+from bakquad import bench, biquad, deck, measure
+
+TONE_V = 0.1
+RATIO = 75.3
+LOW, HIGH = 1 - 0.008, 1 + 0.001
+
+# samples: settling after the tone's start, each tone's record, those
+# left out after the change of frequency and after the stop, and the
+# free ringing
+SETTLE = 3
+SEGMENT = 36
+GAP = 1
+STOP_GAP = 2
+FREE = 14
+
+# terms fitted beside the tones and the ringing
+HARMONICS = 1
+DRIFT = True
+
+
+def tone_frequencies(fclk):
+    return LOW * fclk / RATIO, HIGH * fclk / RATIO
+
+
+def boundaries():
+    """Samples at whose phase 2 the frequency changes and the tone stops."""
+    change = SETTLE + SEGMENT
+    return change, change + GAP + SEGMENT
+
+
+def sources(speed):
+    """Tone sources for the deck. Each source that starts late carries the
+    phase of the one it replaces, and is paired so that the pair sums to
+    zero before it starts: the high tone with the low tone's cancellation,
+    the high tone's cancellation with a step that the stop takes away."""
+    fclk = deck.filter_clock(speed)
+    low, high = tone_frequencies(fclk)
+    change, stop = boundaries()
+    start = deck.mid_phase(speed, 0, 2)
+    at_change, at_stop = deck.mid_phase(speed, change, 2), deck.mid_phase(speed, stop, 2)
+    phase_change = 360 * low * (at_change - start) % 360
+    phase_stop = (phase_change + 360 * high * (at_stop - at_change)) % 360
+    held = TONE_V * np.sin(np.radians(phase_stop))
+    vin = f"sin({deck.AGND} {TONE_V} {low:.9e} {start:.6e})"
+    tones = (f"sin(0 {TONE_V} {high:.9e} {at_change:.6e} 0 {phase_change:.6f})",
+             f"sin(0 {TONE_V} {low:.9e} {at_change:.6e} 0 {phase_change + 180:.6f})",
+             f"sin(0 {TONE_V} {high:.9e} {at_stop:.6e} 0 {phase_stop + 180:.6f})",
+             f"pulse({held:.9e} 0 {at_stop:.6e} 1n 1n 1 2)")
+    return vin, tones, start
+
+
+def segments():
+    """Sample ranges of the two tones and of the free ringing, counted from
+    the first phi2 fall after the tone's start."""
+    change, stop = boundaries()
+    return [(SETTLE, change, LOW / RATIO), (change + GAP, stop, HIGH / RATIO),
+            (stop + STOP_GAP, stop + STOP_GAP + FREE, None)]
+
+
+def cycles():
+    return segments()[-1][1] + 1
+
+
+def phase2_record(t, phi2, vdd, speed, start, count):
+    """phi2 falls from the first after the tone's start, count of them."""
+    falls = measure.crossings(t, phi2, vdd / 2, falling=True)
+    falls = falls[falls > start]
+    if falls.size < count:
+        raise deck.RunError(f"{falls.size} phase-2 samples after the tone's start, {count} expected")
+    # the first fall must end the phase in which the tone starts
+    if falls[0] - start > 0.75 / deck.filter_clock(speed):
+        raise deck.RunError("the first phi2 fall lies more than a phase after the tone's start")
+    return falls[:count]
+
+
+def flank_run(speed, vdd, folder, name="flank"):
+    """Both tones in one run; the figures of the notch bench."""
+    vin, tones, start = sources(speed)
+    run = deck.Transient(speed, cycles(), vin, tones, save=("vout", "phi2", "insrc", "xdut." + bench.BIAS_NODE))
+    (t, (vout, phi2, source, vnr, _)), seconds, points = deck.run(run, folder, name)
+    bench.check_bias(t, vnr)
+    if float(np.interp(start, t, phi2)) < vdd / 2:
+        raise deck.RunError("the tone did not start in phase 2: the clock phase after reset has moved")
+
+    falls = phase2_record(t, phi2, vdd, speed, start, segments()[-1][1])
+    y, u = measure.sample(t, vout, falls), measure.sample(t, source, falls)
+    found = estimate(y, u)
+
+    fclk = deck.filter_clock(speed)
+    dc = abs(biquad.dc_gain())
+    return {"depth_db": 20 * np.log10(dc / found["floor"]),
+            "freq_error_pct": (found["notch"] * RATIO - 1) * 100,
+            "notch_hz": found["notch"] * fclk,
+            "tone_low_db": 20 * np.log10(dc / abs(found["low"])),
+            "tone_high_db": 20 * np.log10(dc / abs(found["high"])),
+            "pole_shift_pct": (np.angle(found["pole"]) / np.angle(bench.design_pole()) - 1) * 100,
+            "cpu_s": seconds, "points": points}
+
+
+def estimate(y, u):
+    """Floor and frequency (fraction of the clock) of the notch from the
+    output and input samples of a run, with each tone's response and the
+    fitted pole."""
+    parts = segments()
+    outputs, pole = measure.segment_phasors(y, parts, bench.design_pole(), HARMONICS, DRIFT, fit_pole=True)
+    inputs, _ = measure.segment_phasors(u, parts)
+    low, high = (out / into for out, into in zip(outputs, inputs))
+    floor, notch = measure.flank_notch(biquad.continuous_response, [(parts[0][2], low), (parts[1][2], high)])
+    return {"floor": floor, "notch": notch, "low": low, "high": high, "pole": pole}
