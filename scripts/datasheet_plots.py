@@ -15,7 +15,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from bakquad import biquad, blocks, deck, measure, model  # noqa: E402
+from bakquad import biquad, blocks, deck, model, notch  # noqa: E402
 from bakquad.record import RecordError, bench_runs  # noqa: E402
 
 SPEEDS = {0: ("1.28 MHz (speed 0)", "#3070b0"), 1: ("5.12 MHz (speed 1)", "#d07020")}
@@ -159,9 +159,9 @@ def magnitude(configuration, path, corner="tt"):
             if entry.get("speed") != speed:
                 continue
             figures = entry["figures"]
-            tone = measure_tone(fclk)
-            axis.plot([tone / 1e3], [dc_db - figures["tone_depth_db"]], "k^", markersize=5,
-                      label="transistors, tone")
+            tones = notch.tone_frequencies(fclk)
+            axis.plot([tone / 1e3 for tone in tones], [dc_db - figures["tone_low_db"], dc_db - figures["tone_high_db"]],
+                      "k^", markersize=5, label="transistors, tones")
             axis.plot([figures["notch_hz"] / 1e3], [dc_db - figures["depth_db"]], "ko", markersize=4,
                       label="transistors, notch")
         axis.set_title(label, fontsize=8)
@@ -176,11 +176,6 @@ def magnitude(configuration, path, corner="tt"):
                     f"{source(entries)}; sign-off run of {configuration['date'][:10]}", fontsize=8)
     figure.tight_layout()
     save(figure, path)
-
-
-def measure_tone(fclk):
-    """The notch bench's tone: the design's notch for a continuous input."""
-    return measure.response_notch(biquad.continuous_response, 1 / 75.3) * fclk
 
 
 def main(argv=None):

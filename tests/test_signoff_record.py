@@ -65,7 +65,8 @@ MODEL_LOG = ("deck: no operating point in offset; seeded from a power-up of 830 
              + "offset_error_mv = 0.3813\n"
              "cpu_s = 115.332\n")
 NOTCH_LOG = ("depth_db = 41.25\n"
-             "tone_depth_db = 38.2511\n"
+             "tone_low_db = 38.2511\n"
+             "tone_high_db = 36.904\n"
              "freq_error_pct = -0.28247\n"
              "notch_hz = 16950.7\n"
              "\n")
@@ -127,8 +128,8 @@ def test_known_answers(run):
     assert model["integrator"] is None
     assert model["messages"][0].startswith("deck: no operating point")
     [notch] = result["runs"]["notch"]
-    assert notch["figures"] == {"depth_db": 41.25, "tone_depth_db": 38.2511, "freq_error_pct": -0.28247,
-                                "notch_hz": 16950.7}
+    assert notch["figures"] == {"depth_db": 41.25, "tone_low_db": 38.2511, "tone_high_db": 36.904,
+                                "freq_error_pct": -0.28247, "notch_hz": 16950.7}
     assert notch["integrator"] == "extracted"
     assert "sample" not in notch
 
@@ -145,7 +146,7 @@ def test_date_from_report(run):
 def test_garbled_line_raises(run, line):
     log = run / "spec" / "notch" / "tt_speed_1" / "command.log"
     log.write_text(NOTCH_LOG + line + "\n")
-    with pytest.raises(record.RecordError, match="command.log:6"):
+    with pytest.raises(record.RecordError, match="command.log:7"):
         read(run)
 
 
