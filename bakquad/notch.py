@@ -40,24 +40,37 @@ def boundaries():
 
 
 def sources(speed):
-    """Tone sources for the deck. Each source that starts late carries the
-    phase of the one it replaces, and is paired so that the pair sums to
-    zero before it starts: the high tone with the low tone's cancellation,
-    the high tone's cancellation with a step that the stop takes away."""
+    """Tone sources for the deck: the low tone, the high tone from the
+    change and the stop."""
     fclk = deck.filter_clock(speed)
-    low, high = tone_frequencies(fclk)
-    change, stop = boundaries()
+    return schedule(speed, tone_frequencies(fclk), boundaries())
+
+
+def schedule(speed, frequencies, changes):
+    """Tone sources for tones that follow one another, phase-continuous,
+    from the middle of phase 2 of cycle 0, each later one from the middle
+    of phase 2 of the cycle given in changes, the last entry of which stops
+    the tone. Each source that starts late carries the phase of the one it
+    replaces and is paired so that the pair sums to zero before it starts:
+    a tone with the cancellation of the one before it, and the last
+    cancellation with a step that the stop takes away. Returns the input
+    source, the tone sources and the start time."""
     start = deck.mid_phase(speed, 0, 2)
-    at_change, at_stop = deck.mid_phase(speed, change, 2), deck.mid_phase(speed, stop, 2)
-    phase_change = 360 * low * (at_change - start) % 360
-    phase_stop = (phase_change + 360 * high * (at_stop - at_change)) % 360
-    held = TONE_V * np.sin(np.radians(phase_stop))
-    vin = f"sin({deck.AGND} {TONE_V} {low:.9e} {start:.6e})"
-    tones = (f"sin(0 {TONE_V} {high:.9e} {at_change:.6e} 0 {phase_change:.6f})",
-             f"sin(0 {TONE_V} {low:.9e} {at_change:.6e} 0 {phase_change + 180:.6f})",
-             f"sin(0 {TONE_V} {high:.9e} {at_stop:.6e} 0 {phase_stop + 180:.6f})",
-             f"pulse({held:.9e} 0 {at_stop:.6e} 1n 1n 1 2)")
-    return vin, tones, start
+    times = [start] + [deck.mid_phase(speed, cycle, 2) for cycle in changes]
+    phases = [0.0]
+    for frequency, begin, end in zip(frequencies, times, times[1:]):
+        phases.append((phases[-1] + 360 * frequency * (end - begin)) % 360)
+
+    vin = f"sin({deck.AGND} {TONE_V} {frequencies[0]:.9e} {start:.6e})"
+    tones = []
+    for index, frequency in enumerate(frequencies):
+        at, phase = times[index + 1], phases[index + 1]
+        if index + 1 < len(frequencies):
+            tones.append(f"sin(0 {TONE_V} {frequencies[index + 1]:.9e} {at:.6e} 0 {phase:.6f})")
+        tones.append(f"sin(0 {TONE_V} {frequency:.9e} {at:.6e} 0 {phase + 180:.6f})")
+    held = TONE_V * np.sin(np.radians(phases[-1]))
+    tones.append(f"pulse({held:.9e} 0 {times[-1]:.6e} 1n 1n 1 2)")
+    return vin, tuple(tones), start
 
 
 def segments():

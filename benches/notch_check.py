@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# notch_check.py   a tone at the notch that the flank run reports
+# notch_check.py   a tone at the notch that the notch bench reports
 # ----------------------------------------------------------------------
-"""The notch bench's flank run, then a long run of one tone at exactly the
-notch frequency it reports. That tone's rejection, fitted beside the
-ringing with the pole fitted, must agree with the reported depth. Outside
-CI (make notch-check)."""
+"""The notch bench's run, then a long run of one tone at exactly the notch
+frequency it reports, stopped for free ringing at the end as in the notch
+bench. That tone's rejection, fitted beside the ringing with the pole
+fitted, must agree with the reported depth. Outside CI (make notch-check)."""
 
 import sys
 from pathlib import Path
@@ -20,18 +20,18 @@ CYCLES = 100
 speed, vdd, folder = bench.environment()
 flank = notch.flank_run(speed, vdd, folder)
 
-# one tone at the reported notch
+# one tone at the reported notch, then free ringing
 fclk = deck.filter_clock(speed)
 tone = flank["notch_hz"] / fclk
-start = deck.mid_phase(speed, 0, 2)
-run = deck.Transient(speed, CYCLES + 1, f"sin({deck.AGND} {notch.TONE_V} {tone * fclk:.9e} {start:.6e})",
-                     save=("vout", "phi2", "insrc", "xdut." + bench.BIAS_NODE))
+stop = notch.SETTLE + CYCLES
+vin, tones, start = notch.schedule(speed, [tone * fclk], [stop])
+record = [(notch.SETTLE, stop, tone), (stop + notch.STOP_GAP, stop + notch.STOP_GAP + notch.FREE, None)]
+run = deck.Transient(speed, record[-1][1] + 1, vin, tones, save=("vout", "phi2", "insrc", "xdut." + bench.BIAS_NODE))
 (t, (vout, phi2, source, vnr, _)), seconds, points = deck.run(run, folder, "at_notch")
 bench.check_bias(t, vnr)
-falls = notch.phase2_record(t, phi2, vdd, speed, start, CYCLES)
+falls = notch.phase2_record(t, phi2, vdd, speed, start, record[-1][1])
 y, u = measure.sample(t, vout, falls), measure.sample(t, source, falls)
 
-record = [(notch.SETTLE, CYCLES, tone)]
 (into,), _ = measure.segment_phasors(u, record)
 (fitted,), pole = measure.segment_phasors(y, record, bench.design_pole(), notch.HARMONICS, notch.DRIFT, fit_pole=True)
 (fixed,), _ = measure.segment_phasors(y, record, bench.design_pole(), notch.HARMONICS, notch.DRIFT)
@@ -41,5 +41,5 @@ check_db = 20 * np.log10(dc / abs(fitted / into))
 bench.report(**{name: value for name, value in flank.items() if name not in ("cpu_s", "points")},
              check_db=check_db, check_design_pole_db=20 * np.log10(dc / abs(fixed / into)),
              check_pole_shift_pct=(np.angle(pole) / np.angle(bench.design_pole()) - 1) * 100,
-             agreement_db=check_db - flank["depth_db"],
+             agreement_db=check_db - flank["depth_db"], flank_cpu_s=flank["cpu_s"],
              cpu_s=flank["cpu_s"] + seconds, points=flank["points"] + points)
