@@ -440,6 +440,104 @@ at tt, speed 1, the second period lies 2 uV from the later ones). The
 model's block now runs five periods in 14 to 18 CPU-s. The balance and
 injection benches still read on the edge and fit 17 periods.
 
+2.13 Notch depth read on the flank
+----------------------------------
+
+The notch bench of section 2.10 overstated the depth. At tt, a tone at
+exactly the notch frequency it reported (fclk/75.446 at speed 1,
+fclk/75.513 at speed 0), differenced against a quiet run with the poles'
+ringing fitted, was rejected by 43.3 and 42.2 dB, where the bench reported
+72.3 and 57.4 dB. Two of its assumptions failed. The difference between
+the filter's response and the design's, measured at one tone, was taken as
+constant across the notch, which holds only where the two slopes agree. The
+ringing was fitted with the design's pole, but the tone's start rings the
+poles with 65 to 80 mV, some 50 times the tone's own response, at a
+frequency within a fifth of a cycle of the tone over the record. The
+filter's pole lies 0.1 to 0.4 % below the design's in angle. Refitting the
+old bench's records with the pole left free moved the tone by 1.2 and
+3.1 dB and by 29 and 44 degrees (speed 1 and 0), which is more than the
+floor.
+
+The bench now runs one tone that changes frequency and then stops, as the
+following table gives (samples are phi2 falls from the tone's start).
+
+==================  =======  ===================================
+Part                Samples  Input
+==================  =======  ===================================
+Settling            3        0.992 fclk/75.3
+Low tone            36       0.992 fclk/75.3
+Change              1        phase-continuous change
+High tone           36       1.001 fclk/75.3
+Stop                2        step back to agnd
+Free ringing        14       agnd
+==================  =======  ===================================
+
+The pole is fitted over the whole record, beside each tone's phasor, a
+constant, a linear drift and a fresh start of the ringing at the change and
+at the stop. The free ringing is there to fix the pole, which the tones
+alone leave free to trade against their phasors. The fit leaves 0.77 and
+0.54 uV rms (speed 1 and 0) on the tt runs below. The differences between the two
+tones' responses and the design's are fitted by a straight line in
+frequency, which takes up both the offset and the slope of the response
+near the notch, and the least of the corrected response is the floor. The
+notch must lie within the tones' span widened by half of it on either
+side, or the bench fails. The known answers in ``tests/test_measure.py``
+cover a response whose slope differs from the design's, and the phase
+equations with the pole moved by half a percent, the notch 0.3 % below
+fclk/75.3 with a floor of 47 to 51 dB, ringing, a drift and 1 uV of noise.
+The single-tone correction on the same record stays there as a listed miss.
+``make notch-check`` runs the bench's run and then 100 samples of one tone
+at the reported notch, stopped for 14 samples of free ringing, whose
+rejection is fitted the same way.
+
+The following table gives the old and the new bench at tt on the same
+netlist (integrator extracted, the other blocks schematic, mismatch off).
+The old figures are from ``signoff sim signoff/bakquad.toml notch --corner
+tt --at speed=0,1 --samples 0 -j 2`` at the last commit before the change,
+the new ones from ``make notch-check``, whose first run is the notch
+bench's. CPU seconds are from a machine that carried three other workers.
+
+==============================  ====================  ====================
+Figure                          Speed 1               Speed 0
+==============================  ====================  ====================
+Old bench: depth, notch         72.3 dB, -0.193 %     57.4 dB, -0.282 %
+Old bench: one tone             36.4 dB               38.3 dB
+Old bench: CPU, points          1184 s, 135,469       1186 s, 141,530
+New bench: depth, notch         50.3 dB, -0.276 %     56.9 dB, -0.366 %
+New bench: low, high tone       33.6 dB, 36.7 dB      35.2 dB, 34.9 dB
+New bench: pole against design  -0.31 %               -0.39 %
+New bench: CPU, points          1339 s, 156,573       1349 s, 167,713
+Tone at the reported notch      53.2 dB               57.3 dB
+Check: pole against design      -0.13 %               -0.14 %
+==============================  ====================  ====================
+
+The tone at the reported notch agrees with the bench's depth within
+2.9 dB at speed 1 and 0.5 dB at speed 0. The new run costs 1.13 and 1.14
+times the old one on the same machine, which puts it at 470 to 510 CPU-s
+where the old one takes 415 to 450 CPU-s on a machine without other
+workers.
+
+The record length sets the accuracy. On the phase equations of three
+moved notches like those of the tests (floors of 47 to 51 dB), with 1 uV rms of
+slowly varying misfit and 0.5 uV of white noise, 32, 36, 40 and 60 samples
+a tone (14 to 20 of free ringing) read the depth within 1.2, 1.6, 0.8 and
+0.5 dB rms and the notch within 0.02, 0.01, 0.015 and 0.008 % rms, and
+28 samples within 6.2 dB rms. Misfit along the floor can cancel it, so
+the largest errors read too deep. Refitting the tt runs with each tone cut
+to 28 or 32 samples, from either end, moved the depth by up to 1.0 dB at
+speed 1 and 2.1 dB at speed 0, and the notch by up to 0.01 %.
+
+Two figures are not settled. The bench's depth follows the drift term
+that is fitted beside the tones: without it the same runs read 44.2 and
+46.0 dB at -0.22 and -0.33 %, while the tone at the notch moves only from
+53.2 to 52.2 dB and from 57.3 to 55.0 dB. And both runs fit the pole
+apart, which puts it at -0.31 and -0.39 % in the bench's run and at -0.13
+and -0.14 % in the check's. The new bench's response, read at the old
+bench's notch frequencies, gives 47.1 and 48.9 dB, 3.8 and 6.7 dB above
+the differenced tones of the first paragraph. A quiet run beside the
+bench's run would remove the start-up transient that the drift term
+stands in for, at the cost of a second run.
+
 3 Logic
 =======
 

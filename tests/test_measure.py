@@ -244,8 +244,8 @@ def test_corrected_notch_takes_the_fit_error_across():
 
 
 def test_notch_depth_of_a_tone_beside_the_notch():
-    """The bench's estimate on the phase equations of the biquad with a
-    floored notch: a tone 0.4 % from the notch starts the loop ringing, with
+    """The single-tone correction on the phase equations of the biquad with
+    a floored notch: a tone 0.4 % from the notch starts the loop ringing, with
     a slow drift and a second harmonic. The shape of the response is the
     design's, whose notch differs from the floored one, and the tone
     corrects it."""
