@@ -527,6 +527,27 @@ the largest errors read too deep. Refitting the tt runs with each tone cut
 to 28 or 32 samples, from either end, moved the depth by up to 1.0 dB at
 speed 1 and 2.1 dB at speed 0, and the notch by up to 0.01 %.
 
+The bench also ran once at fast_hot, speed 0, and at slow_cold, speed 1
+(``signoff sim signoff/bakquad.toml notch --corner fast_hot --at speed=0``
+and ``--corner slow_cold --at speed=1``), as the following table gives. At
+slow_cold the operating point failed and was seeded from a power-up
+(section 2.11), whose run is counted in the CPU seconds.
+
+==============================  ====================  ====================
+Figure                          fast_hot, speed 0     slow_cold, speed 1
+==============================  ====================  ====================
+Depth, notch                    69.9 dB, -0.352 %     56.9 dB, -0.128 %
+Low, high tone                  32.9 dB, 33.0 dB      32.7 dB, 42.3 dB
+Pole against design             -0.38 %               -0.01 %
+CPU, points                     1398 s, 161,419       1510 s, 159,968
+Tones cut to 28 or 32 samples   62.3 to 85.6 dB       55.1 to 57.3 dB
+Without the drift term          48.6 dB, -0.327 %     53.9 dB, -0.117 %
+==============================  ====================  ====================
+
+The fast_hot depth is not resolved: the floor lies below what 36 samples
+a tone can read against the misfit, and the reading moves by 20 dB with
+the record. Every tone and every reading is above the 35 dB limit.
+
 Two figures are not settled. The bench's depth follows the drift term
 that is fitted beside the tones: without it the same runs read 44.2 and
 46.0 dB at -0.22 and -0.33 %, while the tone at the notch moves only from
