@@ -546,7 +546,9 @@ Without the drift term          48.6 dB, -0.327 %     53.9 dB, -0.117 %
 
 The fast_hot depth is not resolved: the floor lies below what 36 samples
 a tone can read against the misfit, and the reading moves by 20 dB with
-the record. Every tone and every reading is above the 35 dB limit.
+the record. Every reading of the depth, in both tables and with or without
+the drift term, lies above the 35 dB limit. The tones themselves, 0.3 to
+0.5 % from the notch, read 32.7 to 42.3 dB.
 
 Two figures are not settled. The bench's depth follows the drift term
 that is fitted beside the tones: without it the same runs read 44.2 and
