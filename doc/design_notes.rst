@@ -443,11 +443,12 @@ injection benches still read on the edge and fit 17 periods.
 2.13 Notch depth read on the flank
 ----------------------------------
 
-The notch bench of section 2.10 overstated the depth. At tt, a tone at
-exactly the notch frequency it reported (fclk/75.446 at speed 1,
-fclk/75.513 at speed 0), differenced against a quiet run with the poles'
-ringing fitted, was rejected by 43.3 and 42.2 dB, where the bench reported
-72.3 and 57.4 dB. Two of its assumptions failed. The difference between
+The notch bench of section 2.10 overstated the depth. At tt, a check
+outside the committed benches ran a tone at exactly the notch frequency
+that the bench reported (fclk/75.446 at speed 1, fclk/75.513 at speed 0)
+and differenced it against a quiet run with the poles' ringing fitted. The
+tone was rejected by 43.3 and 42.2 dB, where the bench reported 72.3 and
+57.4 dB. Two of the bench's assumptions failed. The difference between
 the filter's response and the design's, measured at one tone, was taken as
 constant across the notch, which holds only where the two slopes agree. The
 ringing was fitted with the design's pole, but the tone's start rings the
@@ -547,8 +548,8 @@ Without the drift term          48.6 dB, -0.327 %     53.9 dB, -0.117 %
 The fast_hot depth is not resolved: the floor lies below what 36 samples
 a tone can read against the misfit, and the reading moves by 20 dB with
 the record. Every reading of the depth, in both tables and with or without
-the drift term, lies above the 35 dB limit. The tones themselves, 0.3 to
-0.5 % from the notch, read 32.7 to 42.3 dB.
+the drift term, lies above the 35 dB limit. The tones themselves, 0.2 to
+0.7 % from the notch, read 32.7 to 42.3 dB.
 
 Two figures are not settled. The bench's depth follows the drift term
 that is fitted beside the tones: without it the same runs read 44.2 and
