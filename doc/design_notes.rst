@@ -558,9 +558,18 @@ that is fitted beside the tones: without it the same runs read 44.2 and
 apart, which puts it at -0.31 and -0.39 % in the bench's run and at -0.13
 and -0.14 % in the check's. The new bench's response, read at the old
 bench's notch frequencies, gives 47.1 and 48.9 dB, 3.8 and 6.7 dB above
-the differenced tones of the first paragraph. A quiet run beside the
-bench's run would remove the start-up transient that the drift term
-stands in for, at the cost of a second run.
+the differenced tones of the first paragraph.
+
+A quiet run at tt, speed 0 (the bench's deck for the same 93 cycles
+without the tone, run by hand on the netlist of ``make notch-check``,
+1372 CPU-s) shows the start-up transient of the output: 15 mV of ringing
+about 348.9 mV, which a constant, a drift and the design's pole fit to
+7.5 uV rms. The bench's run with the quiet run subtracted reads 54.9 dB at
+-0.404 % with the drift term and 44.4 dB at -0.327 % without it, so the
+subtraction leaves the drift term's 10 dB in place. The notch frequency
+is read within about 0.08 % whatever the terms, but at floors of 45 to
+57 dB the depth is not yet read better than to about 10 dB, and the depth
+row's margin over 35 dB rests on the lowest of these readings (44.2 dB).
 
 3 Logic
 =======
