@@ -566,7 +566,9 @@ without the tone, run by hand on the netlist of ``make notch-check``,
 about 348.9 mV, which a constant, a drift and the design's pole fit to
 7.5 uV rms. The bench's run with the quiet run subtracted reads 54.9 dB at
 -0.404 % with the drift term and 44.4 dB at -0.327 % without it, so the
-subtraction leaves the drift term's 10 dB in place. The notch frequency
+subtraction leaves the drift term's 10 dB in place. At speed 1 the same
+hand run (1394 CPU-s, 13 mV of ringing) gives 50.3 dB at -0.295 % and
+43.5 dB at -0.230 %. The notch frequency
 is read within about 0.08 % whatever the terms, but at floors of 45 to
 57 dB the depth is not yet read better than to about 10 dB, and the depth
 row's margin over 35 dB rests on the lowest of these readings (44.2 dB).
