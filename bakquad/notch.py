@@ -7,6 +7,8 @@ run. Each tone's phasor at the phi2 falls is fitted beside that ringing,
 whose pole is fitted over the whole record, and the two phasors set the
 offset and the slope of the response near the notch."""
 
+from dataclasses import replace
+
 import numpy as np
 
 from bakquad import bench, biquad, deck, measure
@@ -101,7 +103,12 @@ def flank_run(speed, vdd, folder, name="flank"):
     """Both tones in one run; the figures of the notch bench."""
     vin, tones, start = sources(speed)
     run = deck.Transient(speed, cycles(), vin, tones, save=("vout", "phi2", "insrc", "xdut." + bench.BIAS_NODE))
+    # states preset from the charge balance for a settled output at agnd,
+    # so that the offset's ringing under the tones is small
+    held, preset_s = deck.balanced_start(run, vdd, 0.0, folder)
+    run = replace(run, held=held)
     (t, (vout, phi2, source, vnr, _)), seconds, points = deck.run(run, folder, name)
+    seconds += preset_s
     bench.check_bias(t, vnr)
     if float(np.interp(start, t, phi2)) < vdd / 2:
         raise deck.RunError("the tone did not start in phase 2: the clock phase after reset has moved")
