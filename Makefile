@@ -10,7 +10,7 @@ speed_fast := 1
 speed_slow := 0
 speed      := $(speed_$(SPEED))
 
-.PHONY: all clkctl benches tables typical balance noise headroom notch-check rules crossings flow test signoff record model fault-model datasheet layout layout-plot clean
+.PHONY: all clkctl benches tables typical balance noise headroom notch-check rules crossings flow test signoff record model fault-model datasheet layout layout-plot clean offset-sources offset-long
 
 all: clkctl benches build/layout/integrator.gds build/extracted/integrator_merged.spice
 
@@ -93,9 +93,25 @@ test:
 signoff: all
 	signoff run $(CONFIG)
 
-# datasheet record and plots from the last runs in build/signoff
+# whole-filter offset with the mismatch off at the specified sources, with
+# vin driven directly and with agnd through 10 ohm, outside CI
+OFFSET_RUN := signoff sim $(CONFIG) model --samples 0 --corner tt,slow_cold,fast_hot --at speed=0,1 -j 4
+offset-sources: all
+	$(OFFSET_RUN) --out build/offset-sources/specified
+	$(OFFSET_RUN) --at source_ohm=0 --out build/offset-sources/vin_0_ohm
+	$(OFFSET_RUN) --at agnd_ohm=10 --out build/offset-sources/agnd_10_ohm
+
+# short offset run against a 400-period run of the same deck, one case at
+# each speed, outside CI
+offset-long: all
+	signoff sim $(CONFIG) model_long --corner tt --at speed=1 --at periods=400 --samples 0 --out build/offset-long/tt
+	signoff sim $(CONFIG) model_long --corner fast_hot --at speed=0 --at periods=400 --samples 0 --out build/offset-long/fast_hot
+
+# datasheet record and plots from the last runs in build/signoff, with
+# those of make offset-sources where they exist
 record:
-	$(PYTHON) scripts/signoff_record.py build/signoff/bakquad build/signoff/integrator
+	$(PYTHON) scripts/signoff_record.py build/signoff/bakquad build/signoff/integrator \
+	  --offset-sources $(wildcard build/offset-sources/*)
 	$(PYTHON) scripts/datasheet_plots.py doc/datasheet/signoff_record.json --out doc/datasheet
 
 # DRC, LVS, extraction and the extracted stability bench

@@ -343,6 +343,36 @@ def read_configuration(folder, required=()):
     return record
 
 
+SOURCE_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)(?:_agnd_ohm_(?P<agnd>[0-9.]+))?"
+                           r"(?:_source_ohm_(?P<source>[0-9.]+))?_speed_(?P<speed>[0-9.]+)$")
+
+
+def source_runs(folders):
+    """Whole-filter offsets with the kit's mismatch off from model bench
+    runs of signoff sim, each at its source impedances (parameters
+    source_ohm and agnd_ohm, 1 kohm and 100 ohm where not given)."""
+    runs = []
+    for folder in folders:
+        bench_folder = Path(folder) / "spec" / "model"
+        if not bench_folder.is_dir():
+            raise RecordError(f"{bench_folder}: missing")
+        found = sorted(run for run in bench_folder.iterdir() if run.is_dir())
+        if not found:
+            raise RecordError(f"{bench_folder}: no run folders")
+        for run in found:
+            match = SOURCE_FOLDER.match(run.name)
+            if not match:
+                raise RecordError(f"{run}: the folder name is not CORNER[_agnd_ohm_R][_source_ohm_R]_speed_S")
+            figures, _ = read_command_log(run / "command.log")
+            if len(figures.get("transistor_offset_mv", [])) != 1:
+                raise RecordError(f"{run}/command.log: no single line 'transistor_offset_mv = number'")
+            runs.append({"folder": str(run), "corner": match["corner"], "speed": int(float(match["speed"])),
+                         "source_ohm": float(match["source"] or 1000), "agnd_ohm": float(match["agnd"] or 100),
+                         "integrator": integrator_netlist(run),
+                         "transistor_offset_mv": figures["transistor_offset_mv"][0]})
+    return runs
+
+
 def bench_runs(configuration, bench):
     """The runs of a bench in a configuration of the record, which must hold some."""
     entries = configuration["runs"].get(bench)
@@ -374,18 +404,22 @@ def relative(value, roots):
     return value
 
 
-def build_record(folders, script="scripts/signoff_record.py"):
-    """folders maps a configuration's name to its run folder. Paths are
-    written from the project's root, so the record holds no folder of the
-    machine that made it."""
+def build_record(folders, script="scripts/signoff_record.py", offset_sources=()):
+    """folders maps a configuration's name to its run folder; offset_sources
+    are signoff sim folders of the model bench at other source impedances.
+    Paths are written from the project's root, so the record holds no
+    folder of the machine that made it."""
     configurations = {name: read_configuration(folder, REQUIRED.get(name, ()))
                       for name, folder in folders.items()}
-    return relative({
+    record = {
         "generated_by": f"{script} from {' and '.join(str(folder) for folder in folders.values())};"
                         " regenerate it with make record rather than editing it",
         "sources": {name: str(folder) for name, folder in folders.items()},
         "configurations": configurations,
-    }, project_roots(folders.values()))
+    }
+    if offset_sources:
+        record["offset_sources"] = source_runs(offset_sources)
+    return relative(record, project_roots([*folders.values(), *offset_sources]))
 
 
 # ----------------------------------------------------------------------

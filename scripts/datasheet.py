@@ -25,6 +25,7 @@ LIMITS = {"bakquad": ROOT / "signoff" / "bakquad.limits.toml", "integrator": ROO
 OWN = {"bakquad": ROOT / "signoff" / "bakquad.toml", "integrator": ROOT / "signoff" / "integrator.toml"}
 PENDING = ROOT / "signoff" / "pending"
 SPEED_WORDS = {0: "speed 0 (1.28 MHz)", 1: "speed 1 (5.12 MHz)"}
+CORNER_ORDER = ("tt", "slow_cold", "fast_hot")
 
 # Where each bench's figures come from
 SOURCES = {
@@ -265,7 +266,31 @@ def offset_section(record):
         "mismatch.", "",
         table(("Corner", "Speed", "Samples", "Mean", "Sigma", "abs(mean) + 3 sigma", "Model", "Model less transistors",
                "Sigma, estimate"), rows),
-        ".. image:: datasheet/offset_histogram.png", "   :alt: output offset over the mismatch samples", ""])
+        ".. image:: datasheet/offset_histogram.png", "   :alt: output offset over the mismatch samples", "",
+        *source_table(record)])
+
+
+def source_table(record):
+    """The offset against the impedances of the vin and agnd sources, where the record has those runs."""
+    runs = record.get("offset_sources")
+    if not runs:
+        return []
+    columns = ((1000.0, 100.0), (0.0, 100.0), (1000.0, 10.0))
+    found = {(run["corner"], run["speed"], run["source_ohm"], run["agnd_ohm"]): run["transistor_offset_mv"]
+             for run in runs}
+    keys = sorted({(run["corner"], run["speed"]) for run in runs},
+                  key=lambda key: (CORNER_ORDER.index(key[0]) if key[0] in CORNER_ORDER else 9, -key[1]))
+    rows = [(corner, SPEED_WORDS[speed],
+             *(f"{found[(corner, speed, *column)]:+.2f}" if (corner, speed, *column) in found else "not run"
+               for column in columns)) for corner, speed in keys]
+    folders = sorted({str(Path(run["folder"]).parent.parent.parent) for run in runs})
+    return [
+        "The offset depends on the sources that drive vin and agnd, because the switches' edges kick",
+        "both. The following table gives it with the kit's mismatch off for the specified sources",
+        "(vin through 1 kohm, agnd through 100 ohm), for vin driven with no source impedance, and for",
+        f"agnd through 10 ohm, in mV ({integrator_words(runs)}; runs of the model bench by",
+        f"signoff sim with the parameters source_ohm and agnd_ohm, in {', '.join(folders)}).", "",
+        table(("Corner", "Speed", "1 kohm, 100 ohm", "0 ohm, 100 ohm", "1 kohm, 10 ohm"), rows)]
 
 
 def notch_section(record):

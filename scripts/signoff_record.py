@@ -15,10 +15,13 @@ def main(argv=None):
     parser.add_argument("bakquad", nargs="?", default="build/signoff/bakquad")
     parser.add_argument("integrator", nargs="?", default="build/signoff/integrator")
     parser.add_argument("--out", default="doc/datasheet/signoff_record.json")
+    parser.add_argument("--offset-sources", nargs="*", default=[],
+                        help="signoff sim folders of the model bench at other source impedances")
     args = parser.parse_args(argv)
 
     try:
-        result = record.build_record({"bakquad": args.bakquad, "integrator": args.integrator})
+        result = record.build_record({"bakquad": args.bakquad, "integrator": args.integrator},
+                                     offset_sources=args.offset_sources)
     except (record.RecordError, OSError) as error:
         print(f"signoff_record: {error}", file=sys.stderr)
         return 1

@@ -298,3 +298,28 @@ def test_paths_written_from_the_root():
         "other": "/m/mainline/build", "count": 3}
     # the longer of two nested roots is taken first
     assert record.relative("/m/main/sub/build/a", ["/m/main/sub", "/m/main"]) == "build/a"
+
+
+def test_offset_sources_read_by_impedance(tmp_path):
+    model = tmp_path / "sim" / "spec" / "model"
+    for name, value in (("tt_speed_1.0", -0.25), ("tt_source_ohm_0.0_speed_1.0", -0.12),
+                        ("fast_hot_agnd_ohm_10.0_speed_0.0", 0.4)):
+        (model / name).mkdir(parents=True)
+        (model / name / "command.log").write_text(f"transistor_offset_mv = {value}\nring_mv = 0.5\n")
+    runs = {(run["corner"], run["speed"], run["source_ohm"], run["agnd_ohm"]): run["transistor_offset_mv"]
+            for run in record.source_runs([tmp_path / "sim"])}
+    assert runs == {("tt", 1, 1000.0, 100.0): -0.25, ("tt", 1, 0.0, 100.0): -0.12, ("fast_hot", 0, 1000.0, 10.0): 0.4}
+
+
+def test_offset_sources_refuse_a_run_without_its_figure(tmp_path):
+    run = tmp_path / "sim" / "spec" / "model" / "tt_speed_1.0"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("ring_mv = 0.5\n")
+    with pytest.raises(record.RecordError, match="transistor_offset_mv"):
+        record.source_runs([tmp_path / "sim"])
+    with pytest.raises(record.RecordError, match="missing"):
+        record.source_runs([tmp_path / "none"])
+    (run.parent / "tt_sample_2").mkdir()
+    (run / "command.log").write_text("transistor_offset_mv = 1\n")
+    with pytest.raises(record.RecordError, match="folder name"):
+        record.source_runs([tmp_path / "sim"])
