@@ -20,6 +20,7 @@ from bakquad import blocks
 BENCHES = {
     "model":     ("command.log", {"transistor_offset_mv": "one", "model_offset_mv": "one", "offset_error_mv": "one",
                                   "notch_error_pct": "one", "thd_db": "one", "model_sigma_mv": "one",
+                                  "read_step_mv": "one", "ring_mv": "one",
                                   **{name: "one" for name in blocks.PRINTED}}),
     "notch":     ("command.log", {"depth_db": "one", "tone_low_db": "one", "tone_high_db": "one",
                                   "freq_error_pct": "one", "notch_hz": "one"}),

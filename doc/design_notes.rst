@@ -355,6 +355,75 @@ fixed-seed samples (``signoff sim signoff/bakquad.toml model --samples 2
 --corner tt --at speed=1 -j 2``). They gave offsets of -1.73 and -1.76 mV,
 read steps under 0.2 uV and offset_error_mv of -0.46 and -0.42 mV.
 
+1.10 Dummies on sn from a fit over the six cases
+-----------------------------------------------
+
+With the read step gone (section 1.9) the whole filter's mean offset was
+still -1.02 to -2.85 mV with the mismatch off, always negative, and 0.1 fC
+on sn is 1 mV at the output. The decomposition of the integrator note,
+section 7, found no single coupling that carries the wiring term, so the
+drawing was kept and the charge was balanced by the dummies on sn (xdq and
+xdo2, whose charge has the opposite sign to the rest). The dummies were
+sized once, from the whole filter at all six corner and speed cases, not
+from one bench at one corner. A trim at tt alone would leave the corners
+apart, because the charge of every switch grows from slow_cold to
+fast_hot.
+
+The whole filter was run at two widths, 1.47 um (the width of section 1.6)
+and 1.40 um, with the kit's mismatch off (``signoff sim
+signoff/bakquad.toml model --samples 0 --corner tt,slow_cold,fast_hot --at
+speed=0,1 -j 2``, integrator extracted and redrawn at each width). Each
+case's slope gave its offset against the width. The term of the 1 kohm
+source belongs to whatever drives vin, so it was taken out before the fit:
+runs at 1.40 um with vin driven directly (``--at source_ohm=0``) put it
+at -0.07 to -0.13 mV at tt (both speeds) and slow_cold, speed 0, and the
+other three of those runs were stopped to free the machine, their term
+taken as the same. The fit chose the width on the 10 nm grid of the
+drawing that makes the largest predicted offset of either sign least,
+which is 1.37 um (+0.67 mV at slow_cold, speed 1 and -0.48 mV at
+fast_hot, speed 0 predicted without the source). The runs at the three
+widths are given in
+the following table, in mV, with the 1 kohm source as specified. The first
+column is from the runs of section 1.9, whose states were preset at agnd
+(section 2.14), the others from runs with the preset of section 2.14.
+
+=================  ==========  ==========  ==========  =============
+Corner and speed   1.47 um     1.40 um     1.37 um     Slope (mV per
+                                                       10 nm less)
+=================  ==========  ==========  ==========  =============
+tt, 0              -1.72       -0.41       +0.18       0.19
+tt, 1              -1.59       -0.25       +0.34       0.19
+slow_cold, 0       -1.18       -0.08       +0.40       0.16
+slow_cold, 1       -1.02       +0.11       +0.60       0.16
+fast_hot, 0        -2.85       -1.30       -0.57       0.22
+fast_hot, 1        -2.45       -0.83       -0.10       0.23
+=================  ==========  ==========  ==========  =============
+
+The mean at 1.37 um lies within -0.57 to +0.60 mV at every corner and both
+speeds, against the +-1 mV that the offset budget gives the mean. The
+offset with vin driven directly and with agnd through 10 ohm is given in
+the datasheet (section 6). The drawn integrator was checked after the
+redraw (``signoff run signoff/integrator.toml``: DRC clean, LVS match, the
+extracted phase-margin rows met).
+
+1.11 Model's integrator block against the closed loop
+-----------------------------------------------------
+
+After the change of section 1.9 the model read 0.32 to 0.72 mV more
+negative than the whole filter, and missed model_offset_agreement (0.5 mV)
+at four of six cases. The model's integrator block ran OTA1's reference
+from a 100 ohm source of its own, while in the filter the reference is
+agnd itself, so the kicks that the edges give agnd through its 100 ohm
+source reached sn and the reference differently. The block decks now take
+the reference from agnd, with any forced offset as a source in series. At
+tt, speed 1 (mismatch off, ``signoff sim signoff/bakquad.toml
+model_blocks``) the block's charge moved from -0.222 to -0.175 fC, and
+the model less the whole filter from -0.59 to -0.10 mV. With the dummies
+of section 1.10 it reads -0.05 to -0.12 mV at every corner and both
+speeds (the runs of section 1.10 at 1.37 um). The injection and balance
+benches use the same deck, so their figures of the integrator note,
+sections 4 and 5, were taken with the reference on its own source.
+
 2 Benches and simulation
 ========================
 
@@ -670,6 +739,57 @@ hand run (1394 CPU-s, 13 mV of ringing) gives 50.3 dB at -0.295 % and
 is read within about 0.08 % whatever the terms, but at floors of 45 to
 57 dB the depth is not yet read better than to about 10 dB, and the depth
 row's margin over 35 dB rests on the lowest of these readings (44.2 dB).
+
+2.14 Offset run preset from the charge balance
+----------------------------------------------
+
+The offset run preset every state at agnd, and its window still rang by
+about 13 mV at tt, speed 1. Its fit of a constant beside the design's
+ringing then carried a bias wherever the filter's pole differs from the
+design's: a 400-period run of the same deck settled 0.19 mV away from the
+short run's figure at tt, speed 1. Two causes were found in the first
+microsecond of the run. The co-simulated clock controller gives its
+outputs only once the run has started, so the operating point had full
+and fullb both low, and the OTAs started in a bias that no mode has. And
+with both ends of each OTA held by initial conditions, its output stage
+fought the hold, so that the release kicked v1 by 160 mV.
+
+The run now starts as follows (``bakquad/deck.py``, balanced_start).
+
+1. For the operating point, fullb is held at its reset level, and each OTA
+   output is tied to its summing node through a set voltage by a
+   bench-only switch that opens 1 ps into the run, so that each OTA sits
+   at its own offset and C2 and D hold a chosen charge. Only the CA
+   plates o1 and o2, which float in phase 2, keep an initial condition.
+2. A short run of the same deck (two slow clock periods, three at speed 1)
+   reads C2's and D's states 20 ns before each phi2 fall. At speed 1 it
+   also catches the step that the change to full bias gives them.
+3. Where they settle follows from the design's charge equations over one
+   period (vout moves in phase 1 by Cb v1 against D and Ce, v1 in phase 2
+   by C1b vout over C2), and the preset is moved by what brings the first
+   period there. The model's offset, from its block benches, is the first
+   guess of the output.
+
+The short run costs 30 to 55 CPU-s beside the offset run. The window's
+ringing (ring_mv, the largest departure of a phase-2 sample from the
+fitted offset) is now 0.01 to 0.07 mV at speed 0 and 0.7 to 0.9 mV at
+speed 1, where the change to full bias kicks the loop, and the two windows
+agree within 0.002 mV (runs of section 1.10 at 1.37 um). The notch run
+takes the same preset, with agnd as the output's guess.
+
+LONGRUNS
+
+2.15 Typical run judged at the wrong speed
+------------------------------------------
+
+``make typical SPEED=fast`` ran the notch and supply benches with the
+speed forced to 1, and signoff judged both supply rows there, so
+supply_current_slow read 0.428 mA against its 0.2 mA and the run ended
+with exit 2. A forced speed is applied to every row of the benches run.
+The target now runs the notch bench at the chosen speed and the supply
+bench without a forced speed, so that each supply row is judged at its own
+speed (``signoff sim signoff/bakquad.toml supply --corner tt`` read 0.428
+mA at speed 1 and 0.123 mA at speed 0, both met, exit 0).
 
 3 Logic
 =======

@@ -251,9 +251,12 @@ def offset_section(record):
         values = [entry["figures"]["transistor_offset_mv"] for entry in entries]
         errors = [entry["figures"]["offset_error_mv"] for entry in entries]
         mean, sigma = mean_sigma(values)
+        steps = [entry["figures"]["read_step_mv"] for entry in entries]
+        rings = [entry["figures"]["ring_mv"] for entry in entries]
         rows.append((corner, SPEED_WORDS[speed], len(values), f"{mean:.2f}", f"{sigma:.2f}",
                      f"{abs(mean) + 3 * sigma:.2f}", f"{entries[0]['figures']['model_offset_mv']:.2f}",
-                     f"{statistics.fmean(errors):+.2f}", f"{entries[0]['figures']['model_sigma_mv']:.2f}"))
+                     f"{statistics.fmean(errors):+.2f}", f"{entries[0]['figures']['model_sigma_mv']:.2f}",
+                     f"{max(steps, key=abs) * 1e3:+.1f}", f"{max(rings):.2f}"))
     return "\n".join([
         heading(6, "Output offset"),
         "The following table gives the untrimmed output offset of the whole filter on transistors",
@@ -263,9 +266,11 @@ def offset_section(record):
         "model less transistors over the samples. The last column estimates the spread from the kit's",
         "mismatch coefficients (OTA1's input pair through the balance gain, and the threshold and",
         "length spread of the switches on the summing node); it leaves out the clock generator's",
-        "mismatch.", "",
+        "mismatch. The read step is vout at phi2's fall less vout 1 ns before p2e falls, the largest",
+        "over the samples in uV, and the ring is the largest departure of a phase-2 sample in the",
+        "offset window from the fitted offset.", "",
         table(("Corner", "Speed", "Samples", "Mean", "Sigma", "abs(mean) + 3 sigma", "Model", "Model less transistors",
-               "Sigma, estimate"), rows),
+               "Sigma, estimate", "Read step (uV)", "Ring"), rows),
         ".. image:: datasheet/offset_histogram.png", "   :alt: output offset over the mismatch samples", "",
         *source_table(record)])
 

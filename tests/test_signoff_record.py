@@ -56,13 +56,15 @@ BLOCK_FIGURES = {"block_ota_gain_low_db": 71.7, "block_ota_gain_db": 75.4, "bloc
 MODEL_LOG = ("deck: no operating point in offset; seeded from a power-up of 830 nodes\n"
              "transistor_offset_mv = -2.8813\n"
              "window_change_mv = 0.0279822\n"
+             "ring_mv = 0.871\n"
              "model: model_offset_mv, offset_error_mv, notch_error_pct and thd_db are from the model\n"
              "model_offset_mv = -2.5\n"
              "notch_error_pct = -0.66\n"
              "thd_db = -80.8\n"
              "model_sigma_mv = 0.58\n"
              + "".join(f"{name} = {value}\n" for name, value in BLOCK_FIGURES.items())
-             + "offset_error_mv = 0.3813\n"
+             + "read_step_mv = 0.0002\n"
+             "offset_error_mv = 0.3813\n"
              "cpu_s = 115.332\n")
 NOTCH_LOG = ("depth_db = 41.25\n"
              "tone_low_db = 38.2511\n"
@@ -124,7 +126,8 @@ def test_known_answers(run):
     [model] = result["runs"]["model"]
     assert model["corner"] == "fast_hot" and model["speed"] == 0 and model["sample"] == 2
     assert model["figures"] == {"transistor_offset_mv": -2.8813, "model_offset_mv": -2.5, "offset_error_mv": 0.3813,
-                                "notch_error_pct": -0.66, "thd_db": -80.8, "model_sigma_mv": 0.58, **BLOCK_FIGURES}
+                                "notch_error_pct": -0.66, "thd_db": -80.8, "model_sigma_mv": 0.58, "read_step_mv": 0.0002, "ring_mv": 0.871,
+                                **BLOCK_FIGURES}
     assert model["integrator"] is None
     assert model["messages"][0].startswith("deck: no operating point")
     [notch] = result["runs"]["notch"]
