@@ -334,8 +334,11 @@ or not yet measured at every corner, as listed in ``signoff/pending``.
        design as constant across the notch, and overstated the depth (72.3
        dB reported where a tone at the reported notch read 43.3 dB).
      - serious
-     - Two tones on the notch's flanks, with the free ringing after each
-       stop fixing the pole (design notes 2.13).
+     - One run of two tones on the notch's flanks and free ringing after
+       them, which fixes the pole; a straight line in frequency through
+       the two tones' differences from the design gives the floor and its
+       frequency (design notes 2.13). The depth beyond 45 dB is uncertain
+       by several dB, since a drift term in the fit moves it.
      - notch_depth and notch_frequency rows; ``make notch-check``.
 
 2 Checked without change

@@ -681,3 +681,42 @@ term therefore lies in the wiring that these groups leave out (about
 1,580 fF on the OTA's internal nodes, the A plates, the supplies and the
 bias lines), which was not split further, and the drawing was left as it
 is. The last two rows were not run at fast_hot, speed 0.
+
+7.6 After the changes
+---------------------
+
+The decomposition was run again on the netlist that closes the offset:
+phi2 ahead of p2e and the damped integrator's plate-B releases on p2d
+(design notes 1.9), OTA1's reference taken from agnd in the open-loop
+decks (design notes 1.11), and the dummies on sn at 1.37 um, redrawn and
+extracted (design notes 1.10). The terms are given in the following table
+in mV at the output, with the whole filter's mean with the mismatch off
+(``signoff sim signoff/bakquad.toml decomposition`` and ``model``, each
+with ``--samples 0 --corner tt,slow_cold,fast_hot --at speed=0,1``,
+extracted integrator). The OTA1 offset row is the ``ota_offset`` figure
+at OTA1's input, which the runs remove from the reference.
+
+========================  =======  =======  ==============  ==============  =============  =============
+Term                      tt, 1    tt, 0    slow_cold, 1    slow_cold, 0    fast_hot, 1    fast_hot, 0
+========================  =======  =======  ==============  ==============  =============  =============
+OTA1 offset (at input)    -0.742   +0.687   -0.627          +0.248          -1.249         +1.655
+Charge on sn, alone       +0.66    +0.55    +0.68           +0.65           +0.48          -0.24
+Damped, paths apart       -0.00    -0.00    -0.01           -0.01           -0.00          -0.00
+Clock load                +0.00    +0.00    +0.00           +0.00           +0.00          +0.01
+agnd gates                -0.69    -0.75    -0.42           -0.46           -0.91          -0.99
+Cb branch on v1           +0.01    -0.00    -0.01           -0.00           +0.00          -0.00
+1 kohm input source       +0.29    +0.33    +0.17           +0.20           +0.39          +0.45
+Read step, phi2's fall    +0.00    +0.00    -0.00           -0.00           +0.00          +0.00
+Sum                       +0.27    +0.13    +0.41           +0.38           -0.03          -0.78
+Whole filter, mean        +0.34    +0.18    +0.60           +0.40           -0.10          -0.57
+Whole filter less sum     +0.07    +0.05    +0.19           +0.02           -0.07          +0.22
+CPU, decomposition (s)    821      980      782             917             802            983
+========================  =======  =======  ==============  ==============  =============  =============
+
+The read step at phi2's fall is gone (under 1 uV), and the read 0.1 ns
+after p2's fall still moves by -0.23 to -1.04 mV, which is now after the
+next stage's sample. The smaller dummies leave the integrator alone at
++0.48 to +0.68 mV, except -0.24 mV at fast_hot, speed 0, which with the
+damped integrator's agnd gates (-0.42 to -0.99 mV) and the input source
+(+0.17 to +0.45 mV) sums to within 0.22 mV of the whole filter. The runs
+took 780 to 980 CPU-s each on a machine that carried other runs.
