@@ -251,12 +251,14 @@ def offset_section(record):
         values = [entry["figures"]["transistor_offset_mv"] for entry in entries]
         errors = [entry["figures"]["offset_error_mv"] for entry in entries]
         mean, sigma = mean_sigma(values)
-        steps = [entry["figures"]["read_step_mv"] for entry in entries]
-        rings = [entry["figures"]["ring_mv"] for entry in entries]
+        # a record from before the model bench printed them has neither
+        steps = [entry["figures"].get("read_step_mv") for entry in entries]
+        rings = [entry["figures"].get("ring_mv") for entry in entries]
         rows.append((corner, SPEED_WORDS[speed], len(values), f"{mean:.2f}", f"{sigma:.2f}",
                      f"{abs(mean) + 3 * sigma:.2f}", f"{entries[0]['figures']['model_offset_mv']:.2f}",
                      f"{statistics.fmean(errors):+.2f}", f"{entries[0]['figures']['model_sigma_mv']:.2f}",
-                     f"{max(steps, key=abs) * 1e3:+.1f}", f"{max(rings):.2f}"))
+                     f"{max(steps, key=abs) * 1e3:+.1f}" if None not in steps else "not printed",
+                     f"{max(rings):.2f}" if None not in rings else "not printed"))
     return "\n".join([
         heading(6, "Output offset"),
         "The following table gives the untrimmed output offset of the whole filter on transistors",
