@@ -30,7 +30,9 @@ capacitors). The non-ideal terms are:
   ``bakquad/balance.py`` is reproduced exactly);
 - the damped output's read step: the move of vout between the instant C1b
   samples it (p2e falls) and the instant the next stage reads it (phi2
-  falls, 1.2 ns later), as the damped integrator's own switches open;
+  falls). Since phi2 falls about 0.1 ns before p2e (design notes 1.9) the
+  step is under 1 uV, and the term is kept so that a later clock change
+  shows in the model;
 - capacitor values as the unit counts with the kit's unit capacitor.
 
 The kT/C noise, and OTA1's white and flicker noise through the correlated
@@ -83,8 +85,10 @@ the headroom run's tone, from a record of 8,192 periods of which the last
 =======================
 
 ``make model SPEED=fast`` and ``make model SPEED=slow``, run on the
-working tree of commit a13afda (2026-12-24), gave the figures in the
-following table. They are from the model with block
+working tree of commit a13afda (2026-12-24), before the changes of design
+notes 1.9 to 1.11 (phi2 ahead of p2e, OTA1's reference from agnd in the
+block, dummies of 1.37 um), gave the figures in the following table. The
+datasheet gives the model's figures of the current sign-off run. They are from the model with block
 benches on the extracted integrator, mismatch off.
 
 ==================================  ===========  ===========  ===========  ===========  ===========  ===========
