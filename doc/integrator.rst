@@ -720,3 +720,24 @@ next stage's sample. The smaller dummies leave the integrator alone at
 damped integrator's agnd gates (-0.42 to -0.99 mV) and the input source
 (+0.17 to +0.45 mV) sums to within 0.22 mV of the whole filter. The runs
 took 780 to 980 CPU-s each on a machine that carried other runs.
+
+The balance testbench, run on the same netlist (``signoff sim
+signoff/bakquad.toml balance --samples 0 --corner tt,slow_cold,fast_hot
+--at speed=0,1``), gives the figures in the following table. The charge
+left on sn is now within the +-0.1 fC of its row at every corner and
+speed. The balance gain is not: with OTA1's reference taking agnd's kicks
+as in the filter, the null at slow_cold, speed 1 moved from 134.0 to 131.2
+units, and no whole count meets 0.05 mV/mV at every corner and speed. Its
+term in the whole filter's offset (section 7.2 offsets times these gains)
+is 0.2 mV or less.
+
+==========  ======  ============  ============  ============  ==========
+Corner      Speed   Gain (mV/mV)  Null (units)  Charge (fC)   CPU
+==========  ======  ============  ============  ============  ==========
+tt          1       -0.076        132.4         +0.073        230 s
+tt          0       +0.003        133.0         +0.056        278 s
+slow_cold   1       -0.244        131.2         +0.084        228 s
+slow_cold   0       -0.069        132.5         +0.064        283 s
+fast_hot    1       +0.067        133.5         +0.041        216 s
+fast_hot    0       +0.105        133.8         -0.007        272 s
+==========  ======  ============  ============  ============  ==========
