@@ -777,7 +777,15 @@ speed 1, where the change to full bias kicks the loop, and the two windows
 agree within 0.002 mV (runs of section 1.10 at 1.37 um). The notch run
 takes the same preset, with agnd as the output's guess.
 
-LONGRUNS
+The short run was checked against a 400-period run of the same deck at
+tt, speed 1 (``make offset-long``, bench ``model_long``, mismatch off, on
+the netlist with dummies of 1.40 um, a step of the fit of section 1.10).
+The short run read -0.2469 mV and the long run, fitted from period 60, 150
+or 250 on, -0.2447, -0.2448 and -0.2448 mV, 0.002 mV from the short run
+against the 0.05 mV asked. The long run took 5,358 CPU-s on a loaded
+machine. The same check at fast_hot, speed 0 was started and stopped
+unfinished to free the machine, so no case at speed 0 has been run; there
+the window rings by 0.07 mV or less, against 0.9 mV at speed 1.
 
 2.15 Typical run judged at the wrong speed
 ------------------------------------------
