@@ -149,9 +149,13 @@ Other targets are `make tables` (device tables of the sg13_lv devices at
 each corner), `make all` (the synthesised clock controller and the
 generated stability decks and the drawn integrator's GDS), `make balance`
 (the output offset per volt of OTA1 offset at the drawn CA, every corner and
-speed), `make noise` (the passband output noise estimate at every corner
+speed), `make offset-sources` (the whole filter's offset with the mismatch off at
+the specified sources, with vin driven directly and with agnd through 10
+ohm, for the datasheet), `make offset-long` (the short offset run against a
+400-period run of the same deck), `make notch-check` (a tone at the notch
+that the notch bench reports, at tt), `make noise` (the passband output noise estimate at every corner
 and speed, given in doc/noise.rst), `make headroom` (full-scale tones at
-slow_cold, outside CI), `make crossings` (each block's shortest bench at the corner crossings,
+slow_cold and fast_hot, outside CI), `make crossings` (each block's shortest bench at the corner crossings,
 outside CI), `make flow` (the clock controller placed and routed, with its
 slack at the slow and fast corners, `doc/clkctl.rst`), `make rules` (the project's own LU.b and wide-metal spacing
 check of the drawn integrator), `make signoff` and `make layout`, which
