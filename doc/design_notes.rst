@@ -402,7 +402,25 @@ fast_hot, 1        -2.45       -0.83       -0.10       0.23
 The mean at 1.37 um lies within -0.57 to +0.60 mV at every corner and both
 speeds, against the +-1 mV that the offset budget gives the mean. The
 offset with vin driven directly and with agnd through 10 ohm is given in
-the datasheet (section 6). The drawn integrator was checked after the
+the following table, in mV, from ``make offset-sources`` (mismatch off).
+The runs at fast_hot, speed 1 of the last two columns were stopped to free
+the machine.
+
+=================  ==================  ==================  ==================
+Corner and speed   vin 1 kohm, agnd    vin 0 ohm, agnd     vin 1 kohm, agnd
+                   100 ohm             100 ohm             10 ohm
+=================  ==================  ==================  ==================
+tt, 0              +0.18               +0.29               +1.12
+tt, 1              +0.34               +0.47               +1.21
+slow_cold, 0       +0.40               +0.47               +1.13
+slow_cold, 1       +0.60               +0.68               +1.23
+fast_hot, 0        -0.57               -0.43               +0.40
+fast_hot, 1        -0.10               not run             not run
+=================  ==================  ==================  ==================
+
+The edges' charge on agnd returns through its source, so a stiffer agnd
+moves the offset by +0.6 to +1.0 mV, and the next stage's agnd source must
+be given with the offset. The drawn integrator was checked after the
 redraw (``signoff run signoff/integrator.toml``: DRC clean, LVS match, the
 extracted phase-margin rows met).
 

@@ -41,55 +41,54 @@ The top cell (`circuits/bakquad.sp`) has the ports in the following table.
 
 ## Results
 
-The figures below were printed by the clean-clone CI run of 2026-12-24 on
-commit a13afda, whose circuits and benches this version keeps (`.ci/run`, `signoff run signoff/bakquad.toml` and
-`signoff run signoff/integrator.toml`), with the offset-compensated
-integrator drawn and extracted (Magic's netlist with the fingers of each
-transistor merged) and every other block as its schematic: the source
-column says "extracted" where the integrator's extraction is in the run.
-The clock controller runs as its synthesised netlist of kit cells in a
-gate-level co-simulation. Rows not met stand with their reasons in
-`signoff/pending`. The datasheet (`doc/datasheet.rst`, `make datasheet`)
-gives every row from the same run, with the model's curves.
+The output offset and the model's figures below were printed by the model
+bench in a clean-clone run of `.ci/run` on commit 9949082 (2026-12-25),
+whose circuits this version keeps, with the offset-compensated integrator
+drawn and extracted (Magic's netlist with the fingers of each transistor
+merged) and every other block as its schematic. The clock controller runs
+as its synthesised netlist of kit cells in a gate-level co-simulation. That
+run was still in its notch bench when this table was written, with three of
+the six samples at fast_hot, speed 1 done, so its sign-off verdict, its
+notch figures and its record are not in this README, and the datasheet
+(`doc/datasheet.rst`) is still the one generated from the sign-off record
+of commit a13afda, before the offset changes (`make record` and
+`make datasheet` regenerate both from a whole sign-off run). Rows not met
+stand with their reasons in `signoff/pending`.
 
-The filter function and the output offset at each corner and speed are
-given in the following table (speed 1 is 5.12 MHz, speed 0 is 1.28 MHz).
-The depth is the floor of the notch found by a tone at fclk/75.78 through
-1 kohm; the raw tone depth is what the tone itself reads there. The offset
-is |mean| + 3 sigma over six mismatch samples.
+The output offset at each corner and speed is given in the following
+table (speed 1 is 5.12 MHz, speed 0 is 1.28 MHz), as |mean| + 3 sigma over
+the mismatch samples, with the read step (vout at phi2's fall less vout
+1 ns before p2e falls, the largest over the samples) and the product
+model's figures (`bakquad/model.py`, doc/model.rst), whose parameters come
+from block benches that the model bench runs at each corner with the kit's
+mismatch off.
 
-| Corner, speed | Depth | Raw tone | Notch error | Offset mean, sigma | Offset, \|mean\| + 3 sigma | Source | Bench |
-|---------------|-------|----------|-------------|--------------------|-------------------|--------|-------|
-| tt, 1 | 72.3 dB | 36.4 dB | -0.19 % | -2.60, 0.21 mV | 3.23 mV | extracted | notch, model |
-| tt, 0 | 57.4 dB | 38.3 dB | -0.28 % | -2.94, 0.18 mV | 3.47 mV | extracted | notch, model |
-| slow_cold, 1 | 60.8 dB | 35.2 dB | -0.13 % | -1.48, 0.34 mV | 2.51 mV | extracted | notch, model |
-| slow_cold, 0 | 65.8 dB | 39.2 dB | -0.32 % | -1.74, 0.21 mV | 2.39 mV | extracted | notch, model |
-| fast_hot, 1 | 54.5 dB | 37.0 dB | -0.23 % | -4.07, 0.30 mV | 4.98 mV | extracted | notch, model |
-| fast_hot, 0 | 50.9 dB | 38.2 dB | -0.29 % | -4.74, 0.33 mV | 5.73 mV | extracted | notch, model |
-| Limit | 35 dB or more | | ±1.5 % (tt) | | 3 mV | | |
+| Corner, speed | Samples | Offset mean, sigma | Offset, \|mean\| + 3 sigma | Read step, largest | Model offset | Model less transistors, mean | Notch error, model | THD, 300 mVpp, model |
+|---------------|---------|--------------------|----------------------------|--------------------|--------------|------------------------------|--------------------|----------------------|
+| tt, 1 | 6 | +0.30, 0.18 mV | 0.82 mV | +0.4 uV | +0.24 mV | -0.05 mV | -0.73 % | -89.0 dB |
+| tt, 0 | 6 | +0.10, 0.19 mV | 0.67 mV | +0.3 uV | +0.12 mV | +0.02 mV | -0.65 % | -96.6 dB |
+| slow_cold, 1 | 6 | +0.71, 0.37 mV | 1.82 mV | -1.0 uV | +0.52 mV | -0.19 mV | -0.90 % | -92.8 dB |
+| slow_cold, 0 | 6 | +0.38, 0.06 mV | 0.55 mV | -0.4 uV | +0.36 mV | -0.02 mV | -0.65 % | -97.8 dB |
+| fast_hot, 1 | 3 | -0.50, 0.06 mV | 0.70 mV | +1.9 uV | -0.22 mV | +0.28 mV | -0.68 % | -77.6 dB |
+| fast_hot, 0 | 6 | -0.71, 0.39 mV | 1.87 mV | +1.6 uV | -0.63 mV | +0.08 mV | -0.66 % | -81.1 dB |
+| Limit | 6 | | 3 mV | ±0.1 mV (own row) | | ±0.5 mV | ±1.5 % | -55 dB (stretch row) |
 
-The product model's figures in the same run are given in the following
-table. They are from the model (`bakquad/model.py`, doc/model.rst) with its
-parameters from block benches that the model bench runs at each corner with
-the kit's mismatch off (the integrator extracted), beside the transistors'
-mean over the six samples.
-
-| Corner, speed | Model offset | Model less transistors, mean | Notch error, model | THD, 300 mVpp, model | Offset sigma, mismatch estimate |
-|---------------|--------------|------------------------------|--------------------|----------------------|---------------------------------|
-| tt, 1 | -2.55 mV | +0.06 mV | -0.72 % | -88.9 dB | 0.58 mV |
-| tt, 0 | -2.79 mV | +0.16 mV | -0.65 % | -96.4 dB | 0.58 mV |
-| slow_cold, 1 | -1.72 mV | -0.24 mV | -0.88 % | -92.8 dB | 0.55 mV |
-| slow_cold, 0 | -1.77 mV | -0.02 mV | -0.65 % | -97.7 dB | 0.55 mV |
-| fast_hot, 1 | -3.88 mV | +0.19 mV | -0.68 % | -77.3 dB | 0.61 mV |
-| fast_hot, 0 | -4.49 mV | +0.25 mV | -0.66 % | -80.9 dB | 0.62 mV |
-| Limit | | ±0.5 mV | ±1.5 % | -55 dB (stretch row) | |
-
-The sigma estimate (`bakquad/spread.py`) reads about twice the
-transistors' sigma; doc/model.rst, section 4, gives what it leaves out.
+With the mismatch off, the same bench put the mean at -0.57 to +0.60 mV
+(design notes, section 1.10), and the offset moves by +0.6 to +1.0 mV when
+agnd is driven through 10 ohm in place of 100 ohm and by -0.2 to +0.1 mV
+when vin is driven with no source impedance (`make offset-sources`, design
+notes, section 1.10). The
+notch bench now reads the notch from two tones on its flanks. Its runs at
+tt on the netlist before the offset changes read 50.3 dB at -0.28 %
+(speed 1) and 56.9 dB at -0.37 % (speed 0), where the depth beyond 45 dB is
+uncertain by several dB (design notes, section 2.13).
 
 The stability, start-up and block figures are given in the following
 table, each as its worst over the corners and both speeds unless a corner
-is named.
+is named. They are from the clean-clone CI run of commit a13afda, except
+the rows of the balance testbench and the clock generator, which were run
+on the present netlist (`signoff sim signoff/bakquad.toml balance` and
+`clkgen`, mismatch off).
 
 | Figure | Value | Limit | Source | Bench |
 |--------|-------|-------|--------|-------|
@@ -99,10 +98,11 @@ is named.
 | Bias start-up after the worst ramp | 0.95 us (slow_cold, speed 0) | 2 us | schematic | startup |
 | Supply current, tt, speed 1 | 0.428 mA | 0.7 mA | extracted | supply |
 | Supply current, tt, speed 0 | 0.123 mA | 0.2 mA | extracted | supply |
-| Output offset per volt of OTA1 offset, integrator alone, CA 133 units | -0.073 to +0.138 mV/mV | ±0.05 mV/mV (own row) | extracted | balance |
-| Charge left on sn a period, integrator alone | -0.12 to -0.28 fC | ±0.1 fC (own row) | extracted | balance |
+| Output offset per volt of OTA1 offset, integrator alone, CA 133 units | -0.244 to +0.105 mV/mV | ±0.05 mV/mV (own row) | extracted | balance |
+| Charge left on sn a period, integrator alone | -0.007 to +0.084 fC | ±0.1 fC (own row) | extracted | balance |
+| Clock non-overlap, least gap; lead of phi2 over p2e | 1.93 ns; 0.18 ns (fast_hot) | 1 ns; 0 ns (own rows) | schematic | clkgen |
 | Integrator DRC, LVS, area | 0 errors, match (494 devices), 58,523 um² | | drawn | integrator configuration |
-| Full-scale headroom, slow_cold, 1.14 V, vout | agnd - 0.202 V at fclk/106 | agnd ± 0.2 V | extracted | headroom (`make headroom`) |
+| Full-scale headroom, slow_cold, 1.14 V, vout | agnd - 0.202 V at fclk/106 (fast_hot not yet measured) | agnd ± 0.2 V | extracted | headroom (`make headroom`) |
 | Passband output noise, an estimate (stretch row) | 0.92 to 1.22 mV rms (fast_hot, speed 1) | 200 uV rms | schematic OTAs, extracted strays | noise (`make noise`, doc/noise.rst) |
 | Clock controller bench and reset test | 0 failures, 0 unknown outputs | 0 | RTL | logic |
 | Clock controller setup and hold slack, slow and fast Liberty, 5 % derate | 96.39 ns and 0.109 ns (fast) | 0 ns | routed block | flow (`make flow`, doc/clkctl.rst) |
@@ -111,11 +111,11 @@ is named.
 The rule script (`make rules`) finds no violation of LU.b and the
 wide-metal spacing rules on the drawn integrator. The crossings of the
 corners were run once (`make crossings`) and are given in
-`doc/crossings.rst`. In this CI run a whole-filter offset run took 93 to
-185 CPU-s, the model's block benches 15 to 24 CPU-s beside it, and a notch
-bench 415 to 448 CPU-s, where the aims are 150, 30 and 300 CPU-s; the
-design notes (section 2.9) compare them with the first landing's. The whole
-CI took 21 min 38 s and 153 CPU-minutes on 8 cores.
+`doc/crossings.rst`, on the clock generator before its change. In the
+clean-clone run of 9949082 an offset run of the model bench took 351 to
+539 CPU-s, with the states' preset run and the block benches, on a machine
+whose CPU seconds read about three times those of the run of a13afda (93
+to 185 CPU-s), so the CI time of that run is not yet known.
 
 The drawn integrator is shown below (`make layout-plot`).
 
