@@ -148,16 +148,16 @@ The figures of the three attempts, from the injection bench on the
 integrator alone (schematic, no mismatch unless stated), are given in the
 following table as output offset (Q/C1b) in mV.
 
-=============================  ===========  ===========  ===========  ============
-Attempt                        tt 0 / 1     slow_cold    fast_hot     sigma, tt 0
-                                            0 / 1        0 / 1        (6 seeds)
-=============================  ===========  ===========  ===========  ============
-Before (TG dummies on sn)      30.8 / 25.1  28.2 / 23.0  29.4 / 25.1  4.15
-1 Dummies removed              6.4 / 1.6    5.8 / 1.4    4.5 / 0.6    3.5
-2 NMOS plates, p1b dummies     -0.9 / -0.7  0.3 / 0.2    -3.5 / -1.9  0.32
-3 2 um plates, 0.96 um dummies 0.0 / 0.2    0.7 / 0.4    -1.4 / -0.5  0.28
-3 3 um plates, 1.47 um dummies -0.2 / -0.1  0.7 / 0.5    -2.2 / -0.9
-=============================  ===========  ===========  ===========  ============
+==============================  ===========  ===========  ===========  ============
+Attempt                         tt 0 / 1     slow_cold    fast_hot     sigma, tt 0
+                                             0 / 1        0 / 1        (6 seeds)
+==============================  ===========  ===========  ===========  ============
+Before (TG dummies on sn)       30.8 / 25.1  28.2 / 23.0  29.4 / 25.1  4.15
+1 Dummies removed               6.4 / 1.6    5.8 / 1.4    4.5 / 0.6    3.5
+2 NMOS plates, p1b dummies      -0.9 / -0.7  0.3 / 0.2    -3.5 / -1.9  0.32
+3 2 um plates, 0.96 um dummies  0.0 / 0.2    0.7 / 0.4    -1.4 / -0.5  0.28
+3 3 um plates, 1.47 um dummies  -0.2 / -0.1  0.7 / 0.5    -2.2 / -0.9
+==============================  ===========  ===========  ===========  ============
 
 Attempt 1 removed the dummies. The offset fell, but the transmission gates
 still released their NMOS and PMOS charge in an order set by the skew of

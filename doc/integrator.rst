@@ -444,7 +444,7 @@ gain (-0.14 mV/mV at 128 units on the schematic), and the switches' own
 mismatch gives most of the rest. Without the capacitors' mismatch one seed
 read -1.38 mV, which six seeds cannot resolve.
 
-The budget for |mean| + 3 sigma of 3 mV at the output is given in the
+The budget for \|mean\| + 3 sigma of 3 mV at the output is given in the
 following table against the schematic's figures.
 
 ===================================  ==========  ==============================
