@@ -125,3 +125,24 @@ def test_power_up_holds_reset_and_writes_every_node():
     text = deck.power_up_text(deck.Transient(1, 3), "h.spice", "n.spice", stop=3e-6)
     assert re.search(r"(?m)^\.tran 1n 3\.000000e-06 0 2n uic$", text)
     assert "pwl(0 0 6000.0n 0" in text and "write state.raw" in text and "wrdata" not in text
+
+
+def test_period_map_has_the_design_poles():
+    from bakquad import bench
+    values = np.linalg.eigvals(deck.period_map())
+    assert values[np.argmax(values.imag)] == pytest.approx(bench.design_pole(), abs=1e-9)
+
+
+def test_balance_states_of_known_offsets():
+    # v1 - agnd = -(1 + Ce/Cb) X2 + (Ce/Cb) Vo, with Ce/Cb = 1/4
+    c2, d, plates = deck.balance_states(1e-3, 2e-3, -3e-3)
+    assert c2 == pytest.approx(-2.5e-3 - 0.75e-3 - 1e-3)
+    assert d == pytest.approx(-5e-3) and plates == pytest.approx(0.5e-3)
+
+
+def test_held_states_tie_both_otas_and_keep_only_the_plates():
+    text = deck.Transient(1, 3, held=(1e-3, -2e-3, 3e-4)).text("h", "n")
+    assert "vtie1  tie1   xdut.xint.sn  0.001" in text and "vtie2  tie2   xdut.xdamp.sn -0.002" in text
+    ic = [line for line in text.splitlines() if line.startswith(".ic")][0]
+    assert "xdut.xint.o1)=0.3503" in ic and "xdut.v1" not in ic and "v(vout)" not in ic
+    assert "v(xdut.fullb)={vdd}" in ic
