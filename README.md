@@ -47,9 +47,9 @@ whose circuits this version keeps, with the offset-compensated integrator
 drawn and extracted (Magic's netlist with the fingers of each transistor
 merged) and every other block as its schematic. The clock controller runs
 as its synthesised netlist of kit cells in a gate-level co-simulation. That
-run was still in its notch bench when this table was written, with three of
-the six samples at fast_hot, speed 1 done, so its sign-off verdict, its
-notch figures and its record are not in this README, and the datasheet
+run was still in its planted faults when this section was written, and
+three of the six samples at fast_hot, speed 1 had been read for the table
+below, so its verdict and record are not in this README, and the datasheet
 (`doc/datasheet.rst`) is still the one generated from the sign-off record
 of commit a13afda, before the offset changes (`make record` and
 `make datasheet` regenerate both from a whole sign-off run). Rows not met
@@ -75,13 +75,18 @@ mismatch off.
 
 With the mismatch off, the same bench put the mean at -0.57 to +0.60 mV
 (design notes, section 1.10), and the offset moves by +0.6 to +1.0 mV when
-agnd is driven through 10 ohm in place of 100 ohm and by -0.2 to +0.1 mV
-when vin is driven with no source impedance (`make offset-sources`, design
-notes, section 1.10). The
-notch bench now reads the notch from two tones on its flanks. Its runs at
-tt on the netlist before the offset changes read 50.3 dB at -0.28 %
-(speed 1) and 56.9 dB at -0.37 % (speed 0), where the depth beyond 45 dB is
-uncertain by several dB (design notes, section 2.13).
+agnd is driven through 10 ohm in place of 100 ohm, and when vin is driven with no source impedance by +0.07 to +0.14 mV (`make
+offset-sources`, design notes, section 1.10).
+
+The notch bench now reads the notch from two tones on its flanks. In the
+same clean-clone run it read a depth of 48.6 and 55.0 dB at tt (speed 1
+and 0), 52.2 and 53.0 dB at slow_cold and 51.3 and 56.9 dB at fast_hot,
+against 35 dB, with the notch -0.35 and -0.47 % from fclk/75.3 at tt
+(limit +-1.5 %) and -0.20 to -0.50 % over the corners, in 1,371 to 1,474
+CPU-s a run on that machine. The depth beyond 45 dB is uncertain by
+several dB (design notes, section 2.13). The whole-filter configuration's
+spec check of that run ended OPEN with 23 of 24 items passed, the one
+failing being integrator_balance, which is pending.
 
 The stability, start-up and block figures are given in the following
 table, each as its worst over the corners and both speeds unless a corner
