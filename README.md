@@ -41,86 +41,85 @@ The top cell (`circuits/bakquad.sp`) has the ports in the following table.
 
 ## Results
 
-The output offset and the model's figures below were printed by the model
-bench in a clean-clone run of `.ci/run` on commit 9949082 (2026-12-25),
-whose circuits this version keeps, with the offset-compensated integrator
-drawn and extracted (Magic's netlist with the fingers of each transistor
-merged) and every other block as its schematic. The clock controller runs
-as its synthesised netlist of kit cells in a gate-level co-simulation. That
-run was still in its planted faults when this section was written, and
-three of the six samples at fast_hot, speed 1 had been read for the table
-below, so its verdict and record are not in this README, and the datasheet
-(`doc/datasheet.rst`) is still the one generated from the sign-off record
-of commit a13afda, before the offset changes (`make record` and
-`make datasheet` regenerate both from a whole sign-off run). Rows not met
-stand with their reasons in `signoff/pending`.
+The figures below were printed by the clean-clone CI run of 2026-12-25 on
+commit 9949082 (`.ci/run`, `signoff run signoff/bakquad.toml` and
+`signoff run signoff/integrator.toml`), with the offset-compensated
+integrator drawn and extracted (Magic's netlist with the fingers of each
+transistor merged) and every other block as its schematic: the source
+column says "extracted" where the integrator's extraction is in the run.
+The clock controller runs as its synthesised netlist of kit cells in a
+gate-level co-simulation. The whole-filter configuration ended SIGNOFF
+OPEN. Rows not met stand with their reasons in `signoff/pending`. The
+datasheet (`doc/datasheet.rst`, `make datasheet`) gives every row from the
+same run, with the model's curves and the offset at other source
+impedances.
 
-The output offset at each corner and speed is given in the following
-table (speed 1 is 5.12 MHz, speed 0 is 1.28 MHz), as |mean| + 3 sigma over
-the mismatch samples, with the read step (vout at phi2's fall less vout
-1 ns before p2e falls, the largest over the samples) and the product
-model's figures (`bakquad/model.py`, doc/model.rst), whose parameters come
-from block benches that the model bench runs at each corner with the kit's
-mismatch off.
+The filter function and the output offset at each corner and speed are
+given in the following table (speed 1 is 5.12 MHz, speed 0 is 1.28 MHz).
+The notch bench runs one tone below the notch and one above it, then lets
+the poles ring, and the depth is the floor of a straight line through the
+two tones' differences from the design (design notes, section 2.13); the
+flank tones are what each tone itself reads. The depth beyond 45 dB is
+uncertain by several dB. The offset is |mean| + 3 sigma over six mismatch
+samples, and the read step is vout at phi2's fall less vout 1 ns before p2e
+falls, the largest over the samples.
 
-| Corner, speed | Samples | Offset mean, sigma | Offset, \|mean\| + 3 sigma | Read step, largest | Model offset | Model less transistors, mean | Notch error, model | THD, 300 mVpp, model |
-|---------------|---------|--------------------|----------------------------|--------------------|--------------|------------------------------|--------------------|----------------------|
-| tt, 1 | 6 | +0.30, 0.18 mV | 0.82 mV | +0.4 uV | +0.24 mV | -0.05 mV | -0.73 % | -89.0 dB |
-| tt, 0 | 6 | +0.10, 0.19 mV | 0.67 mV | +0.3 uV | +0.12 mV | +0.02 mV | -0.65 % | -96.6 dB |
-| slow_cold, 1 | 6 | +0.71, 0.37 mV | 1.82 mV | -1.0 uV | +0.52 mV | -0.19 mV | -0.90 % | -92.8 dB |
-| slow_cold, 0 | 6 | +0.38, 0.06 mV | 0.55 mV | -0.4 uV | +0.36 mV | -0.02 mV | -0.65 % | -97.8 dB |
-| fast_hot, 1 | 3 | -0.50, 0.06 mV | 0.70 mV | +1.9 uV | -0.22 mV | +0.28 mV | -0.68 % | -77.6 dB |
-| fast_hot, 0 | 6 | -0.71, 0.39 mV | 1.87 mV | +1.6 uV | -0.63 mV | +0.08 mV | -0.66 % | -81.1 dB |
-| Limit | 6 | | 3 mV | ±0.1 mV (own row) | | ±0.5 mV | ±1.5 % | -55 dB (stretch row) |
+| Corner, speed | Depth | Flank tones, low and high | Notch error | Offset mean, sigma | Offset, \|mean\| + 3 sigma | Read step, largest | Source | Bench |
+|---------------|-------|---------------------------|-------------|--------------------|----------------------------|--------------------|--------|-------|
+| tt, 1 | 48.6 dB | 35.9, 36.1 dB | -0.35 % | +0.30, 0.18 mV | 0.82 mV | +0.4 uV | extracted | notch, model |
+| tt, 0 | 55.0 dB | 38.8, 34.3 dB | -0.47 % | +0.10, 0.19 mV | 0.67 mV | +0.3 uV | extracted | notch, model |
+| slow_cold, 1 | 52.2 dB | 33.4, 39.5 dB | -0.20 % | +0.71, 0.37 mV | 1.82 mV | -1.0 uV | extracted | notch, model |
+| slow_cold, 0 | 53.0 dB | 37.9, 34.6 dB | -0.44 % | +0.38, 0.06 mV | 0.55 mV | -0.4 uV | extracted | notch, model |
+| fast_hot, 1 | 51.3 dB | 37.7, 34.9 dB | -0.43 % | -0.31, 0.33 mV | 1.29 mV | +1.9 uV | extracted | notch, model |
+| fast_hot, 0 | 56.9 dB | 39.7, 34.1 dB | -0.50 % | -0.71, 0.39 mV | 1.87 mV | +1.6 uV | extracted | notch, model |
+| Limit | 35 dB or more | | ±1.5 % (tt) | | 3 mV | ±0.1 mV (own row) | | |
 
-With the mismatch off, the same bench put the mean at -0.57 to +0.60 mV
-(design notes, section 1.10), and the offset moves by +0.6 to +1.0 mV when
-agnd is driven through 10 ohm in place of 100 ohm, and when vin is driven with no source impedance by +0.07 to +0.14 mV (`make
-offset-sources`, design notes, section 1.10).
+The product model's figures in the same run are given in the following
+table. They are from the model (`bakquad/model.py`, doc/model.rst) with its
+parameters from block benches that the model bench runs at each corner with
+the kit's mismatch off (the integrator extracted), beside the transistors'
+mean over the six samples.
 
-The notch bench now reads the notch from two tones on its flanks. In the
-same clean-clone run it read a depth of 48.6 and 55.0 dB at tt (speed 1
-and 0), 52.2 and 53.0 dB at slow_cold and 51.3 and 56.9 dB at fast_hot,
-against 35 dB, with the notch -0.35 and -0.47 % from fclk/75.3 at tt
-(limit +-1.5 %) and -0.20 to -0.50 % over the corners, in 1,371 to 1,474
-CPU-s a run on that machine. The depth beyond 45 dB is uncertain by
-several dB (design notes, section 2.13). The whole-filter configuration's
-spec check of that run ended OPEN with 23 of 24 items passed, the one
-failing being integrator_balance, which is pending.
+| Corner, speed | Model offset | Model less transistors, mean | Notch error, model | THD, 300 mVpp, model | Offset sigma, mismatch estimate |
+|---------------|--------------|------------------------------|--------------------|----------------------|---------------------------------|
+| tt, 1 | +0.24 mV | -0.05 mV | -0.73 % | -89.0 dB | 0.56 mV |
+| tt, 0 | +0.12 mV | +0.02 mV | -0.65 % | -96.6 dB | 0.56 mV |
+| slow_cold, 1 | +0.52 mV | -0.19 mV | -0.90 % | -92.8 dB | 0.54 mV |
+| slow_cold, 0 | +0.36 mV | -0.02 mV | -0.65 % | -97.8 dB | 0.53 mV |
+| fast_hot, 1 | -0.22 mV | +0.09 mV | -0.68 % | -77.6 dB | 0.60 mV |
+| fast_hot, 0 | -0.63 mV | +0.08 mV | -0.66 % | -81.1 dB | 0.60 mV |
+| Limit | | ±0.5 mV | ±1.5 % | -55 dB (stretch row) | |
+
+The sigma estimate (`bakquad/spread.py`) reads about twice the
+transistors' sigma; doc/model.rst, section 4, gives what it leaves out.
 
 The stability, start-up and block figures are given in the following
 table, each as its worst over the corners and both speeds unless a corner
-is named. They are from the clean-clone CI run of commit a13afda, except
-the rows of the balance testbench and the clock generator, which were run
-on the present netlist (`signoff sim signoff/bakquad.toml balance` and
-`clkgen`, mismatch off).
+is named.
 
 | Figure | Value | Limit | Source | Bench |
 |--------|-------|-------|--------|-------|
 | Phase margin, six held loops of both OTAs | 63.4 deg (fast_hot, speed 0) | 55 deg | schematic | stability |
 | Phase margin of OTA1, drawn integrator | 58.8 deg (fast_hot, speed 0) | 55 deg | extracted | stability (integrator configuration) |
 | OTA open-loop gain over agnd ± 0.2 V | 70.8 dB (fast_hot, speed 1) | 70 dB (own row) | schematic | ota_ac |
-| Bias start-up after the worst ramp | 0.95 us (slow_cold, speed 0) | 2 us | schematic | startup |
-| Supply current, tt, speed 1 | 0.428 mA | 0.7 mA | extracted | supply |
+| Bias start-up after the worst ramp | 0.94 us (slow_cold, speed 0) | 2 us | schematic | startup |
+| Supply current, tt, speed 1 | 0.429 mA | 0.7 mA | extracted | supply |
 | Supply current, tt, speed 0 | 0.123 mA | 0.2 mA | extracted | supply |
+| Clock non-overlap, least of the three gaps | 1.93 ns | 1 ns (own rows) | schematic | clkgen |
+| Lead of phi2 over p2e at their fall | 0.18 ns (fast_hot) | 0 ns (own row) | schematic | clkgen |
 | Output offset per volt of OTA1 offset, integrator alone, CA 133 units | -0.244 to +0.105 mV/mV | ±0.05 mV/mV (own row) | extracted | balance |
 | Charge left on sn a period, integrator alone | -0.007 to +0.084 fC | ±0.1 fC (own row) | extracted | balance |
-| Clock non-overlap, least gap; lead of phi2 over p2e | 1.93 ns; 0.18 ns (fast_hot) | 1 ns; 0 ns (own rows) | schematic | clkgen |
-| Integrator DRC, LVS, area | 0 errors, match (494 devices), 58,523 um² | | drawn | integrator configuration |
-| Full-scale headroom, slow_cold, 1.14 V, vout | agnd - 0.202 V at fclk/106 (fast_hot not yet measured) | agnd ± 0.2 V | extracted | headroom (`make headroom`) |
-| Passband output noise, an estimate (stretch row) | 0.92 to 1.22 mV rms (fast_hot, speed 1) | 200 uV rms | schematic OTAs, extracted strays | noise (`make noise`, doc/noise.rst) |
+| Integrator DRC, LVS, area | 0 errors, match, 58,523 um² | | drawn | integrator configuration |
+| Full-scale headroom, slow_cold, 1.14 V, vout | agnd - 0.202 V at fclk/106 (fast_hot not measured) | agnd ± 0.2 V | extracted | headroom (`make headroom`) |
+| Passband output noise, an estimate (stretch row) | 918 to 1218 uV rms | 200 uV rms | schematic OTAs, extracted strays | noise (`make noise`, doc/noise.rst) |
 | Clock controller bench and reset test | 0 failures, 0 unknown outputs | 0 | RTL | logic |
-| Clock controller setup and hold slack, slow and fast Liberty, 5 % derate | 96.39 ns and 0.109 ns (fast) | 0 ns | routed block | flow (`make flow`, doc/clkctl.rst) |
+| Clock controller setup and hold slack, slow and fast Liberty, 5 % derate | 96.39 ns and 0.108 ns | 0 ns | routed block | flow (`make flow`, doc/clkctl.rst) |
 | Clock controller routing violations | 0 | 0 | routed block | flow |
 
 The rule script (`make rules`) finds no violation of LU.b and the
 wide-metal spacing rules on the drawn integrator. The crossings of the
 corners were run once (`make crossings`) and are given in
-`doc/crossings.rst`, on the clock generator before its change. In the
-clean-clone run of 9949082 an offset run of the model bench took 351 to
-539 CPU-s, with the states' preset run and the block benches, on a machine
-whose CPU seconds read about three times those of the run of a13afda (93
-to 185 CPU-s), so the CI time of that run is not yet known.
+`doc/crossings.rst`, before the clock generator's change. The whole CI run took 64 min 24 s and 457 CPU-minutes on 8 cores (exit 0), on a machine whose CPU seconds read about three times those of the run of a13afda and that carried other runs for its first minutes, against the 35-minute aim; an offset run of the model bench took 351 to 539 CPU-s and a notch run 1,371 to 1,474 CPU-s there.
 
 The drawn integrator is shown below (`make layout-plot`).
 
