@@ -22,6 +22,7 @@ and with it transistor_offset_mv and offset_error_mv."""
 import argparse
 import os
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -95,7 +96,7 @@ found, figures = model_figures()
 save = ("vout", "phi2", "agnd", "xdut." + bench.BIAS_NODE, "xdut.p2e", "xdut.xdamp.p2d", "xdut.p2")
 run = deck.Transient(speed, SETTLE + 2 * WINDOW, save=save, **sources)
 held, preset_s = deck.balanced_start(run, vdd, figures["model_offset_mv"] * 1e-3, folder)
-run = deck.Transient(speed, SETTLE + 2 * WINDOW, save=save, held=held, **sources)
+run = replace(run, held=held)
 (t, (vout, phi2, agnd, vnr, p2e, p2d, p2, _)), seconds, points = deck.run(run, folder, "offset")
 bench.check_bias(t, vnr)
 
@@ -140,7 +141,7 @@ bench.report(transistor_offset_mv=second * 1e3, window_change_mv=(second - first
 if long_periods:
     if long_periods < LONG_FROM[-1] + 2 * WINDOW:
         raise deck.RunError(f"a run of {long_periods} periods is too short to read from period {LONG_FROM[-1]}")
-    run = deck.Transient(speed, long_periods, save=save[:4], held=held, **sources)
+    run = replace(run, cycles=long_periods, save=save[:4])
     (t, (vout, phi2, agnd, vnr, _)), seconds, points = deck.run(run, folder, "long")
     bench.check_bias(t, vnr)
     edges = measure.crossings(t, phi2, vdd / 2, falling=True)
