@@ -29,6 +29,9 @@ class RunError(RuntimeError):
     """A simulation did not run or left no usable record."""
 
 
+XTRTOL = 7   # ngspice's own trtol, kept with the co-simulated controller
+
+
 def filter_clock(speed):
     return MASTER_HZ if int(speed) else MASTER_HZ / 4
 
@@ -149,7 +152,11 @@ class Transient:
         lines.append(".ic " + " ".join(f"v({node})={value if isinstance(value, str) else f'{value:.6g}'}"
                                        for node, value in preset.items()))
         lines += [
-            f".option method=gear reltol={self.reltol:g}",
+            # ngspice cuts the truncation-error factor trtol from 7 to 1
+            # for the whole deck when it holds XSPICE devices, here only
+            # the clock controller's event-driven gates; xtrtol keeps the
+            # default of 7, as in the decks without them (design notes 2.16)
+            f".option method=gear reltol={self.reltol:g} xtrtol={XTRTOL}",
             # A longer step ceiling stalls on the clock edges.
             f".tran {1 / filter_clock(self.speed) / 50:.4e} {self.stop:.6e} 0 2n",
             ".control",

@@ -30,7 +30,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from bakquad import bench, blocks, deck, measure, model, spread  # noqa: E402
 
-WINDOW = 8
+WINDOW = 6
 SETTLE = 1
 AGREE_V = 0.05e-3
 READ_LEAD = 1e-9

@@ -817,6 +817,48 @@ bench without a forced speed, so that each supply row is judged at its own
 speed (``signoff sim signoff/bakquad.toml supply --corner tt`` read 0.428
 mA at speed 1 and 0.123 mA at speed 0, both met, exit 0).
 
+2.16 The co-simulated controller cut the simulator's step tolerance
+------------------------------------------------------------------
+
+The whole-filter runs cost twice what the clock edges need. ngspice
+reduces its truncation-error factor trtol from 7 to 1 for the whole deck
+when the deck holds XSPICE devices ("Reducing trtol to 1 for xspice 'A'
+devices" in every whole-filter log). The only XSPICE devices here are the
+clock controller's co-simulated gates, which are event-driven, yet the
+kit's transistors and capacitors then ran at a seventh of the tolerance
+that every deck without the controller uses. The whole-filter deck now
+sets xtrtol = 7 (``bakquad/deck.py``), the simulator's own default for
+analog devices; reltol stays 1e-4 (section 2.2). With the ringing under
+1 mV (section 2.14), the offset run's two windows are also cut from 8 to
+6 phase-2 samples after the settling one (13 cycles in place of 17).
+
+The changes were judged on the netlist of the clean-clone CI run of
+9949082 (integrator extracted) against that run's figures.
+
+* The offset deck of tt, speed 1, sample 1, run by hand: trtol 1 took
+  318.5 CPU-s and 51,289 time points, xtrtol 7 204.8 CPU-s and 29,143.
+  The second window's fit read 0.21356 and 0.21349 mV. The samples
+  themselves differ by 4 to 10 uV, in the loop's ringing, which the fit
+  removes; the first window's fit moved by 15 uV.
+* Windows of 6 in place of 8, taken from the 36 waveforms of that CI run:
+  the second window's fit moves by 0.0043 mV at most (fast_hot, speed 0,
+  sample 4) and under 0.001 mV in 30 of the 36, and the two windows
+  still agree within 0.018 mV against the bench's 0.05 mV.
+* Model bench, both changes, fast_hot, speed 0, samples 1 and 2
+  (``signoff sim signoff/bakquad.toml model --corner fast_hot --at speed=0
+  --samples 2``): -1.0180 and -0.8368 mV against -1.0161 and -0.8322 mV,
+  read step 0.6 and 0.9 uV against 0.5 and 0.8 uV, phi2's lead 0.089 and
+  0.086 ns as before, 235 and 237 CPU-s against 376 and 370.
+* Notch bench, tt (``signoff sim signoff/bakquad.toml notch --corner tt
+  --at speed=0,1``): at speed 0, 57.6 dB at -0.462 % against 55.0 dB at
+  -0.471 %; at speed 1, 49.0 dB at -0.364 % against 48.6 dB at -0.352 %.
+  The flank tones moved by 0.46 dB or less and the fitted pole by 0.07 %
+  or less. 759 and 721 CPU-s against 1,474 and 1,412.
+
+The notch frequency and the offset move by 0.012 % and 5 uV or less, far
+inside their rows; the depth moves by 0.3 and 2.6 dB, inside the 10 dB to
+which a floor beyond 45 dB is read (section 2.13).
+
 3 Logic
 =======
 
