@@ -73,8 +73,8 @@ def _echoed(log, name):
     return [float(value) for value in values]
 
 
-def ota(header, netlist, speed, folder):
-    """Gain at the three output levels, loop crossover and phase margin."""
+def _ota_text(header, netlist, levels):
+    """The ota_ac deck with the run's header, its gain loop at levels."""
     body = OTA_DECK.read_text()
     # the speed comes from the run's header
     body, count = re.subn(r"(?m)^\.param speed = \S+\n", "", body)
@@ -85,13 +85,32 @@ def ota(header, netlist, speed, folder):
     body, count = re.subn(r"(?m)^ac dec 40 100 1e9$", "ac dec 20 1e3 1e9", body)
     if count != 2:
         raise deck.RunError(f"{OTA_DECK} no longer holds its two loop-gain sweeps")
-    text = f'* OTA block of the model\n.include "{header}"\n.include "{netlist}"\n' + body.split("\n", 1)[1]
-    log = deck.ngspice(text, Path(folder) / "ota")
+    loop = "foreach level " + " ".join(f"{level:g}" for level in LEVELS_V)
+    body, count = re.subn(rf"(?m)^{re.escape(loop)}$", "foreach level " + " ".join(f"{v:.6g}" for v in levels), body)
+    if count != 1:
+        raise deck.RunError(f"{OTA_DECK} no longer holds its gain loop over {LEVELS_V}")
+    return f'* OTA block of the model\n.include "{header}"\n.include "{netlist}"\n' + body.split("\n", 1)[1]
+
+
+def _gains_db(log, levels):
     gains = _echoed(log, "gain_db")
-    if len(gains) != len(LEVELS_V):
-        raise deck.RunError(f"the OTA deck printed {len(gains)} gains, {len(LEVELS_V)} expected")
+    if len(gains) != len(levels):
+        raise deck.RunError(f"the OTA deck printed {len(gains)} gains, {len(levels)} expected")
+    return gains
+
+
+def ota(header, netlist, speed, folder):
+    """Gain at the three output levels, loop crossover and phase margin."""
+    log = deck.ngspice(_ota_text(header, netlist, LEVELS_V), Path(folder) / "ota")
+    gains = _gains_db(log, LEVELS_V)
     return ({level: 10 ** (db / 20) for level, db in zip(LEVELS_V, gains)},
             _echoed(log, "crossover_mhz")[0] * 1e6, _echoed(log, "pm_deg")[0])
+
+
+def gain_at(header, netlist, levels, folder):
+    """Open-loop DC gain in dB at each output level (volts from agnd)."""
+    log = deck.ngspice(_ota_text(header, netlist, levels), Path(folder))
+    return _gains_db(log, levels)
 
 
 def switch(header, netlist, folder):

@@ -29,7 +29,12 @@ class RunError(RuntimeError):
     """A simulation did not run or left no usable record."""
 
 
-XTRTOL = 7   # ngspice's own trtol, kept with the co-simulated controller
+# ngspice cuts its truncation-error factor trtol from 7 to 1 for the whole
+# deck when it holds XSPICE devices, here only the clock controller's
+# event-driven gates. Runs whose figures come from fits over many samples
+# may keep the default of 7 (xtrtol); the offset run may not, since its
+# samples then scatter by 1 to 2 uV (design notes 2.16).
+XTRTOL = 7
 
 
 def filter_clock(speed):
@@ -67,6 +72,7 @@ class Transient:
     source_ohm: float = 1e3  # input source; 0 ties vin to it
     agnd_ohm: float = 100.0  # analog ground's source
     stop_s: float = None     # in place of the middle of the last phase 2
+    xtrtol: int = None       # trtol beside the XSPICE devices; None leaves ngspice's 1
 
     @property
     def stop(self):
@@ -152,11 +158,7 @@ class Transient:
         lines.append(".ic " + " ".join(f"v({node})={value if isinstance(value, str) else f'{value:.6g}'}"
                                        for node, value in preset.items()))
         lines += [
-            # ngspice cuts the truncation-error factor trtol from 7 to 1
-            # for the whole deck when it holds XSPICE devices, here only
-            # the clock controller's event-driven gates; xtrtol keeps the
-            # default of 7, as in the decks without them (design notes 2.16)
-            f".option method=gear reltol={self.reltol:g} xtrtol={XTRTOL}",
+            f".option method=gear reltol={self.reltol:g}" + (f" xtrtol={self.xtrtol}" if self.xtrtol else ""),
             # A longer step ceiling stalls on the clock edges.
             f".tran {1 / filter_clock(self.speed) / 50:.4e} {self.stop:.6e} 0 2n",
             ".control",

@@ -102,7 +102,8 @@ def phase2_record(t, phi2, vdd, speed, start, count):
 def flank_run(speed, vdd, folder, name="flank"):
     """Both tones in one run; the figures of the notch bench."""
     vin, tones, start = sources(speed)
-    run = deck.Transient(speed, cycles(), vin, tones, save=("vout", "phi2", "insrc", "xdut." + bench.BIAS_NODE))
+    run = deck.Transient(speed, cycles(), vin, tones, save=("vout", "phi2", "insrc", "xdut." + bench.BIAS_NODE),
+                         xtrtol=deck.XTRTOL)
     # states preset from the charge balance for a settled output at agnd,
     # so that the offset's ringing under the tones is small
     held, preset_s = deck.balanced_start(run, vdd, 0.0, folder)

@@ -26,7 +26,8 @@ tone = flank["notch_hz"] / fclk
 stop = notch.SETTLE + CYCLES
 vin, tones, start = notch.schedule(speed, [tone * fclk], [stop])
 record = [(notch.SETTLE, stop, tone), (stop + notch.STOP_GAP, stop + notch.STOP_GAP + notch.FREE, None)]
-run = deck.Transient(speed, record[-1][1] + 1, vin, tones, save=("vout", "phi2", "insrc", "xdut." + bench.BIAS_NODE))
+run = deck.Transient(speed, record[-1][1] + 1, vin, tones, save=("vout", "phi2", "insrc", "xdut." + bench.BIAS_NODE),
+                     xtrtol=deck.XTRTOL)
 (t, (vout, phi2, source, vnr, _)), seconds, points = deck.run(run, folder, "at_notch")
 bench.check_bias(t, vnr)
 falls = notch.phase2_record(t, phi2, vdd, speed, start, record[-1][1])

@@ -14,7 +14,8 @@ CYCLES = 12
 AVERAGED = 8
 
 speed, vdd, folder = bench.environment()
-run = deck.Transient(speed, CYCLES, save=("vout", "phi2", "xdut." + bench.BIAS_NODE), reltol=1e-3)
+run = deck.Transient(speed, CYCLES, save=("vout", "phi2", "xdut." + bench.BIAS_NODE), reltol=1e-3,
+                     xtrtol=deck.XTRTOL)
 (t, (vout, phi2, vnr, idd)), seconds, points = deck.run(run, folder, "supply")
 bias = bench.check_bias(t, vnr)
 

@@ -820,44 +820,47 @@ mA at speed 1 and 0.123 mA at speed 0, both met, exit 0).
 2.16 The co-simulated controller cut the simulator's step tolerance
 ------------------------------------------------------------------
 
-The whole-filter runs cost twice what the clock edges need. ngspice
+The whole-filter runs cost about twice what the clock edges need. ngspice
 reduces its truncation-error factor trtol from 7 to 1 for the whole deck
 when the deck holds XSPICE devices ("Reducing trtol to 1 for xspice 'A'
 devices" in every whole-filter log). The only XSPICE devices here are the
 clock controller's co-simulated gates, which are event-driven, yet the
-kit's transistors and capacitors then ran at a seventh of the tolerance
-that every deck without the controller uses. The whole-filter deck now
-sets xtrtol = 7 (``bakquad/deck.py``), the simulator's own default for
-analog devices; reltol stays 1e-4 (section 2.2). With the ringing under
-1 mV (section 2.14), the offset run's two windows are also cut from 8 to
-6 phase-2 samples after the settling one (13 cycles in place of 17).
+kit's transistors and capacitors then run at a seventh of the tolerance of
+the decks without the controller. The option xtrtol sets it back.
 
-The changes were judged on the netlist of the clean-clone CI run of
-9949082 (integrator extracted) against that run's figures.
+First attempt, xtrtol = 7 on every whole-filter deck, judged on the
+netlist of the clean-clone CI run of 9949082 (integrator extracted):
 
-* The offset deck of tt, speed 1, sample 1, run by hand: trtol 1 took
-  318.5 CPU-s and 51,289 time points, xtrtol 7 204.8 CPU-s and 29,143.
-  The second window's fit read 0.21356 and 0.21349 mV. The samples
-  themselves differ by 4 to 10 uV, in the loop's ringing, which the fit
-  removes; the first window's fit moved by 15 uV.
-* Windows of 6 in place of 8, taken from the 36 waveforms of that CI run:
-  the second window's fit moves by 0.0043 mV at most (fast_hot, speed 0,
-  sample 4) and under 0.001 mV in 30 of the 36, and the two windows
-  still agree within 0.018 mV against the bench's 0.05 mV.
-* Model bench, both changes, fast_hot, speed 0, samples 1 and 2
-  (``signoff sim signoff/bakquad.toml model --corner fast_hot --at speed=0
-  --samples 2``): -1.0180 and -0.8368 mV against -1.0161 and -0.8322 mV,
-  read step 0.6 and 0.9 uV against 0.5 and 0.8 uV, phi2's lead 0.089 and
-  0.086 ns as before, 235 and 237 CPU-s against 376 and 370.
-* Notch bench, tt (``signoff sim signoff/bakquad.toml notch --corner tt
-  --at speed=0,1``): at speed 0, 57.6 dB at -0.462 % against 55.0 dB at
-  -0.471 %; at speed 1, 49.0 dB at -0.364 % against 48.6 dB at -0.352 %.
-  The flank tones moved by 0.46 dB or less and the fitted pole by 0.07 %
-  or less. 759 and 721 CPU-s against 1,474 and 1,412.
+* The offset deck of tt, speed 1, sample 1, run by hand, took 204.8 CPU-s
+  and 29,143 time points, against 318.5 CPU-s and 51,289 with trtol 1,
+  and its second window read 0.21349 mV against 0.21356 mV.
+* But the phase-2 samples then scatter by 1 to 2 uV about the fitted
+  ringing, against 0.05 to 0.1 uV with trtol 1 (residuals of a fit of a
+  constant beside the design's ringing over all 16 samples, same deck).
+  The fit over one window of 8 samples multiplies such scatter by 31 (rms
+  gain of the constant's estimate; 67 for 6 samples), so the windows of
+  the mismatch-free run at tt, speed 0 (``make offset-sources``) differed
+  by 0.067 mV and the run failed its 0.05 mV check.
 
-The notch frequency and the offset move by 0.012 % and 5 uV or less, far
-inside their rows; the depth moves by 0.3 and 2.6 dB, inside the 10 dB to
-which a floor beyond 45 dB is read (section 2.13).
+The offset run (the model bench, and with it model_long and the preset's
+short run) therefore keeps trtol 1. Runs whose figures come from fits over
+many samples or from averages take xtrtol = 7 (``bakquad/deck.py``,
+Transient.xtrtol): the notch bench (36 samples a tone, 14 of free
+ringing) and its check at the notch, the headroom bench and the supply
+bench. The notch bench at tt (``signoff sim signoff/bakquad.toml notch
+--corner tt --at speed=0,1``) read 57.6 dB at -0.462 % (speed 0) and
+49.0 dB at -0.364 % (speed 1), against 55.0 dB at -0.471 % and 48.6 dB at
+-0.352 % with trtol 1 in that CI run, in 759 and 721 CPU-s against 1,474
+and 1,412. The flank tones moved by 0.46 dB or less and the fitted pole by
+0.07 % or less. The notch frequency moves by 0.012 % or less, far inside
+its row; the depth by 0.3 and 2.6 dB, inside the 10 dB to which a floor
+beyond 45 dB is read (section 2.13).
+
+With trtol 1 kept, the offset run's windows are cut from 8 to 6 samples
+after the settling one (13 cycles in place of 17): refitted on the 36
+waveforms of the CI run of 9949082, the second window's constant moves by
+0.0043 mV at most (fast_hot, speed 0, sample 4) and by under 0.001 mV in
+30 of the 36, and the two windows still agree within 0.018 mV.
 
 3 Logic
 =======
