@@ -10,8 +10,11 @@ feedback factor near 0.4), the switch is the C1 input transmission gate,
 and the integrator is the open-loop run of bakquad/openloop.py with the
 whole damped integrator as its load."""
 
+import fcntl
+import hashlib
+import json
 import re
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +24,14 @@ from bakquad import capacitors, deck, model, openloop
 ROOT = Path(__file__).resolve().parents[1]
 OTA_DECK = ROOT / "benches" / "ota_ac.sp"
 LEVELS_V = (-0.2, 0.0, 0.2)   # output levels of the ota_ac deck's gain loop, in its order
+
+# The blocks' figures are the same for every mismatch sample of a corner
+# and speed (mismatch off, the same cells), so a sign-off run makes them
+# once for each and its other samples read them (run_once). The key holds
+# the corner's models without mismatch (less comments and the sample's
+# seed), the cells, the speed, the supply and the sources that make them.
+CACHE = ROOT / "build" / "cache" / "blocks"
+SOURCES = [ROOT / "bakquad" / name for name in ("blocks.py", "openloop.py", "deck.py", "measure.py", "capacitors.py")]
 
 # The C1 input switch of the integrator (xsa1), at agnd with 1 mV across
 SWITCH = """\
@@ -133,6 +144,41 @@ def run(folder, speed, vdd):
     return Blocks(gain=gain, crossover_hz=crossover, phase_margin_deg=margin, switch_ohm=ohm,
                   charge_c=openloop.charge(found["drift"]), balance=balance, read_step_v=found["read_step"],
                   phase_s=found["phase_s"], cpu_s=cpu + found["cpu_s"], points=found["points"])
+
+
+def cache_key(plain, netlist, speed, vdd):
+    """Key of the block figures: what they are made from."""
+    models = re.sub(r"(?m)^\*.*\n", "", Path(plain).read_text())
+    models = re.sub(r"\bseed=\d+\s*", "", models)
+    digest = hashlib.sha256()
+    parts = [models, Path(netlist).read_text(), f"speed {int(speed)} vdd {vdd:.6g}"]
+    for part in parts + [path.read_text() for path in SOURCES + [OTA_DECK]]:
+        digest.update(part.encode() + b"\0")
+    return digest.hexdigest()[:24]
+
+
+def run_once(folder, speed, vdd, cache=CACHE):
+    """run() where no other sample of this corner and speed has run the
+    blocks; otherwise wait for it and read its figures. Returns the
+    figures and the folder whose runs made them."""
+    header, netlist = deck.signoff_files()
+    key = cache_key(mismatch_free(header, folder), netlist, speed, vdd)
+    cache = Path(cache)
+    cache.mkdir(parents=True, exist_ok=True)
+    record = cache / f"{key}.json"
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if record.exists():
+            data = json.loads(record.read_text())
+            made_in = data.pop("folder")
+            data["gain"] = {float(level): value for level, value in data["gain"]}
+            return Blocks(**data), made_in
+        found = run(folder, speed, vdd)
+        data = asdict(found) | {"gain": list(found.gain.items()), "folder": str(folder)}
+        written = record.with_suffix(".part")
+        written.write_text(json.dumps(data))
+        written.replace(record)
+        return found, str(folder)
 
 
 def gain_terms(gain):

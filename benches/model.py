@@ -11,9 +11,12 @@ fall to p2e's, from p2e's to the damped integrator's plate-B releases
 (p2d), and from those to p2's.
 
 The block benches (bakquad/blocks.py) then run at the same corner with the
-kit's mismatch off, and the product model (bakquad/model.py) takes their
-figures: model_offset_mv, offset_error_mv (model less transistors),
-notch_error_pct and thd_db are from the model. The model gives the
+kit's mismatch off, once for each set of models, cells, speed and supply
+(blocks_shared is 1 where a sample read the figures that another sample's
+block runs made, and cpu_s is then this sample's own), and the product
+model (bakquad/model.py) takes their figures: model_offset_mv,
+offset_error_mv (model less transistors), notch_error_pct and thd_db are
+from the model. The model gives the
 systematic mean, the same for every sample of a corner.
 
 With --blocks-only (make model) the whole-filter transient is left out,
@@ -48,7 +51,10 @@ speed, vdd, folder = bench.environment()
 
 def model_figures():
     """Block benches at this corner, mismatch off, and the model."""
-    found = blocks.run(folder / "blocks", speed, vdd)
+    found, made_in = blocks.run_once(folder / "blocks", speed, vdd)
+    shared = made_in != str(folder / "blocks")
+    if shared:
+        print(f"model: block figures read from the runs in {made_in}", file=sys.stderr)
     p = blocks.parameters(found)
     sigma, from_ota, from_switches = spread.output_sigma(found.balance, vdd)
     print("model: model_offset_mv, offset_error_mv, notch_error_pct and thd_db are from the model "
@@ -73,12 +79,13 @@ def model_figures():
         "block_settle": p.settle2,
         "block_cpu_s": found.cpu_s,
         "block_points": found.points,
+        "blocks_shared": int(shared),
     }
 
 
 if args.blocks_only:
     found, figures = model_figures()
-    bench.report(**figures, cpu_s=found.cpu_s)
+    bench.report(**figures, cpu_s=0.0 if figures["blocks_shared"] else found.cpu_s)
     sys.exit(0)
 
 # The model's offset and a short run of the same deck preset the states
@@ -136,7 +143,8 @@ figures["offset_error_mv"] = figures["model_offset_mv"] - second * 1e3
 ring = error[:2 * WINDOW] - second
 bench.report(transistor_offset_mv=second * 1e3, window_change_mv=(second - first) * 1e3,
              ring_mv=float(np.max(np.abs(ring))) * 1e3, **figures,
-             cpu_s=seconds + preset_s + found.cpu_s, preset_cpu_s=preset_s, points=points)
+             cpu_s=seconds + preset_s + (0.0 if figures["blocks_shared"] else found.cpu_s),
+             preset_cpu_s=preset_s, points=points)
 
 if long_periods:
     if long_periods < LONG_FROM[-1] + 2 * WINDOW:

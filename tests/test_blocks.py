@@ -28,6 +28,34 @@ def test_mismatch_free_header_loads_the_plain_sections(tmp_path):
     assert text.startswith(f"* {header} with 2 sections")
 
 
+def test_blocks_run_once_for_the_samples_of_a_corner(tmp_path, monkeypatch):
+    """The first sample runs the blocks; a later one of the same corner,
+    whose header differs only in its comment and seed, reads its figures;
+    another supply runs them again."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ota a b\n.ends\n")
+    made = []
+
+    def fake_run(folder, speed, vdd):
+        made.append(folder)
+        return blocks.Blocks(gain={-0.2: 1e4, 0.0: 2e4, 0.2: 1e4}, crossover_hz=10e6, phase_margin_deg=60,
+                             switch_ohm=3e3, charge_c=-0.25e-15, balance=0.1, read_step_v=-0.4e-3,
+                             phase_s=95e-9, cpu_s=40.0, points=5)
+
+    monkeypatch.setattr(blocks, "run", fake_run)
+    found = {}
+    for sample, vdd in ((1, 1.2), (2, 1.2), (3, 1.26)):
+        header = tmp_path / f"header{sample}.spice"
+        header.write_text(f"* tt speed=1 sample {sample}\n.lib /kit/cornerMOSlv.lib mos_tt_mismatch\n"
+                          f".option seed={sample} method=gear\n")
+        monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+        found[sample] = blocks.run_once(tmp_path / f"s{sample}" / "blocks", 1, vdd, cache=tmp_path / "cache")
+    assert made == [tmp_path / "s1" / "blocks", tmp_path / "s3" / "blocks"]
+    assert found[2][1] == str(tmp_path / "s1" / "blocks") and found[2][0] == found[1][0]
+    assert found[2][0].gain == {-0.2: 1e4, 0.0: 2e4, 0.2: 1e4}
+
+
 def test_parameters_take_the_charge_into_sn_with_its_sign():
     found = blocks.Blocks(gain={-0.2: 1e4, 0.0: 1e4, 0.2: 1e4}, crossover_hz=10e6, phase_margin_deg=60,
                           switch_ohm=3e3, charge_c=-0.25e-15, balance=0.1, read_step_v=-0.4e-3,
