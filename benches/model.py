@@ -16,8 +16,8 @@ kit's mismatch off, once for each set of models, cells, speed and supply
 block runs made, and cpu_s is then this sample's own), and the product
 model (bakquad/model.py) takes their figures: model_offset_mv,
 offset_error_mv (model less transistors), notch_error_pct and thd_db are
-from the model. The model gives the
-systematic mean, the same for every sample of a corner.
+from the model. The model gives the systematic mean, the same for every
+sample of a corner.
 
 With --blocks-only (make model) the whole-filter transient is left out,
 and with it transistor_offset_mv and offset_error_mv."""

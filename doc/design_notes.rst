@@ -204,8 +204,8 @@ fclk/106        1       -127.5 to +125.2     -201.9 to +187.0     1,201
 v1 keeps 53 mV inside the agnd +/- 0.2 V window in which the OTA is sized
 for 70 dB, and R4's 0.15 V floor is met with 53 mV to spare. vout reaches
 agnd - 0.202 V at fclk/106, 2 mV past the window, where the OTA still has
-84 dB at slow_cold by its own bench at agnd - 0.2 V. It stays listed in
-``signoff/pending``.
+84 dB at slow_cold by its own bench at agnd - 0.2 V. It stayed listed in
+``signoff/pending`` until the runs of section 1.12.
 
 1.8 Integrator alone against the whole filter
 ---------------------------------------------
@@ -402,9 +402,9 @@ fast_hot, 1        -2.45       -0.83       -0.10       0.23
 The mean at 1.37 um lies within -0.57 to +0.60 mV at every corner and both
 speeds, against the +-1 mV that the offset budget gives the mean. The
 offset with vin driven directly and with agnd through 10 ohm is given in
-the following table, in mV, from ``make offset-sources`` (mismatch off).
-The runs at fast_hot, speed 1 of the last two columns were stopped to free
-the machine.
+the following table, in mV, from ``make offset-sources`` (mismatch off),
+run again on the offset deck of section 2.16 (windows of 6 samples), which
+moved every figure by 4 uV or less.
 
 =================  ==================  ==================  ==================
 Corner and speed   vin 1 kohm, agnd    vin 0 ohm, agnd     vin 1 kohm, agnd
@@ -412,10 +412,10 @@ Corner and speed   vin 1 kohm, agnd    vin 0 ohm, agnd     vin 1 kohm, agnd
 =================  ==================  ==================  ==================
 tt, 0              +0.18               +0.29               +1.12
 tt, 1              +0.34               +0.47               +1.21
-slow_cold, 0       +0.40               +0.47               +1.13
+slow_cold, 0       +0.40               +0.47               +1.14
 slow_cold, 1       +0.60               +0.68               +1.23
-fast_hot, 0        -0.57               -0.43               +0.40
-fast_hot, 1        -0.10               not run             not run
+fast_hot, 0        -0.56               -0.42               +0.40
+fast_hot, 1        -0.10               +0.06               +0.80
 =================  ==================  ==================  ==================
 
 The edges' charge on agnd returns through its source, so a stiffer agnd
@@ -441,6 +441,44 @@ of section 1.10 it reads -0.05 to -0.12 mV at every corner and both
 speeds (the runs of section 1.10 at 1.37 um). The injection and balance
 benches use the same deck, so their figures of the integrator note,
 sections 4 and 5, were taken with the reference on its own source.
+
+1.12 Full-scale headroom at both corners
+----------------------------------------
+
+Section 1.7 judged the swing against agnd +/- 0.2 V, the window over which
+the OTA is sized for 70 dB at every corner, and had no run at fast_hot.
+The headroom bench now also gives peak_gain_db, the OTA cell's open-loop
+gain (the ota_ac deck, mismatch off) at the lowest and highest levels
+that v1 and vout reach. It ran at slow_cold (1.14 V) and fast_hot
+(1.26 V), both speeds, on the present netlist with the integrator
+extracted (``signoff sim signoff/bakquad.toml headroom --corner
+slow_cold,fast_hot --at speed=0,1 --at ratio=91`` and ``ratio=106``,
+``--samples 0``; xtrtol 7, section 2.16). Swings are in mV about agnd.
+
+==============  ============  ===================  ===================  ======  =========  =====
+Tone            Corner,       v1                   vout                 Margin  Peak gain  CPU-s
+                speed                                                   (mV)    (dB)
+==============  ============  ===================  ===================  ======  =========  =====
+fclk/91         slow_cold, 0  -142.2 to +145.2     -136.4 to +134.0     54.8    87.3       2,009
+fclk/91         slow_cold, 1  -140.0 to +146.1     -137.0 to +134.5     53.9    85.3       1,708
+fclk/91         fast_hot, 0   -145.3 to +148.1     -139.0 to +135.1     51.9    74.6       1,912
+fclk/91         fast_hot, 1   -139.4 to +146.8     -137.3 to +133.6     53.2    74.5       1,638
+fclk/106        slow_cold, 0  -125.6 to +125.2     -189.7 to +187.1     10.3    86.9       2,369
+fclk/106        slow_cold, 1  -123.2 to +125.9     -190.0 to +188.0     10.0    84.7       2,031
+fclk/106        fast_hot, 0   -128.5 to +128.3     -192.5 to +188.7     7.5     72.4       2,282
+fclk/106        fast_hot, 1   -123.4 to +127.5     -191.6 to +188.3     8.4     71.7       1,967
+==============  ============  ===================  ===================  ======  =========  =====
+
+Both outputs stay inside agnd +/- 0.2 V at both corners and speeds, by
+7.5 mV or more, and the OTA holds 71.7 dB or more at the peaks, so
+fullscale-headroom is met and has left ``signoff/pending``. The output
+stage is unchanged, so the extracted phase-margin rows stand. At
+slow_cold, fclk/106, vout's low peak moved from -201.9 mV (section 1.7,
+on the netlist before the clock generator's change and the dummies' fit,
+with trtol 1) to -189.7 mV; which change moved it was not run. At
+slow_cold the OTA keeps 84.2 dB at agnd - 0.21 V and 80.8 dB at
+agnd - 0.25 V (the ota_ac deck of the clean-clone CI run of 9949082 run
+by hand with those levels, speed 1).
 
 2 Benches and simulation
 ========================

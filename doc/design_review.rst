@@ -62,8 +62,8 @@ or not yet measured at every corner, as listed in ``signoff/pending``.
        keeps its gain.
      - serious
      - C2 is 39 units and Cb 8 units, which scales v1 down 1.4 times.
-     - ``headroom`` bench (``make headroom``, slow_cold, 1.14 V): v1 keeps
-       53 mV inside agnd +- 0.2 V, vout reaches agnd - 0.202 V (pending).
+     - ``headroom`` bench (``make headroom``, slow_cold and fast_hot): both
+       outputs stay 7.5 mV or more inside agnd +- 0.2 V (design notes 1.12).
    * - R5
      - With the phases held, sn has no DC path and the loop gain reads a
        false margin.
@@ -286,9 +286,13 @@ or not yet measured at every corner, as listed in ``signoff/pending``.
      - The output's full-scale swing has no margin, and the headroom bench
        had not run at fast_hot, where the OTA's window is narrowest.
      - serious
-     - ``make headroom`` runs at slow_cold and fast_hot. The output stage
-       is unchanged, so the extracted phase-margin rows stand.
-     - headroom bench (outside CI); fullscale-headroom (pending).
+     - ``make headroom`` runs at slow_cold and fast_hot, and the bench
+       gives the OTA's gain at the swing's peaks. At fclk/91 and fclk/106,
+       both speeds, both outputs stay 7.5 mV or more inside agnd +- 0.2 V
+       and the OTA holds 71.7 dB or more at the peaks. The output stage is
+       unchanged, so the extracted phase-margin rows stand.
+     - headroom bench (outside CI, design notes 1.12); fullscale-headroom
+       met.
    * - M1
      - The output offset missed 3 mV at four of six corner and speed
        cases, with a mean of -1.5 to -4.7 mV.

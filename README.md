@@ -110,7 +110,7 @@ is named.
 | Output offset per volt of OTA1 offset, integrator alone, CA 133 units | -0.244 to +0.105 mV/mV | ±0.05 mV/mV (own row) | extracted | balance |
 | Charge left on sn a period, integrator alone | -0.007 to +0.084 fC | ±0.1 fC (own row) | extracted | balance |
 | Integrator DRC, LVS, area | 0 errors, match, 58,523 um² | | drawn | integrator configuration |
-| Full-scale headroom, slow_cold, 1.14 V, vout | agnd - 0.202 V at fclk/106 (fast_hot not measured) | agnd ± 0.2 V | extracted | headroom (`make headroom`) |
+| Full-scale headroom, 300 mVpp at fclk/91 and fclk/106, slow_cold and fast_hot, both outputs | 7.5 mV inside agnd ± 0.2 V (fast_hot, speed 0, vout at fclk/106); OTA gain at the peaks 71.7 dB or more | agnd ± 0.2 V, 70 dB | extracted | headroom (`make headroom`, design notes 1.12) |
 | Passband output noise, an estimate (stretch row) | 918 to 1218 uV rms | 200 uV rms | schematic OTAs, extracted strays | noise (`make noise`, doc/noise.rst) |
 | Clock controller bench and reset test | 0 failures, 0 unknown outputs | 0 | RTL | logic |
 | Clock controller setup and hold slack, slow and fast Liberty, 5 % derate | 96.39 ns and 0.108 ns | 0 ns | routed block | flow (`make flow`, doc/clkctl.rst) |
