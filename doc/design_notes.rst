@@ -834,14 +834,15 @@ agree within 0.002 mV (runs of section 1.10 at 1.37 um). The notch run
 takes the same preset, with agnd as the output's guess.
 
 The short run was checked against a 400-period run of the same deck at
-tt, speed 1 (``make offset-long``, bench ``model_long``, mismatch off, on
-the netlist with dummies of 1.40 um, a step of the fit of section 1.10).
-The short run read -0.2469 mV and the long run, fitted from period 60, 150
-or 250 on, -0.2447, -0.2448 and -0.2448 mV, 0.002 mV from the short run
-against the 0.05 mV asked. The long run took 5,358 CPU-s on a loaded
-machine. The same check at fast_hot, speed 0 was started and stopped
-unfinished to free the machine, so no case at speed 0 has been run; there
-the window rings by 0.07 mV or less, against 0.9 mV at speed 1.
+one case of each speed (``make offset-long``, bench ``model_long``,
+mismatch off, the present netlist, trtol 1 and windows of 6 as in section
+2.16). At tt, speed 1 the short run read +0.3435 mV and the long run,
+fitted from period 60, 150 or 250 on, +0.3452, +0.3452 and +0.3452 mV,
+0.0017 mV from the short run against the 0.05 mV asked. At fast_hot,
+speed 0 the short run read -0.5637 mV and the long run -0.5640, -0.5640
+and -0.5643 mV, 0.0006 mV or less from it. The long runs took 4,257 and
+4,708 CPU-s. An earlier check at tt, speed 1, on the netlist with dummies
+of 1.40 um and windows of 8, read -0.2469 mV short and -0.2448 mV long.
 
 2.15 Typical run judged at the wrong speed
 ------------------------------------------

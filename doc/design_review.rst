@@ -331,8 +331,9 @@ or not yet measured at every corner, as listed in ``signoff/pending``.
      - States preset from the charge balance with the OTAs' offsets and
        the full-bias step read in a short run of the same deck (design
        notes 2.14).
-     - ring_mv printed by the model bench; ``model_long`` bench, one case
-       at each speed.
+     - ring_mv printed by the model bench; ``model_long`` bench at tt,
+       speed 1 and fast_hot, speed 0: long less short 0.0017 and 0.0006 mV
+       (design notes 2.14).
    * - M7
      - The notch bench took the difference between the transistors and the
        design as constant across the notch, and overstated the depth (72.3
