@@ -42,7 +42,7 @@ The top cell (`circuits/bakquad.sp`) has the ports in the following table.
 ## Results
 
 The figures below were printed by the clean-clone CI run of 2026-12-25 on
-commit 9949082 (`.ci/run`, `signoff run signoff/bakquad.toml` and
+commit 6b5637c (`.ci/run`, `signoff run signoff/bakquad.toml` and
 `signoff run signoff/integrator.toml`), with the offset-compensated
 integrator drawn and extracted (Magic's netlist with the fingers of each
 transistor merged) and every other block as its schematic: the source
@@ -66,12 +66,12 @@ falls, the largest over the samples.
 
 | Corner, speed | Depth | Flank tones, low and high | Notch error | Offset mean, sigma | Offset, \|mean\| + 3 sigma | Read step, largest | Source | Bench |
 |---------------|-------|---------------------------|-------------|--------------------|----------------------------|--------------------|--------|-------|
-| tt, 1 | 48.6 dB | 35.9, 36.1 dB | -0.35 % | +0.30, 0.18 mV | 0.82 mV | +0.4 uV | extracted | notch, model |
-| tt, 0 | 55.0 dB | 38.8, 34.3 dB | -0.47 % | +0.10, 0.19 mV | 0.67 mV | +0.3 uV | extracted | notch, model |
-| slow_cold, 1 | 52.2 dB | 33.4, 39.5 dB | -0.20 % | +0.71, 0.37 mV | 1.82 mV | -1.0 uV | extracted | notch, model |
-| slow_cold, 0 | 53.0 dB | 37.9, 34.6 dB | -0.44 % | +0.38, 0.06 mV | 0.55 mV | -0.4 uV | extracted | notch, model |
-| fast_hot, 1 | 51.3 dB | 37.7, 34.9 dB | -0.43 % | -0.31, 0.33 mV | 1.29 mV | +1.9 uV | extracted | notch, model |
-| fast_hot, 0 | 56.9 dB | 39.7, 34.1 dB | -0.50 % | -0.71, 0.39 mV | 1.87 mV | +1.6 uV | extracted | notch, model |
+| tt, 1 | 49.0 dB | 36.4, 36.1 dB | -0.36 % | +0.30, 0.18 mV | 0.82 mV | +0.4 uV | extracted | notch, model |
+| tt, 0 | 57.6 dB | 38.5, 34.4 dB | -0.46 % | +0.10, 0.19 mV | 0.67 mV | +0.3 uV | extracted | notch, model |
+| slow_cold, 1 | 52.2 dB | 33.5, 39.4 dB | -0.20 % | +0.71, 0.37 mV | 1.82 mV | -1.0 uV | extracted | notch, model |
+| slow_cold, 0 | 52.5 dB | 38.0, 34.5 dB | -0.45 % | +0.38, 0.06 mV | 0.55 mV | -0.4 uV | extracted | notch, model |
+| fast_hot, 1 | 51.7 dB | 37.7, 34.9 dB | -0.43 % | -0.31, 0.32 mV | 1.28 mV | +1.9 uV | extracted | notch, model |
+| fast_hot, 0 | 58.6 dB | 39.6, 34.1 dB | -0.49 % | -0.71, 0.39 mV | 1.87 mV | +1.6 uV | extracted | notch, model |
 | Limit | 35 dB or more | | ±1.5 % (tt) | | 3 mV | ±0.1 mV (own row) | | |
 
 The product model's figures in the same run are given in the following
@@ -82,7 +82,7 @@ mean over the six samples.
 
 | Corner, speed | Model offset | Model less transistors, mean | Notch error, model | THD, 300 mVpp, model | Offset sigma, mismatch estimate |
 |---------------|--------------|------------------------------|--------------------|----------------------|---------------------------------|
-| tt, 1 | +0.24 mV | -0.05 mV | -0.73 % | -89.0 dB | 0.56 mV |
+| tt, 1 | +0.24 mV | -0.06 mV | -0.73 % | -89.0 dB | 0.56 mV |
 | tt, 0 | +0.12 mV | +0.02 mV | -0.65 % | -96.6 dB | 0.56 mV |
 | slow_cold, 1 | +0.52 mV | -0.19 mV | -0.90 % | -92.8 dB | 0.54 mV |
 | slow_cold, 0 | +0.36 mV | -0.02 mV | -0.65 % | -97.8 dB | 0.53 mV |
@@ -119,7 +119,7 @@ is named.
 The rule script (`make rules`) finds no violation of LU.b and the
 wide-metal spacing rules on the drawn integrator. The crossings of the
 corners were run once (`make crossings`) and are given in
-`doc/crossings.rst`, before the clock generator's change. The whole CI run took 64 min 24 s and 457 CPU-minutes on 8 cores (exit 0), on a machine whose CPU seconds read about three times those of the run of a13afda and that carried other runs for its first minutes, against the 35-minute aim; an offset run of the model bench took 351 to 539 CPU-s and a notch run 1,371 to 1,474 CPU-s there.
+`doc/crossings.rst`, before the clock generator's change. The whole CI run took 43 min 34 s and 316 CPU-minutes on 8 cores (exit 0), against the 35-minute aim: the whole filter's sign-off 2,530 s, of which the model bench's 36 runs took 237 to 460 CPU-s each (12,096 in all) and the notch bench's 6 runs 691 to 787 CPU-s each (design notes 2.16 gives what changed their cost).
 
 The drawn integrator is shown below (`make layout-plot`).
 
