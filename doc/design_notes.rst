@@ -901,6 +901,15 @@ waveforms of the CI run of 9949082, the second window's constant moves by
 0.0043 mV at most (fast_hot, speed 0, sample 4) and by under 0.001 mV in
 30 of the 36, and the two windows still agree within 0.018 mV.
 
+The model bench's block benches (mismatch off) give the same figures for
+every sample of a corner and speed, so they now run once for each and the
+other samples read them (``bakquad/blocks.py``, run_once; printed as
+blocks_shared). In the clean-clone CI run of 6b5637c 6 of the 36 model
+runs ran them, the model bench's runs took 237 to 460 CPU-s each, the
+notch bench's 691 to 787, and the whole CI run 43 min 34 s and 316
+CPU-minutes on this machine, against 64 min 24 s and 457 CPU-minutes for
+the run of 9949082.
+
 3 Logic
 =======
 
