@@ -50,7 +50,9 @@ speed, vdd, folder = bench.environment()
 
 
 def model_figures():
-    """Block benches at this corner, mismatch off, and the model."""
+    """Block benches at this corner, mismatch off, and the model. Returns
+    the blocks, the figures and the blocks' CPU seconds spent in this run
+    (none where another sample's runs made them)."""
     found, made_in = blocks.run_once(folder / "blocks", speed, vdd)
     shared = made_in != str(folder / "blocks")
     if shared:
@@ -80,12 +82,12 @@ def model_figures():
         "block_cpu_s": found.cpu_s,
         "block_points": found.points,
         "blocks_shared": int(shared),
-    }
+    }, 0.0 if shared else found.cpu_s
 
 
 if args.blocks_only:
-    found, figures = model_figures()
-    bench.report(**figures, cpu_s=0.0 if figures["blocks_shared"] else found.cpu_s)
+    found, figures, block_cpu_s = model_figures()
+    bench.report(**figures, cpu_s=block_cpu_s)
     sys.exit(0)
 
 # The model's offset and a short run of the same deck preset the states
@@ -99,7 +101,7 @@ long_periods = int(float(os.environ.get("SIGNOFF_PERIODS", "0")))
 sources = {"source_ohm": float(os.environ.get("SIGNOFF_SOURCE_OHM", "1000")),
            "agnd_ohm": float(os.environ.get("SIGNOFF_AGND_OHM", "100"))}
 
-found, figures = model_figures()
+found, figures, block_cpu_s = model_figures()
 save = ("vout", "phi2", "agnd", "xdut." + bench.BIAS_NODE, "xdut.p2e", "xdut.xdamp.p2d", "xdut.p2")
 run = deck.Transient(speed, SETTLE + 2 * WINDOW, save=save, **sources)
 held, preset_s = deck.balanced_start(run, vdd, figures["model_offset_mv"] * 1e-3, folder)
@@ -143,8 +145,7 @@ figures["offset_error_mv"] = figures["model_offset_mv"] - second * 1e3
 ring = error[:2 * WINDOW] - second
 bench.report(transistor_offset_mv=second * 1e3, window_change_mv=(second - first) * 1e3,
              ring_mv=float(np.max(np.abs(ring))) * 1e3, **figures,
-             cpu_s=seconds + preset_s + (0.0 if figures["blocks_shared"] else found.cpu_s),
-             preset_cpu_s=preset_s, points=points)
+             cpu_s=seconds + preset_s + block_cpu_s, preset_cpu_s=preset_s, points=points)
 
 if long_periods:
     if long_periods < LONG_FROM[-1] + 2 * WINDOW:
