@@ -43,10 +43,20 @@ def filter_clock(speed):
 
 # Clock phase after reset, as the clock controller sets it. Reset is
 # released at 300 ns. In slow mode the divided clock rises on the fifth
-# master edge after that and then every fourth. In fast mode the filter
-# clock is the master clock (phase 1 while it is high) from about 5 us on.
-FIRST_FAST_CYCLE = 36
-FIRST_SLOW_CYCLE = 2
+# master edge after that and then every fourth, and cycle 0 is the second
+# slow cycle. In fast mode the filter clock is the master clock (phase 1
+# while it is high) from the 25th master period on (4.74 us), and cycle 0
+# starts three periods later (design notes 2.17).
+FIRST_FAST_CYCLE = 27
+FIRST_SLOW_CYCLE = 0
+
+# Step ceiling of the whole-filter runs: 2 ns in fast mode (section 2.3 of
+# the design notes), the same fraction of a filter period in slow mode.
+FAST_CEILING_S = 2e-9
+
+
+def step_ceiling(speed):
+    return FAST_CEILING_S * MASTER_HZ / filter_clock(speed)
 
 
 def mid_phase(speed, cycle, phase):
@@ -73,10 +83,15 @@ class Transient:
     agnd_ohm: float = 100.0  # analog ground's source
     stop_s: float = None     # in place of the middle of the last phase 2
     xtrtol: int = None       # trtol beside the XSPICE devices; None leaves ngspice's 1
+    ceiling_s: float = None  # step ceiling; None takes step_ceiling(speed)
 
     @property
     def stop(self):
         return self.stop_s or mid_phase(self.speed, self.cycles, 2)
+
+    @property
+    def ceiling(self):
+        return self.ceiling_s or step_ceiling(self.speed)
 
     def source_lines(self):
         """The input source, with any tones in series below it."""
@@ -159,8 +174,7 @@ class Transient:
                                        for node, value in preset.items()))
         lines += [
             f".option method=gear reltol={self.reltol:g}" + (f" xtrtol={self.xtrtol}" if self.xtrtol else ""),
-            # A longer step ceiling stalls on the clock edges.
-            f".tran {1 / filter_clock(self.speed) / 50:.4e} {self.stop:.6e} 0 2n",
+            f".tran {1 / filter_clock(self.speed) / 50:.4e} {self.stop:.6e} 0 {self.ceiling:.4g}",
             ".control",
             "save " + " ".join(f"v({node})" for node in self.save) + " i(vdd)",
             "run",
@@ -242,10 +256,19 @@ def run(transient, folder, name="run"):
     try:
         log = ngspice(transient.text(*files), work)
     except RunError:
+        failed = (work / "ngspice.log").read_text()
+        # A slow-mode run whose longer step ceiling stalls on an edge is
+        # run again with the fast-mode ceiling.
+        if re.search(r"(?i)timestep too small", failed) and not re.search(r"(?i)transient op failed", failed) \
+                and transient.ceiling > FAST_CEILING_S:
+            print(f"deck: timestep too small in {work} with a {transient.ceiling * 1e9:g} ns step ceiling; "
+                  f"run again with {FAST_CEILING_S * 1e9:g} ns", file=sys.stderr)
+            columns, _, points = run(replace(transient, ceiling_s=FAST_CEILING_S), folder, name)
+            return columns, child_cpu() - start, points
         # Some mismatch samples at slow_cold leave the operating point
         # without a solution. A power-up from zero with reset held ends in
         # the state it should find, which then seeds it.
-        if not re.search(r"(?i)transient op failed|operating point could not", (work / "ngspice.log").read_text()):
+        if not re.search(r"(?i)transient op failed|operating point could not", failed):
             raise
         ngspice(power_up_text(transient, *files), work / "power_up")
         state = read_state(work / "power_up" / "state.raw")
@@ -318,7 +341,8 @@ def balanced_start(base, vdd, output, folder):
     guess = balance_states(0.0, 0.0, output)
     periods = 3 if int(speed) else 2
     stop = (1.04e-6 + (periods - 0.4) * 4 / MASTER_HZ)
-    probe = replace(base, cycles=1, save=PRESET_SAVE, held=guess, stop_s=stop)
+    # The probe only places the start, so it may take the fits' trtol.
+    probe = replace(base, cycles=1, save=PRESET_SAVE, held=guess, stop_s=stop, xtrtol=XTRTOL)
     (t, (v1, vout, sn1, sn2, agnd, phi2, full, _)), seconds, _ = run(probe, folder, "preset")
     falls = measure.crossings(t, phi2, vdd / 2, falling=True)
     if falls.size != periods:

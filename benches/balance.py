@@ -15,6 +15,13 @@ from bakquad import bench, capacitors, deck, openloop  # noqa: E402
 
 FORCED_V = 5e-3
 
+# 12 periods, the drift fitted from the fifth phi2 fall on: on the 24-period
+# runs of the 5bcce73 CI, a fit from the fifth to the twelfth fall in place
+# of the seventh to the 24th moved the figures by 0.0004 mV/mV and 0.0004 fC
+# or less (design notes 2.17)
+CYCLES = 12
+SETTLE = 4
+
 # Output offset per volt of OTA1 offset for one unit more of CA, from
 # the sweep at tt and speed 1 (doc/integrator.rst, section 4)
 GAIN_PER_UNIT = -0.135
@@ -22,7 +29,7 @@ GAIN_PER_UNIT = -0.135
 speed, vdd, folder = bench.environment()
 slopes, cpu, points = {}, 0.0, 0
 for sign, name in ((1, "plus"), (-1, "minus")):
-    slope, seconds, count = openloop.drift(folder / name, speed, vdd, deck.AGND + sign * FORCED_V)
+    slope, seconds, count = openloop.drift(folder / name, speed, vdd, deck.AGND + sign * FORCED_V, CYCLES, SETTLE)
     slopes[name] = slope
     cpu, points = cpu + seconds, points + count
 gain = (slopes["plus"] - slopes["minus"]) / (2 * FORCED_V) * capacitors.COUNTS["C2"] / capacitors.COUNTS["C1b"]

@@ -34,7 +34,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from bakquad import bench, blocks, deck, measure, model, spread  # noqa: E402
 
 WINDOW = 6
-SETTLE = 1
+SETTLE = 0
 AGREE_V = 0.05e-3
 READ_LEAD = 1e-9
 NOTCH_RATIO = 75.3        # the specification's notch, fclk/75.3

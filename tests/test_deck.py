@@ -2,6 +2,7 @@
 # test_deck.py   whole-filter deck helpers and bench checks
 # ----------------------------------------------------------------------
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,11 +13,17 @@ MASTER = 1 / deck.MASTER_HZ
 
 
 def test_phase_instants_of_both_speeds():
-    assert deck.mid_phase(1, 0, 2) == pytest.approx(36 * MASTER)
-    assert deck.mid_phase(1, 3, 1) == pytest.approx(39.5 * MASTER)
-    assert deck.mid_phase(0, 0, 2) == pytest.approx(MASTER / 4 + 16 * MASTER)
+    assert deck.mid_phase(1, 0, 2) == pytest.approx(27 * MASTER)
+    assert deck.mid_phase(1, 3, 1) == pytest.approx(30.5 * MASTER)
+    assert deck.mid_phase(0, 0, 2) == pytest.approx(MASTER / 4 + 8 * MASTER)
     assert deck.mid_phase(0, 1, 1) - deck.mid_phase(0, 1, 2) == pytest.approx(2 * MASTER)
     assert deck.filter_clock(0) * 4 == deck.filter_clock(1)
+
+
+def test_step_ceiling_is_the_same_fraction_of_a_period_at_both_speeds():
+    assert re.search(r"(?m)^\.tran \S+ \S+ 0 2e-09$", deck.Transient(1, 10).text("h", "c"))
+    assert re.search(r"(?m)^\.tran \S+ \S+ 0 8e-09$", deck.Transient(0, 10).text("h", "c"))
+    assert re.search(r"(?m)^\.tran \S+ \S+ 0 2e-09$", deck.Transient(0, 10, ceiling_s=2e-9).text("h", "c"))
 
 
 def test_deck_text_carries_speed_and_loads():
@@ -83,6 +90,32 @@ def test_cosim_that_did_not_load_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(deck.subprocess, "run", lambda *args, **kwargs: done)
     with pytest.raises(deck.RunError, match="did not load"):
         deck.ngspice("* deck\n.end\n", tmp_path)
+
+
+def test_slow_run_that_stalls_is_run_again_with_the_fast_ceiling(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    decks = []
+
+    def fake(argv, cwd, **kwargs):
+        text = (Path(cwd) / "deck.sp").read_text()
+        decks.append(re.search(r"(?m)^\.tran .*$", text)[0])
+        if len(decks) == 1:
+            log = "doAnalyses: TRAN:  Timestep too small; time = 1.2e-06, timestep = 1.25e-16: trouble with node clk\n"
+        else:
+            log = "Transient timepoints = 3\n"
+            (Path(cwd) / "wave.txt").write_text("".join(f"{k}e-9 0.35 {k}e-9 1.2 {k}e-9 0.35 {k}e-9 1e-4\n"
+                                                        for k in range(3)))
+        return type("Done", (), {"returncode": 0, "stdout": log, "stderr": ""})()
+
+    monkeypatch.setattr(deck.subprocess, "run", fake)
+    (t, _), _, points = deck.run(deck.Transient(0, 3), tmp_path, "stall")
+    assert [line.split()[-1] for line in decks] == ["8e-09", "2e-09"]
+    assert points == 3 and t.size == 3
+    decks.clear()
+    with pytest.raises(deck.RunError, match="ngspice failed"):
+        deck.run(deck.Transient(1, 3), tmp_path, "fast")
+    assert len(decks) == 1
 
 
 RAW = """Title: power-up
