@@ -45,8 +45,8 @@ def filter_clock(speed):
 # released at 300 ns. In slow mode the divided clock rises on the fifth
 # master edge after that and then every fourth, and cycle 0 is the second
 # slow cycle. In fast mode the filter clock is the master clock (phase 1
-# while it is high) from the 25th master period on (4.74 us), and cycle 0
-# starts three periods later (design notes 2.17).
+# while it is high) from 4.74 us on, and cycle 0 is the third whole fast
+# period after that (design notes 2.17).
 FIRST_FAST_CYCLE = 27
 FIRST_SLOW_CYCLE = 0
 

@@ -404,17 +404,19 @@ speeds, against the +-1 mV that the offset budget gives the mean. The
 offset with vin driven directly and with agnd through 10 ohm is given in
 the following table, in mV, from ``make offset-sources`` (mismatch off),
 run again on the offset deck of section 2.16 (windows of 6 samples), which
-moved every figure by 4 uV or less.
+moved every figure by 4 uV or less, and once more on the deck of section
+2.17 (windows from the third fast period, 8 ns step ceiling in slow mode),
+which moved them by 0.019 mV or less; the table gives the last runs.
 
 =================  ==================  ==================  ==================
 Corner and speed   vin 1 kohm, agnd    vin 0 ohm, agnd     vin 1 kohm, agnd
                    100 ohm             100 ohm             10 ohm
 =================  ==================  ==================  ==================
-tt, 0              +0.18               +0.29               +1.12
-tt, 1              +0.34               +0.47               +1.21
-slow_cold, 0       +0.40               +0.47               +1.14
+tt, 0              +0.18               +0.30               +1.12
+tt, 1              +0.35               +0.47               +1.21
+slow_cold, 0       +0.42               +0.49               +1.15
 slow_cold, 1       +0.60               +0.68               +1.23
-fast_hot, 0        -0.56               -0.42               +0.40
+fast_hot, 0        -0.57               -0.43               +0.39
 fast_hot, 1        -0.10               +0.06               +0.80
 =================  ==================  ==================  ==================
 
@@ -881,8 +883,8 @@ netlist of the clean-clone CI run of 9949082 (integrator extracted):
   the mismatch-free run at tt, speed 0 (``make offset-sources``) differed
   by 0.067 mV and the run failed its 0.05 mV check.
 
-The offset run (the model bench, and with it model_long and the preset's
-short run) therefore keeps trtol 1. Runs whose figures come from fits over
+The offset run (the model bench, and with it model_long and, until section
+2.17, the preset's short run) therefore keeps trtol 1. Runs whose figures come from fits over
 many samples or from averages take xtrtol = 7 (``bakquad/deck.py``,
 Transient.xtrtol): the notch bench (36 samples a tone, 14 of free
 ringing) and its check at the notch, the headroom bench and the supply
@@ -909,6 +911,95 @@ runs ran them, the model bench's runs took 237 to 460 CPU-s each, the
 notch bench's 691 to 787, and the whole CI run 43 min 34 s and 316
 CPU-minutes on this machine, against 64 min 24 s and 457 CPU-minutes for
 the run of 9949082.
+
+2.17 CI over 40 minutes on the landing machine
+---------------------------------------------
+
+The landing of 76d06b5 (the design of 6b5637c) took 2,885 s in its CI,
+1.10 times the 2,614 and 2,646 s of the two clean-clone runs on this
+machine, so the 40 minutes that the offset closure asks of CI were missed
+by about 8 minutes there. The benches' CPU (about 18,000 s in the run of
+5bcce73) sets the time: the model bench's 36 runs 11,267 s, the notch
+bench's 6 runs 4,513 s, the balance bench's 6 runs 1,350 s. What the runs
+spend was measured first.
+
+* Solver. ngspice's profile of the preset run of tt, speed 1 (``rusage
+  all``, 1.5 us) gives 85 % of the analysis time to loading the devices,
+  7 % to factoring and 2 % to solving the 1,510 equations. KLU (``.option
+  klu``) found no operating point (a singular matrix at the internal node
+  of OTA1's rppd resistor, the kit's r3_cmc model), and could not have
+  saved more than the factoring.
+  The cost follows the time points and their iterations.
+* Where the points go. In the offset run of tt, speed 1, sample 1, 21 %
+  of the accepted points lay in the slow-mode start-up before the change to the
+  fast clock (4.74 us), 39 % in the twelve fast periods after the change
+  and before the first window, and 40 % in the windows. At speed 0 the
+  2 ns step ceiling alone sets about 30 % of the points: between the
+  clock edges the steps are the ceiling.
+
+Changes, each judged on the waveforms of the 5bcce73 run or at tt:
+
+1. The offset windows start sooner. At speed 1 the first sample is the
+   third phi2 fall after the change to the fast clock, where it was the
+   13th (``FIRST_FAST_CYCLE`` 27 in place of 36, and no settling period
+   before the windows); at speed 0 it is the second phi2 fall of the run,
+   where it was the fifth (``FIRST_SLOW_CYCLE`` 0 in place of 2). Refitted
+   on the 36 waveforms of that run, windows starting there read the same
+   constant as the run's last window within 0.0172 mV at speed 1 and
+   0.0040 mV at speed 0, and their two windows agree within 0.0184 mV. The
+   notch, supply and headroom runs start their tones and averages from the
+   same cycle 0, so they too start sooner. The windows' ringing falls
+   at speed 1 (ring_mv 0.41 to 0.57 mV at tt, against 0.77 to 0.94 mV),
+   since the windows now lie nearer the ringing's zero crossing.
+2. The step ceiling is the same fraction of a filter period at both
+   speeds: 2 ns at speed 1 as before, 8 ns at speed 0
+   (``deck.step_ceiling``). The offset deck of tt, speed 0, sample 1 took
+   231, 211 and 199 CPU-s with ceilings of 2, 5 and 10 ns, and read
+   -0.0366, -0.0323 and -0.0326 mV. At speed 1, 5 and 10 ns saved 4 % and
+   moved the offset by -0.016 and +0.052 mV, so speed 1 keeps 2 ns. A
+   run that stops with "timestep too small" under the 8 ns ceiling is run
+   again with 2 ns (``deck.run``, with a test), since section 2.3 found
+   such stalls on the clock edges with longer ceilings on an earlier
+   netlist; no run here has needed it.
+3. The preset's short run takes xtrtol 7: it only places the start, and
+   the offset run keeps trtol 1 (section 2.16). Its CPU fell from 30 to 52
+   CPU-s to 19 to 39 CPU-s at tt.
+4. The balance bench runs 12 periods and fits the drift from the fifth
+   phi2 fall on, where it ran 24 and fitted from the seventh. Refitted on
+   the 5bcce73 waveforms, the figures move by 0.0004 mV/mV and 0.0004 fC
+   or less. At tt it read 0.0033 and -0.0762 mV/mV, 0.056 and 0.073 fC
+   (speed 0 and 1) in 147 and 122 CPU-s, against 0.0034 and -0.0764 mV/mV
+   in 249 and 212 CPU-s.
+5. ``.ci/run`` runs the drawn blocks' configurations beside the whole
+   filter's and prints their logs after it, in place of after it.
+
+At tt (``signoff sim signoff/bakquad.toml model --corner tt --at
+speed=0,1``, six samples each, on 6 cores beside 2 other runs), the
+offset run read within 0.0041 mV of the 5bcce73 run at speed 0 and
++0.0014 to +0.0141 mV from it at speed 1, in 185 to 225 CPU-s (speed 0)
+and 281 to 319 CPU-s (speed 1), against 263 to 302 and 363 to 450 CPU-s.
+The mismatch-free runs at every corner and both speeds (``make
+offset-sources``) moved by 0.019 mV or less (section 1.10), and all 18
+passed their window checks. The notch bench at tt, speed 0 read 56.8 dB at
+-0.473 % in 720 CPU-s and 80,782 points, against 57.6 dB at -0.462 % in
+759 CPU-s and 108,630 points: the longer ceiling saves a quarter of the
+points but only 5 % of the CPU, since each longer step takes more
+iterations.
+
+The tone at the reported notch (``make notch-check``, tt) read 53.6 dB at
+speed 0 where the bench read 56.8 dB at -0.473 %, and 48.0 dB at speed 1
+where the bench read 47.7 dB at -0.368 % (agreements -3.3 and +0.3 dB;
+1,789 and 1,829 CPU-s on a machine that carried six other runs). Beyond
+45 dB the depth is read to several dB (section 2.13); both lie 12 dB or
+more above the 35 dB row.
+
+The short run was checked again against a 400-period run of the same
+deck (``make offset-long``, bench ``model_long``, mismatch off). At tt,
+speed 1 the short run read +0.3459 mV and the long run, fitted from
+period 60, 150 or 250 on, +0.3453, +0.3453 and +0.3452 mV, 0.0007 mV or
+less from it; at fast_hot, speed 0 the short run read -0.5672 mV and the
+long run -0.5683, -0.5683 and -0.5683 mV, 0.0011 mV or less from it,
+against the 0.05 mV asked. The long runs took 4,328 and 4,356 CPU-s.
 
 3 Logic
 =======

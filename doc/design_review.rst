@@ -89,11 +89,11 @@ or not yet measured at every corner, as listed in ``signoff/pending``.
      - The loop rings down over 86 cycles, so an average over cycles 50 to 150
        misstates the offset by 0.78 mV.
      - serious
-     - The whole-filter runs preset the integrator states to agnd, fit a
-       constant beside the free ringing of the design's poles in two windows
-       of 8 cycles, and fail when the windows differ by more than 0.05 mV.
-       With the charge on sn near zero the preset is within a few mV of the
-       settled state. CPU time and points are printed.
+     - The whole-filter runs preset the integrator states from the charge
+       balance (design notes 2.14), fit a constant beside the free ringing
+       of the design's poles in two windows of 6 cycles (2.16, 2.17), and
+       fail when the windows differ by more than 0.05 mV. CPU time and
+       points are printed.
      - ``model`` bench.
    * - R8
      - vout carries the notch tone between phase-2 samples, and a held step
@@ -333,7 +333,8 @@ or not yet measured at every corner, as listed in ``signoff/pending``.
        notes 2.14).
      - ring_mv printed by the model bench; ``model_long`` bench at tt,
        speed 1 and fast_hot, speed 0: long less short 0.0017 and 0.0006 mV
-       (design notes 2.14).
+       (design notes 2.14), and 0.0007 and 0.0011 mV on the deck of
+       section 2.17.
    * - M7
      - The notch bench took the difference between the transistors and the
        design as constant across the notch, and overstated the depth (72.3
