@@ -341,8 +341,11 @@ def balanced_start(base, vdd, output, folder):
     guess = balance_states(0.0, 0.0, output)
     periods = 3 if int(speed) else 2
     stop = (1.04e-6 + (periods - 0.4) * 4 / MASTER_HZ)
-    # The probe only places the start, so it may take the fits' trtol.
-    probe = replace(base, cycles=1, save=PRESET_SAVE, held=guess, stop_s=stop, xtrtol=XTRTOL)
+    # The probe only places the start, so it may take the fits' trtol, and
+    # it ends before the fast clock starts, so it takes the slow-mode step
+    # ceiling at both speeds.
+    probe = replace(base, cycles=1, save=PRESET_SAVE, held=guess, stop_s=stop, xtrtol=XTRTOL,
+                    ceiling_s=step_ceiling(0))
     (t, (v1, vout, sn1, sn2, agnd, phi2, full, _)), seconds, _ = run(probe, folder, "preset")
     falls = measure.crossings(t, phi2, vdd / 2, falling=True)
     if falls.size != periods:
