@@ -356,7 +356,7 @@ fixed-seed samples (``signoff sim signoff/bakquad.toml model --samples 2
 read steps under 0.2 uV and offset_error_mv of -0.46 and -0.42 mV.
 
 1.10 Dummies on sn from a fit over the six cases
------------------------------------------------
+------------------------------------------------
 
 With the read step gone (section 1.9) the whole filter's mean offset was
 still -1.02 to -2.85 mV with the mismatch off, always negative, and 0.1 fC
@@ -859,7 +859,7 @@ speed (``signoff sim signoff/bakquad.toml supply --corner tt`` read 0.428
 mA at speed 1 and 0.123 mA at speed 0, both met, exit 0).
 
 2.16 The co-simulated controller cut the simulator's step tolerance
-------------------------------------------------------------------
+-------------------------------------------------------------------
 
 The whole-filter runs cost about twice what the clock edges need. ngspice
 reduces its truncation-error factor trtol from 7 to 1 for the whole deck
@@ -913,12 +913,12 @@ CPU-minutes on this machine, against 64 min 24 s and 457 CPU-minutes for
 the run of 9949082.
 
 2.17 CI over 40 minutes on the landing machine
----------------------------------------------
+----------------------------------------------
 
 The landing of 76d06b5 (the design of 6b5637c) took 2,885 s in its CI,
 1.10 times the 2,614 and 2,646 s of the two clean-clone runs on this
-machine, so the 40 minutes that the offset closure asks of CI were missed
-by about 8 minutes there. The benches' CPU (about 18,000 s in the run of
+machine, so CI ran about 8 minutes over 40 minutes there, against the
+specification's aim of 30. The benches' CPU (about 18,000 s in the run of
 5bcce73) sets the time: the model bench's 36 runs 11,267 s, the notch
 bench's 6 runs 4,513 s, the balance bench's 6 runs 1,350 s. What the runs
 spend was measured first.
@@ -928,11 +928,11 @@ spend was measured first.
   7 % to factoring and 2 % to solving the 1,510 equations. KLU (``.option
   klu``) found no operating point (a singular matrix at the internal node
   of OTA1's rppd resistor, the kit's r3_cmc model), and could not have
-  saved more than the factoring.
-  The cost follows the time points and their iterations.
+  saved more than the factoring. The cost follows the time points and
+  their iterations.
 * Where the points go. In the offset run of tt, speed 1, sample 1, 21 %
-  of the accepted points lay in the slow-mode start-up before the change to the
-  fast clock (4.74 us), 39 % in the twelve fast periods after the change
+  of the accepted points lay in the slow-mode start-up before the change
+  to the fast clock (4.74 us), 39 % in the twelve fast periods after it
   and before the first window, and 40 % in the windows. At speed 0 the
   2 ns step ceiling alone sets about 30 % of the points: between the
   clock edges the steps are the ceiling.
@@ -963,15 +963,24 @@ Changes, each judged on the waveforms of the 5bcce73 run or at tt:
    netlist; no run here has needed it.
 3. The preset's short run takes xtrtol 7: it only places the start, and
    the offset run keeps trtol 1 (section 2.16). Its CPU fell from 30 to 52
-   CPU-s to 19 to 39 CPU-s at tt.
+   CPU-s to 19 to 39 CPU-s at tt. It ends before the fast clock starts
+   (3.07 us at speed 1), so it also takes the slow-mode ceiling of 8 ns at
+   both speeds: 16.5 and 21.8 CPU-s at tt, mismatch off, with the offset
+   unchanged to 0.0001 mV (``signoff sim signoff/bakquad.toml model
+   --corner tt --at speed=0,1 --samples 0``).
 4. The balance bench runs 12 periods and fits the drift from the fifth
    phi2 fall on, where it ran 24 and fitted from the seventh. Refitted on
    the 5bcce73 waveforms, the figures move by 0.0004 mV/mV and 0.0004 fC
    or less. At tt it read 0.0033 and -0.0762 mV/mV, 0.056 and 0.073 fC
    (speed 0 and 1) in 147 and 122 CPU-s, against 0.0034 and -0.0764 mV/mV
    in 249 and 212 CPU-s.
-5. ``.ci/run`` runs the drawn blocks' configurations beside the whole
-   filter's and prints their logs after it, in place of after it.
+5. ``.ci/run`` runs the drawn blocks' configurations and the tests beside
+   the whole filter's sign-off and prints their logs after it, in place of
+   running them before and after it (the tests took 40 s, the
+   integrator's configuration 61 to 65 s). The balance rows stand first
+   among the own rows of ``signoff/bakquad.toml``, since signoff starts the
+   runs in the order of the rows (the locked rows first) and the balance
+   runs were the last to start.
 
 At tt (``signoff sim signoff/bakquad.toml model --corner tt --at
 speed=0,1``, six samples each, on 6 cores beside 2 other runs), the
@@ -985,6 +994,17 @@ passed their window checks. The notch bench at tt, speed 0 read 56.8 dB at
 759 CPU-s and 108,630 points: the longer ceiling saves a quarter of the
 points but only 5 % of the CPU, since each longer step takes more
 iterations.
+
+Two further cuts of the notch bench were tried and dropped. With xtrtol
+14 in place of 7 (tt, both speeds, on a copy of the project) the run took
+552 and 556 CPU-s in place of 710 and 731, but at speed 1 the low tone moved
+by 1.2 dB, the notch by 0.039 % and the fitted pole from -0.30 % to
+-0.13 %: the looser step control changes the settled samples, not only
+their scatter. With tones of 32 samples in place of 36 (and xtrtol 14)
+the run took 517 CPU-s, but the known answers of the notch estimate on
+moved notches (``tests/test_measure.py``,
+test_notch_bench_estimate_on_a_moved_notch) then fail, so the record stays
+at 36 samples a tone and xtrtol 7.
 
 The tone at the reported notch (``make notch-check``, tt) read 53.6 dB at
 speed 0 where the bench read 56.8 dB at -0.473 %, and 48.0 dB at speed 1
@@ -1000,6 +1020,41 @@ period 60, 150 or 250 on, +0.3453, +0.3453 and +0.3452 mV, 0.0007 mV or
 less from it; at fast_hot, speed 0 the short run read -0.5672 mV and the
 long run -0.5683, -0.5683 and -0.5683 mV, 0.0011 mV or less from it,
 against the 0.05 mV asked. The long runs took 4,328 and 4,356 CPU-s.
+
+Two clean-clone CI runs on this machine (git clone beside a copy of the
+shared documents, empty HOME, ``bash .ci/run``) gave the following. The
+run of f7aff95 (changes 1, 2, 4 and the configurations side by side) took
+2,137 s and 260.8 CPU-minutes: its notch runs started as the model's
+ended (17.9 to 21.0 min) and ran 12 min each, to 33.3 min, with the
+balance runs, the last to start, ending at 33.6 min. The run of 0e21d1a
+(all five changes) took 1,885 s (31 min 25 s) and 232.8 CPU-minutes, exit
+0, SIGNOFF OPEN for the whole filter (23 of 24 rows, integrator_balance
+pending; faults 3 of 3) in 1,871 s, and SIGNOFF PASS for the integrator in
+57 s beside it. Its runs, with the CPU seconds that the benches print and
+the span in minutes from the first run's start:
+
+==========  ====  ===============================  ============
+Bench       Runs  CPU-s                            Span (min)
+==========  ====  ===============================  ============
+model       36    7,983 (152 to 315 each)          0.0 to 19.8
+notch       6     4,021 (659 to 684 each)          15.9 to 30.1
+noise       6     39                               19.6 to 20.1
+stability   6     not printed (66 s wall in all)   20.0 to 20.7
+startup     6     not printed (136 s wall)         20.6 to 21.8
+supply      2     135                              21.7 to 23.1
+logic       1     not printed (1 s wall)           22.7
+flow        1     98                               22.7 to 24.3
+balance     6     689 (103 to 131 each)            23.1 to 28.9
+ota_ac      6     not printed (27 s wall)          27.4 to 27.9
+clkgen      3     not printed (195 s wall)         27.8 to 29.9
+==========  ====  ===============================  ============
+
+The notch runs, which the locked rows start after the model's, now end the
+sign-off: they started from 15.9 to 18.8 min and ran 11.0 to 11.5 min
+each. At 1.10 times this machine's time, as the last landing ran, this
+run would take about 35 minutes on the landing machine; the
+specification's 30-minute aim is not met and stays in
+``signoff/pending`` (ci-time).
 
 3 Logic
 =======

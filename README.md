@@ -42,7 +42,7 @@ The top cell (`circuits/bakquad.sp`) has the ports in the following table.
 ## Results
 
 The figures below were printed by the clean-clone CI run of 2026-12-25 on
-commit 6b5637c (`.ci/run`, `signoff run signoff/bakquad.toml` and
+commit 0e21d1a (`.ci/run`, `signoff run signoff/bakquad.toml` and
 `signoff run signoff/integrator.toml`), with the offset-compensated
 integrator drawn and extracted (Magic's netlist with the fingers of each
 transistor merged) and every other block as its schematic: the source
@@ -66,12 +66,12 @@ falls, the largest over the samples.
 
 | Corner, speed | Depth | Flank tones, low and high | Notch error | Offset mean, sigma | Offset, \|mean\| + 3 sigma | Read step, largest | Source | Bench |
 |---------------|-------|---------------------------|-------------|--------------------|----------------------------|--------------------|--------|-------|
-| tt, 1 | 49.0 dB | 36.4, 36.1 dB | -0.36 % | +0.30, 0.18 mV | 0.82 mV | +0.4 uV | extracted | notch, model |
-| tt, 0 | 57.6 dB | 38.5, 34.4 dB | -0.46 % | +0.10, 0.19 mV | 0.67 mV | +0.3 uV | extracted | notch, model |
-| slow_cold, 1 | 52.2 dB | 33.5, 39.4 dB | -0.20 % | +0.71, 0.37 mV | 1.82 mV | -1.0 uV | extracted | notch, model |
-| slow_cold, 0 | 52.5 dB | 38.0, 34.5 dB | -0.45 % | +0.38, 0.06 mV | 0.55 mV | -0.4 uV | extracted | notch, model |
-| fast_hot, 1 | 51.7 dB | 37.7, 34.9 dB | -0.43 % | -0.31, 0.32 mV | 1.28 mV | +1.9 uV | extracted | notch, model |
-| fast_hot, 0 | 58.6 dB | 39.6, 34.1 dB | -0.49 % | -0.71, 0.39 mV | 1.87 mV | +1.6 uV | extracted | notch, model |
+| tt, 1 | 47.7 dB | 36.5, 36.1 dB | -0.37 % | +0.30, 0.18 mV | 0.83 mV | +0.4 uV | extracted | notch, model |
+| tt, 0 | 56.8 dB | 39.1, 34.5 dB | -0.47 % | +0.10, 0.19 mV | 0.67 mV | +0.3 uV | extracted | notch, model |
+| slow_cold, 1 | 51.8 dB | 33.8, 39.5 dB | -0.21 % | +0.71, 0.37 mV | 1.83 mV | -1.0 uV | extracted | notch, model |
+| slow_cold, 0 | 53.2 dB | 38.1, 34.6 dB | -0.45 % | +0.38, 0.06 mV | 0.55 mV | -0.4 uV | extracted | notch, model |
+| fast_hot, 1 | 51.3 dB | 38.2, 34.9 dB | -0.44 % | -0.32, 0.33 mV | 1.30 mV | +1.9 uV | extracted | notch, model |
+| fast_hot, 0 | 58.5 dB | 39.4, 34.1 dB | -0.49 % | -0.71, 0.39 mV | 1.87 mV | +1.6 uV | extracted | notch, model |
 | Limit | 35 dB or more | | ±1.5 % (tt) | | 3 mV | ±0.1 mV (own row) | | |
 
 The product model's figures in the same run are given in the following
@@ -107,7 +107,7 @@ is named.
 | Supply current, tt, speed 0 | 0.123 mA | 0.2 mA | extracted | supply |
 | Clock non-overlap, least of the three gaps | 1.93 ns | 1 ns (own rows) | schematic | clkgen |
 | Lead of phi2 over p2e at their fall | 0.18 ns (fast_hot) | 0 ns (own row) | schematic | clkgen |
-| Output offset per volt of OTA1 offset, integrator alone, CA 133 units | -0.244 to +0.105 mV/mV | ±0.05 mV/mV (own row) | extracted | balance |
+| Output offset per volt of OTA1 offset, integrator alone, CA 133 units | -0.243 to +0.105 mV/mV | ±0.05 mV/mV (own row) | extracted | balance |
 | Charge left on sn a period, integrator alone | -0.007 to +0.084 fC | ±0.1 fC (own row) | extracted | balance |
 | Integrator DRC, LVS, area | 0 errors, match, 58,523 um² | | drawn | integrator configuration |
 | Full-scale headroom, 300 mVpp at fclk/91 and fclk/106, slow_cold and fast_hot, both outputs | 7.5 mV inside agnd ± 0.2 V (fast_hot, speed 0, vout at fclk/106); OTA gain at the peaks 71.7 dB or more | agnd ± 0.2 V, 70 dB | extracted | headroom (`make headroom`, design notes 1.12) |
@@ -119,7 +119,7 @@ is named.
 The rule script (`make rules`) finds no violation of LU.b and the
 wide-metal spacing rules on the drawn integrator. The crossings of the
 corners were run once (`make crossings`) and are given in
-`doc/crossings.rst`, before the clock generator's change. The whole CI run took 43 min 34 s and 316 CPU-minutes on 8 cores (exit 0), against the 35-minute aim: the whole filter's sign-off 2,530 s, of which the model bench's 36 runs took 237 to 460 CPU-s each (12,096 in all) and the notch bench's 6 runs 691 to 787 CPU-s each (design notes 2.16 gives what changed their cost).
+`doc/crossings.rst`, before the clock generator's change. The whole CI run took 31 min 25 s and 233 CPU-minutes on 8 cores (exit 0), against the specification's 30-minute aim: the whole filter's sign-off 1,871 s, of which the model bench's 36 runs took 152 to 315 CPU-s each (7,983 in all) and the notch bench's 6 runs 659 to 684 CPU-s each (design notes 2.16 and 2.17 give what changed their cost).
 
 The drawn integrator is shown below (`make layout-plot`).
 
