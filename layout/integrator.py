@@ -6,6 +6,7 @@ import argparse
 import json
 import os
 import subprocess
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -250,9 +251,13 @@ def kit_cells(folder):
     request, out = folder / "pcells.json", folder / "pcells.gds"
     request.write_text(json.dumps([[name, *spec] for name, spec in wanted.items()], indent=1))
     python = os.environ.get("PYTHON_EXE", "python3")
-    env = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"),
-               PYTHONPYCACHEPREFIX=os.environ.get("TMPDIR", "/tmp"))
-    subprocess.run([python, str(ROOT / "layout/pcells.py"), str(request), str(out)], check=True, env=env)
+    # The kit's PCell library writes and deletes one fixed file in the
+    # temporary folder, so each PCell step gets a folder of its own, and
+    # two drawings can run at once.
+    with tempfile.TemporaryDirectory(prefix="pcells-") as scratch:
+        env = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"),
+                   PYTHONPYCACHEPREFIX=scratch, TMPDIR=scratch, TMP=scratch, TEMP=scratch)
+        subprocess.run([python, str(ROOT / "layout/pcells.py"), str(request), str(out)], check=True, env=env)
     cells = {cell.name: cell for cell in gdstk.read_gds(str(out)).cells}
     for name, cell in cells.items():
         cell.name = f"integrator_{name}"
