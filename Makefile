@@ -12,7 +12,9 @@ speed      := $(speed_$(SPEED))
 
 .PHONY: all clkctl benches tables typical balance noise headroom notch-check rules crossings flow test signoff record model fault-model datasheet layout layout-plot clean offset-sources offset-long
 
-all: clkctl benches build/layout/integrator.gds build/extracted/integrator_merged.spice
+all: clkctl benches build/layout/integrator.gds build/extracted/integrator_merged.spice \
+     build/layout/damped.gds build/extracted/damped_merged.spice \
+     build/layout/bias.gds build/extracted/bias_merged.spice
 
 # ----------------------------------------------------------------------
 # Generated views
@@ -28,7 +30,8 @@ build/clkctl/clkctl_cosim.sp: build/clkctl/clkctl_synth.v scripts/cosim_clkctl.p
 
 clkctl: build/clkctl/clkctl.sp build/clkctl/clkctl_cosim.sp
 
-build/benches/stability/integrator_phase1.sp: scripts/stability_deck.py circuits/integrator.sp circuits/damped.sp
+build/benches/stability/integrator_phase1.sp: scripts/stability_deck.py circuits/integrator.sp circuits/damped.sp \
+                                              circuits/damped_wires.sp
 	$(PYTHON) scripts/stability_deck.py build/benches/stability
 
 benches: build/benches/stability/integrator_phase1.sp
@@ -42,6 +45,22 @@ build/layout/integrator.gds: layout/integrator.py layout/pcells.py
 build/extracted/integrator_merged.spice: build/layout/integrator.gds scripts/merge_fingers.py circuits/integrator.sp
 	signoff extract signoff/integrator.toml integrator
 	$(PYTHON) scripts/merge_fingers.py build/extracted/integrator.spice $@
+
+# Drawn damped integrator, on the integrator's kit cells, rows and array
+build/layout/damped.gds: layout/damped.py layout/integrator.py layout/pcells.py bakquad/capacitors.py
+	$(PYTHON) layout/damped.py $@
+
+build/extracted/damped_merged.spice: build/layout/damped.gds scripts/merge_fingers.py circuits/damped.sp
+	signoff extract signoff/damped.toml damped
+	$(PYTHON) scripts/merge_fingers.py build/extracted/damped.spice $@
+
+# Drawn bias generator and its extraction
+build/layout/bias.gds: layout/bias.py layout/integrator.py layout/pcells.py
+	$(PYTHON) layout/bias.py $@
+
+build/extracted/bias_merged.spice: build/layout/bias.gds scripts/merge_fingers.py circuits/bias.sp
+	signoff extract signoff/bias.toml bias
+	$(PYTHON) scripts/merge_fingers.py build/extracted/bias.spice $@
 
 # ----------------------------------------------------------------------
 # Runs
@@ -77,11 +96,12 @@ notch-check: all
 crossings: all
 	$(PYTHON) scripts/crossings.py
 
-# LU.b and wide-metal spacing on the drawn integrator, beside the kit's DRC
-rules:
+# LU.b and wide-metal spacing on the drawn cells, beside the kit's DRC
+rules: build/layout/integrator.gds build/layout/damped.gds build/layout/bias.gds
 	@mkdir -p build/rules
-	$(PYTHON) scripts/rules.py build/layout/integrator.gds integrator > build/rules/integrator.txt; \
-	  status=$$?; cat build/rules/integrator.txt; exit $$status
+	@status=0; for cell in integrator damped bias; do \
+	  $(PYTHON) scripts/rules.py build/layout/$$cell.gds $$cell > build/rules/$$cell.txt || status=1; \
+	  cat build/rules/$$cell.txt; done; exit $$status
 
 # clock controller through ORFS, then its slack at the slow and fast corners
 flow:
@@ -115,11 +135,15 @@ record:
 	$(PYTHON) scripts/datasheet_plots.py doc/datasheet/signoff_record.json --out doc/datasheet
 
 # DRC, LVS, extraction and the extracted stability bench
-layout: build/layout/integrator.gds
+layout: build/layout/integrator.gds build/layout/damped.gds build/layout/bias.gds
 	signoff run signoff/integrator.toml
+	signoff run signoff/damped.toml
+	signoff run signoff/bias.toml
 
-layout-plot: build/layout/integrator.gds
-	$(PYTHON) layout/plot.py $< doc/integrator_layout.png
+layout-plot: build/layout/integrator.gds build/layout/damped.gds build/layout/bias.gds
+	$(PYTHON) layout/plot.py build/layout/integrator.gds doc/integrator_layout.png
+	$(PYTHON) layout/plot.py build/layout/damped.gds doc/damped_layout.png
+	$(PYTHON) layout/plot.py build/layout/bias.gds doc/bias_layout.png
 
 # block benches and the product model at the three corners for one
 # speed, mismatch off; no whole-filter run and no cached parameters

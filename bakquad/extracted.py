@@ -30,13 +30,14 @@ def _split(line):
     return words[0], words[1:3], None, words[3:]
 
 
-def break_output(text, cell, out, driver, tap, sense, prefix="xota_"):
+def break_output(text, cell, out, driver, tap, sense, prefix="xota_", network=()):
     """Text of cell renamed CELL_open, with every device of the OTA that
     touches out moved onto the new port driver, and the summing node
     brought out on the port tap through 1 mOhm. The OTA's devices are its
     transistors and the capacitor between out and a net of the OTA
     (prefix), and so are the wiring capacitors between out and such nets.
-    Returns the text and the count of moved transistors, capacitors and
+    A transistor with a terminal on a net of network is a switch of the
+    feedback network and stays on out. Returns the text and the count of moved transistors, capacitors and
     wiring capacitors."""
     lines = _lines(text)
     start = next((i for i, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{re.escape(cell)}\s", line)), None)
@@ -58,7 +59,7 @@ def break_output(text, cell, out, driver, tap, sense, prefix="xota_"):
         name, nodes, model, rest = _split(line)
         if out in nodes:
             others = [node for node in nodes if node != out]
-            if model in MOS_MODELS and nodes.index(out) < 3:
+            if model in MOS_MODELS and nodes.index(out) < 3 and not set(others) & set(network):
                 kind = "mos"
             elif model == "cap_cmim" and others and all(node.startswith(prefix) for node in others):
                 kind = "cap"

@@ -24,7 +24,4 @@ xmpu   kick   vss    vdd  vdd  sg13_lv_pmos w=0.15u l=10u       $ weak pull-up, 
 xmdet  kick   vbn    vss  vss  sg13_lv_nmos w=4u l=1u           $ copies xmn1, sinks the design current once running
 xmst   vbp    kick   vbn  vss  sg13_lv_nmos w=1u l=0.5u         $ pulls vbp down into vbn while vbn is low
 
-* Wire loads
-cwp    vbp    vss    20f                                        $ wire estimate
-cwn    vbn    vss    10f                                        $ wire estimate
 .ends bias

@@ -230,22 +230,27 @@ def mos_name(kind, w, l, ng):
     return f"{kind}mos_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
 
 
-def kit_cells(folder):
-    """Write the kit PCells that the drawing needs and read them back."""
+def kit_cells(folder, gates=GATES, switches=NSWITCHES, devices=(), prefix="integrator", extra=()):
+    """Write the kit PCells that the drawing needs and read them back.
+    Devices are more single-finger transistors: kind, w, l. Extra holds
+    other kit cells: name, PCell, parameters."""
     wanted = {}
     for rows in OTA.values():
         for _, kind, w, l, ng, *_ in rows:
             wanted[mos_name(kind, w, l, ng)] = [f"{kind}mos", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)}]
-    for *_, w, l in GATES:
+    for *_, w, l in gates:
         wanted[mos_name("n", w, l, 1)] = ["nmos", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "1"}]
         wanted[mos_name("p", 2 * w, l, 1)] = ["pmos", {"w": f"{2 * w:g}u", "l": f"{l:g}u", "ng": "1"}]
-    for *_, w, l in NSWITCHES:
+    for *_, w, l in switches:
         wanted[mos_name("n", w, l, 1)] = ["nmos", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "1"}]
+    for kind, w, l in devices:
+        wanted[mos_name(kind, w, l, 1)] = [f"{kind}mos", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "1"}]
     wanted["unit"] = ["cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}]
     wanted["miller"] = ["cmim", {"w": f"{MILLER[1]}u", "l": f"{MILLER[1]}u"}]
     wanted["rz"] = ["rppd", {"w": f"{RESISTOR[1]:g}u", "l": f"{RESISTOR[2]:g}u", "b": "0"}]
     wanted["ptap"] = ["ptap1", {"w": "1u", "l": "1u"}]
     wanted["ntap"] = ["ntap1", {"w": "1u", "l": "1u"}]
+    wanted.update({name: [pcell, params] for name, pcell, params in extra})
 
     folder.mkdir(parents=True, exist_ok=True)
     request, out = folder / "pcells.json", folder / "pcells.gds"
@@ -260,7 +265,7 @@ def kit_cells(folder):
         subprocess.run([python, str(ROOT / "layout/pcells.py"), str(request), str(out)], check=True, env=env)
     cells = {cell.name: cell for cell in gdstk.read_gds(str(out)).cells}
     for name, cell in cells.items():
-        cell.name = f"integrator_{name}"
+        cell.name = f"{prefix}_{name}"
     return cells
 
 
@@ -331,8 +336,8 @@ def mos(cells, kind, w, l, ng, up, down, gate, rise=False):
     return element
 
 
-def ota_net(net):
-    return OTA_PORTS.get(net, f"ota_{net}")
+def ota_net(net, ports=OTA_PORTS):
+    return ports.get(net, f"ota_{net}")
 
 
 def tap(cells, kind, net):
@@ -357,8 +362,9 @@ class Stack:
     one below, and a field of Metal3 spines on the right that joins the
     tracks of each net."""
 
-    def __init__(self, drawing):
+    def __init__(self, drawing, clocks=CLOCKS):
         self.drawing = drawing
+        self.clocks = clocks
         self.y = 0.0
         self.tracks = []        # (net, y, x from)
         self.landings = []      # (net, x, y) where a DIRECT riser starts
@@ -369,8 +375,8 @@ class Stack:
         d = self.drawing
         down = [t[3] for e in elements for t in e.terminals if t[2] < 0]
         up = [t[3] for e in elements for t in e.terminals if t[2] > 0]
-        below = ordered(dict.fromkeys(down))
-        above = ordered(dict.fromkeys(up))
+        below = ordered(dict.fromkeys(down), self.clocks)
+        above = ordered(dict.fromkeys(up), self.clocks)
 
         # place left to right, bottoms of the active areas on one line
         x, placed = 0.0, []
@@ -400,7 +406,7 @@ class Stack:
             for net, y in slots:
                 if net in lines and ys[net] == y:
                     continue
-                if net == "vss" and any(n in CLOCKS for n, _ in slots):
+                if net == "vss" and any(n in self.clocks for n, _ in slots):
                     self.tracks.append((net, y, row_right))
                     self.leftward.add((net, y))
                 else:
@@ -455,17 +461,19 @@ class Stack:
             points.setdefault(net, []).append(y)
         for net, y in extra:
             points.setdefault(net, []).append(y)
-        order = ["vss"] + ordered(sorted(set(points) - {"vss"} - set(CLOCKS)))
+        order = ["vss"] + ordered(sorted(set(points) - {"vss"} - set(self.clocks)), self.clocks)
         xs = {net: x0 + i * SPINE for i, net in enumerate(order)}
         shield = -LEFT_GAP
-        left = [net for net in CLOCKS if net in points]
+        left = [net for net in self.clocks if net in points]
         xs.update({net: shield - (i + 1) * SPINE for i, net in enumerate(left)})
         d = self.drawing
         for net, ys in points.items():
             d.box(METAL[3], xs[net] - SPINE_W / 2, min(ys) - 0.3, xs[net] + SPINE_W / 2, max(ys) + 0.3)
         shield_ys = [y for net in left for y in points[net]] + [y for _, y in self.leftward]
-        low, high = min(shield_ys), max(shield_ys)
-        d.box(METAL[3], shield - SPINE_W / 2, low - 0.3, shield + SPINE_W / 2, high + 0.3)
+        # a cell with no clocks has no shield spine
+        low, high = (min(shield_ys), max(shield_ys)) if shield_ys else (0.0, -1.0)
+        if shield_ys:
+            d.box(METAL[3], shield - SPINE_W / 2, low - 0.3, shield + SPINE_W / 2, high + 0.3)
 
         # Tracks run from their first terminal to their spine, a clock's
         # from its last terminal to its spine on the left. vss tracks that
@@ -475,7 +483,7 @@ class Stack:
             first, last = spans.get((net, y), (x, x))
             spans[(net, y)] = (min(first, x), max(last, x))
         for (net, y), (first, last) in spans.items():
-            if net in CLOCKS:
+            if net in self.clocks:
                 d.box(METAL[2], xs[net] - 0.25, y - TRACK_W / 2, last + 0.25, y + TRACK_W / 2)
                 d.square(VIA[2], xs[net], y, VIA_SIDE[2])
             elif (net, y) in self.leftward:
@@ -504,16 +512,16 @@ def with_ties(elements, kind, net, body=None):
     return out
 
 
-def ordered(nets):
+def ordered(nets, clocks=CLOCKS):
     """Nets in track order: the summing-node family, agnd, the rest, and
     last the clocks between two vss shields. Magic couples two Metal2
     tracks up to 8 um apart across a row of devices, so the inner shield
     is drawn even when the clocks are alone in their channel."""
     nets = list(nets)
-    clocks = [net for net in nets if net in CLOCKS]
-    if clocks:
-        inner = ordered([net for net in nets if net not in CLOCKS and net != "vss"])
-        return inner + ["vss"] + clocks + ["vss"]
+    present = [net for net in nets if net in clocks]
+    if present:
+        inner = ordered([net for net in nets if net not in clocks and net != "vss"], clocks)
+        return inner + ["vss"] + present + ["vss"]
     family = [net for net in FAMILY if net in nets]
     rest = [net for net in nets if net not in FAMILY and net != "agnd"]
     noisy = [net for net in rest if net not in QUIET]
@@ -634,7 +642,7 @@ def draw_array(d, cells, x0, y0, rows, columns):
     row_nets = {}
     for c, column in enumerate(columns_out):
         names = [name for name, _ in column if name != "dummy"]
-        line_net = plates[max(set(names), key=names.count)][1] if names else None
+        line_net = plates[max(sorted(set(names)), key=names.count)][1] if names else None
         line_top = None
         for r, (name, net) in enumerate(column):
             ox, oy = origin(r, c)
@@ -713,6 +721,44 @@ def draw_array(d, cells, x0, y0, rows, columns):
 
 
 # ----------------------------------------------------------------------
+# OTA
+# ----------------------------------------------------------------------
+def draw_ota(d, stack, ports=OTA_PORTS):
+    """The OTA's rows, from the second stage up to the Miller capacitor,
+    with its ports on the nets of ports."""
+    def devices(group):
+        out = []
+        for name, kind, w, l, ng, up, down, gate in OTA[group]:
+            up, down, gate = (ota_net(net, ports) for net in (up, down, gate))
+            element = mos(CELLS, kind, w, l, ng, up, down, gate)
+            element.body = ota_net(BODIES[group], ports)
+            out.append(element)
+        return out
+
+    for group in ("second", "cascode_bias", "bleed", "mirror"):
+        elements = devices(group) + ([resistor(CELLS)] if group == "second" else [])
+        for part in folded(elements):
+            stack.row(with_ties(part, "p", "vss"))
+    stack.row(with_ties(devices("pair"), "n", ota_net("tail", ports), ota_net("tail", ports)), nwell=True)
+    for group in ("cascode_p", "tail", "load"):
+        for part in folded(devices(group)):
+            stack.row(with_ties(part, "n", "vdd", "vdd"), nwell=True)
+
+    # Miller capacitor, both plates led down into its channel
+    miller = Element(CELLS["miller"])
+    side = MILLER[1]
+    # the plate is only 0.18 um inside this MIM, so its stack sits lower
+    drop = EXIT + 0.6
+    miller.extra += [(METAL[7], 2.0, -drop - 1.0, 4.0, side / 2), (METAL[5], side - 3.0, -drop - 0.31, side - 2.0, 0.0)]
+    miller.terminals += [(3.0, -drop, -1, ota_net(MILLER[2], ports)), (side - 2.5, -drop, -1, ota_net(MILLER[3], ports))]
+    placed, base = stack.row([miller])
+    ox = placed[0][1]
+    d.square(VIA[6], ox + 3.0, base + side / 2, VIA_SIDE[6])
+    d.stack(ox + 3.0, base - drop, 1, 7)
+    d.stack(ox + side - 2.5, base - drop, 1, 5)
+
+
+# ----------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------
 def main():
@@ -740,37 +786,7 @@ def main():
     stack.row(with_ties(nmos, "p", "vss"))
     stack.row(with_ties(pmos, "n", "vdd", "vdd"), nwell=True)
 
-    # OTA1
-    def devices(group):
-        out = []
-        for name, kind, w, l, ng, up, down, gate in OTA[group]:
-            up, down, gate = (ota_net(net) for net in (up, down, gate))
-            element = mos(CELLS, kind, w, l, ng, up, down, gate)
-            element.body = ota_net(BODIES[group])
-            out.append(element)
-        return out
-
-    for group in ("second", "cascode_bias", "bleed", "mirror"):
-        elements = devices(group) + ([resistor(CELLS)] if group == "second" else [])
-        for part in folded(elements):
-            stack.row(with_ties(part, "p", "vss"))
-    stack.row(with_ties(devices("pair"), "n", "ota_tail", "ota_tail"), nwell=True)
-    for group in ("cascode_p", "tail", "load"):
-        for part in folded(devices(group)):
-            stack.row(with_ties(part, "n", "vdd", "vdd"), nwell=True)
-
-    # Miller capacitor, both plates led down into its channel
-    miller = Element(CELLS["miller"])
-    side = MILLER[1]
-    # the plate is only 0.18 um inside this MIM, so its stack sits lower
-    drop = EXIT + 0.6
-    miller.extra += [(METAL[7], 2.0, -drop - 1.0, 4.0, side / 2), (METAL[5], side - 3.0, -drop - 0.31, side - 2.0, 0.0)]
-    miller.terminals += [(3.0, -drop, -1, ota_net(MILLER[2])), (side - 2.5, -drop, -1, ota_net(MILLER[3]))]
-    placed, base = stack.row([miller])
-    ox = placed[0][1]
-    d.square(VIA[6], ox + 3.0, base + side / 2, VIA_SIDE[6])
-    d.stack(ox + 3.0, base - drop, 1, 7)
-    d.stack(ox + side - 2.5, base - drop, 1, 5)
+    draw_ota(d, stack)
 
     # Offset-exchange switches on top, b's switches at the right end
     # nearest C1

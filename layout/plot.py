@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# plot.py   picture of the drawn integrator
+# plot.py   picture of a drawn cell
 # ----------------------------------------------------------------------
 import argparse
 from pathlib import Path
@@ -28,13 +28,13 @@ LAYERS = [
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Plot the integrator layout.")
+    parser = argparse.ArgumentParser(description="Plot a drawn cell, named as its GDS file.")
     parser.add_argument("gds", type=Path)
     parser.add_argument("png", type=Path)
     args = parser.parse_args()
 
     library = gdstk.read_gds(str(args.gds))
-    top = next(cell for cell in library.top_level() if cell.name == "integrator")
+    top = next(cell for cell in library.top_level() if cell.name == args.gds.stem)
     figure, axes = plt.subplots(figsize=(8, 5.4), dpi=110)
     for (layer, datatype), colour, alpha, name in LAYERS:
         polygons = [p.points for p in top.get_polygons(layer=layer, datatype=datatype)]

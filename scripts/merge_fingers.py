@@ -10,15 +10,17 @@ length) are merged back into one device of nf fingers, with the widths
 and junction areas and perimeters summed. The switches, gated by the
 clock phases, are kept finger by finger: their charge injection was
 measured to move when two of them were merged, where the merged OTA left
-it unchanged."""
+it unchanged. The damped integrator's delayed phases p2d and p2db count
+as clock phases."""
 
 import argparse
 import re
 import sys
 from pathlib import Path
 
-CLOCKS = {"p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb"}
+CLOCKS = {"p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb", "p2d", "p2db"}
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+DUMMY_MODELS = MODELS | {"cap_cmim", "rppd"}
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 SUMMED = ("w", "ad", "as", "pd", "ps")
 
@@ -34,13 +36,26 @@ def value(text):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
+def dummy(fields):
+    """True for a kit device whose terminals all lie on one net."""
+    for index, field in enumerate(fields[1:], 1):
+        if field in DUMMY_MODELS:
+            return len(set(fields[1:index])) == 1
+    return False
+
+
 def merge(lines):
-    """The lines of one extracted netlist, with its parallel non-switch fingers merged."""
+    """The lines of one extracted netlist, with its parallel non-switch
+    fingers merged and its shorted dummies dropped, the count of
+    transistors read, the count written, and the count of dummies dropped."""
     if any(line.startswith("+") for line in lines):
         raise MergeError("continuation lines are not handled")
-    kept, groups, order, ends = [], {}, [], None
+    kept, groups, order, ends, dropped = [], {}, [], None, 0
     for line in lines:
         fields = line.split()
+        if fields and fields[0][0] in "Xx" and dummy(fields):
+            dropped += 1
+            continue
         if len(fields) > 5 and fields[5] in MODELS:
             name, drain, gate, source, bulk, model = fields[:6]
             params = dict(item.split("=", 1) for item in fields[6:])
@@ -72,7 +87,8 @@ def merge(lines):
                        f"l={group['l']} ng={group['count']} ad={group['ad']:.6g} as={group['as']:.6g} "
                        f"pd={group['pd']:.6g} ps={group['ps']:.6g} pre_layout=0")
     body = [line for line in kept[:ends] if line is not None]
-    return body + devices + [line for line in kept[ends:] if line is not None], sum(g["count"] for g in groups.values()), len(devices)
+    return (body + devices + [line for line in kept[ends:] if line is not None],
+            sum(g["count"] for g in groups.values()), len(devices), dropped)
 
 
 def main():
@@ -81,12 +97,12 @@ def main():
     parser.add_argument("target", type=Path)
     args = parser.parse_args()
     try:
-        lines, fingers, devices = merge(args.source.read_text().splitlines())
+        lines, fingers, devices, dropped = merge(args.source.read_text().splitlines())
     except (OSError, MergeError) as error:
         sys.exit(f"merge_fingers: {error}")
     args.target.parent.mkdir(parents=True, exist_ok=True)
     args.target.write_text("\n".join(lines) + "\n")
-    print(f"merge_fingers: {fingers} extracted transistors written as {devices}")
+    print(f"merge_fingers: {fingers} extracted transistors written as {devices}; {dropped} shorted dummies dropped")
 
 
 if __name__ == "__main__":

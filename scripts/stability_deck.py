@@ -90,9 +90,28 @@ wrdata second v(x) v(y) i(vprobe)
 """
 
 
+# Wire estimates of the drawn cells, whose netlists hold devices only.
+# They are hung on the cell's own nets in the schematic benches alone.
+WIRES = {"damped": Path("circuits/damped_wires.sp")}
+
+
+def with_wires(text, cell):
+    """The cell's text with its wire-estimate cell placed inside it and defined after it."""
+    if cell not in WIRES:
+        return text
+    wires = WIRES[cell].read_text()
+    head = re.search(r"(?m)^\.subckt\s+(\S+)\s+(.*)$", wires)
+    if not head:
+        raise SystemExit(f"stability_deck: no subcircuit in {WIRES[cell]}")
+    text, count = re.subn(rf"(?m)^\.ends {cell}\b", f"xwires {head[2]} {head[1]}\n.ends {cell}", text)
+    if count != 1:
+        raise SystemExit(f"stability_deck: no .ends {cell} for its wire estimates")
+    return text + "\n" + wires
+
+
 def open_cell(path, cell):
     """The cell's text under the name CELL_open, with its OTA output on a new port ota_out and its summing node on sum_tap."""
-    text = path.read_text()
+    text = with_wires(path.read_text(), cell)
     def rename(match):
         words = match[1].replace("\n+", " ").split()
         ports = [word for word in words if "=" not in word]

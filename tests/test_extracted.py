@@ -56,3 +56,13 @@ def test_couplings_are_deleted_by_net_pair():
     assert "X0 sn out cap_cmim l=5.77u w=5.77u" in text
     with pytest.raises(extracted.NetlistError):
         extracted.without_couplings(CASE.read_text(), [("sn", "q")])
+
+
+def test_a_switch_of_the_network_stays_on_out():
+    switch = "X5 out p1 ae vss sg13_lv_nmos w=1u l=0.5u\n"
+    text = CASE.read_text().replace("Cw0", switch + "Cw0")
+    opened, moved = extracted.break_output(text, "integrator", "out", "x", "tap", "sn", network=("ae",))
+    assert moved == {"mos": 2, "cap": 1, "wire": 1}
+    assert switch.strip() in opened.splitlines()
+    _, moved = extracted.break_output(text, "integrator", "out", "x", "tap", "sn")
+    assert moved["mos"] == 3
