@@ -7,8 +7,10 @@ gives the systematic mean. The OTA deck is the ota_ac bench's deck, with
 its speed from the run's header and half its points per decade (its
 open-loop gain at three output levels and its loop crossover at a
 feedback factor near 0.4), the switch is the C1 input transmission gate,
-and the integrator is the open-loop run of bakquad/openloop.py with the
-whole damped integrator as its load."""
+the integrator is the open-loop run of bakquad/openloop.py with the
+whole damped integrator as its load, and the damped integrator's lag is
+a run of the same deck with a ramp on vin. The drawn integrator's
+couplings between signal plates are read from the netlist."""
 
 import fcntl
 import hashlib
@@ -19,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bakquad import capacitors, deck, model, openloop
+from bakquad import capacitors, deck, measure, model, openloop
 
 ROOT = Path(__file__).resolve().parents[1]
 OTA_DECK = ROOT / "benches" / "ota_ac.sp"
@@ -52,6 +54,23 @@ echo "switch_ohm = $&ohm"
 """
 
 
+# Damped integrator's lag behind a continuous input: the open-loop deck
+# with the damped integrator's v1 port on its own source at agnd, and vin
+# ramped up and down through the 1 kohm source. The damped summing node
+# is read 1 ns before p1e falls (x leaves it) and before p2e falls, on
+# reads at least LAG_CLEAR periods after each turn of the ramp.
+LAG_HOLD = 1         # periods at agnd before the ramp
+LAG_LEG = 3          # periods up, then as many down
+LAG_RISE_V = 20e-3   # ramp per period
+LAG_CLEAR = 0.9
+LAG_LEAD = 1e-9
+
+# Couplings of the drawn integrator that act as signal capacitors: a1 to b
+# switches with C1a, a2 to b with C1b, and out to sn, or to b while it is
+# on sn in phase 2, integrates with C2.
+COUPLED = {"C1a": (("a1", "b"),), "C1b": (("a2", "b"),), "C2": (("out", "sn"), ("b", "out"))}
+
+
 @dataclass
 class Blocks:
     gain: dict            # OTA open-loop gain (V/V) at each output level from agnd
@@ -64,6 +83,9 @@ class Blocks:
     phase_s: float        # length of phase 2 (phi2 high)
     cpu_s: float
     points: int
+    lag1: float = 0.0     # damped output's lag behind vin through Ci in phase 1, periods
+    lag2: float = 0.0     # the same in phase 2
+    strays: dict = None   # couplings added to C1a, C1b and C2 (F)
 
 
 def mismatch_free(header, folder):
@@ -130,6 +152,68 @@ def switch(header, netlist, folder):
     return abs(_echoed(log, "switch_ohm")[0])
 
 
+def couplings(netlist):
+    """Capacitors of the integrator's subcircuit that lie between the
+    plates of COUPLED, added up for each signal capacitor (F)."""
+    text = Path(netlist).read_text()
+    body = re.search(r"(?ims)^\.subckt\s+integrator\s.*?^\.ends", text)
+    if not body:
+        raise deck.RunError(f"{netlist} holds no integrator")
+    found = {name: 0.0 for name in COUPLED}
+    for first, second, value in re.findall(r"(?im)^c\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$", body[0]):
+        pair = {first.lower(), second.lower()}
+        for name, pairs in COUPLED.items():
+            if any(pair == set(nodes) for nodes in pairs):
+                found[name] += float(value)
+    return found
+
+
+def lag_text(header, netlist, speed):
+    """The open-loop deck with the ramp on vin and the damped summing node saved."""
+    period = 1 / deck.filter_clock(speed)
+    cycles = LAG_HOLD + 2 * LAG_LEG
+    text = openloop.text(header, netlist, speed, cycles=cycles, damped=True, saves=("p1e", "p2e", "xdamp.sn", "agnd"),
+                         split=openloop.Split(own_v1=True, source_ohm=1e3), stop=(cycles + 0.35) * period)
+    # the ramp turns in the middle of phase 2, where ck is low
+    start, turn, end = (cycle * period for cycle in (LAG_HOLD, LAG_HOLD + LAG_LEG, LAG_HOLD + 2 * LAG_LEG))
+    top = deck.AGND + LAG_RISE_V * LAG_LEG
+    ramp = f"pwl(0 {deck.AGND} {start:.6e} {deck.AGND} {turn:.6e} {top:.6g} {end:.6e} {deck.AGND})"
+    text, count = re.subn(rf"(?m)^vsig   insrc    0      {deck.AGND}$", f"vsig   insrc    0      {ramp}", text)
+    if count != 1:
+        raise deck.RunError("the open-loop deck no longer holds vin's own source")
+    return text, (start, turn, end)
+
+
+def lag(header, netlist, speed, vdd, folder):
+    """Damped output's lag behind vin through Ci in each phase (periods):
+    the summing node's departure from the ramp up less that from the ramp
+    down, over the charge that Ci carries per period of lag."""
+    period = 1 / deck.filter_clock(speed)
+    text, (start, turn, end) = lag_text(header, netlist, speed)
+    work = Path(folder) / "lag"
+    begin = deck.child_cpu()
+    log = deck.ngspice(text, work)
+    seconds = deck.child_cpu() - begin
+    points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", log)
+    if not points:
+        raise deck.RunError(f"no time point count in {work}/ngspice.log")
+    t, (_, _, p1e, p2e, sn, agnd) = deck.read_wrdata(work / "wave.txt", 6)
+    c = {name: capacitors.farads(name) for name in capacitors.COUNTS}
+    islands = ((p1e, c["D"] + c["Ci"] + c["Cb"] + c["Ce"]), (p2e, c["D"] + c["Ci"]))
+    slope = LAG_RISE_V / period
+    found = []
+    for clock, total in islands:
+        reads = measure.crossings(t, clock, vdd / 2, falling=True) - LAG_LEAD
+        rising = reads[(reads > start + LAG_CLEAR * period) & (reads < turn)]
+        falling = reads[(reads > turn + LAG_CLEAR * period) & (reads < end)]
+        if rising.size < 2 or falling.size < 2:
+            raise deck.RunError(f"{rising.size} and {falling.size} reads on the ramp's legs, two each needed")
+        departure = [np.mean(measure.sample(t, sn, times) - measure.sample(t, agnd, times))
+                     for times in (rising, falling)]
+        found.append((departure[0] - departure[1]) / 2 * total / (c["Ci"] * slope) / period)
+    return found, seconds, int(points[1])
+
+
 def run(folder, speed, vdd):
     """Every block at the run's corner, mismatch off."""
     folder = Path(folder)
@@ -141,9 +225,11 @@ def run(folder, speed, vdd):
     cpu = deck.child_cpu() - start
     found = openloop.stepped(folder / "integrator", speed, vdd, (plain, netlist))
     balance = found["per_volt"] * capacitors.COUNTS["C2"] / capacitors.COUNTS["C1b"]
+    (lag1, lag2), lag_s, lag_points = lag(plain, netlist, speed, vdd, folder)
     return Blocks(gain=gain, crossover_hz=crossover, phase_margin_deg=margin, switch_ohm=ohm,
                   charge_c=openloop.charge(found["drift"]), balance=balance, read_step_v=found["read_step"],
-                  phase_s=found["phase_s"], cpu_s=cpu + found["cpu_s"], points=found["points"])
+                  phase_s=found["phase_s"], cpu_s=cpu + found["cpu_s"] + lag_s, points=found["points"] + lag_points,
+                  lag1=lag1, lag2=lag2, strays=couplings(netlist))
 
 
 def cache_key(plain, netlist, speed, vdd):
@@ -203,8 +289,10 @@ def parameters(found):
     output's read step is added where the output is read."""
     a0, tilt, slope = gain_terms(found.gain)
     settle = settle_fraction(found.crossover_hz, found.switch_ohm, found.phase_s)
-    return model.Parameters(a1=a0, a2=a0, gain_slope=slope, gain_tilt=tilt, q2=-found.charge_c,
-                            settle1=settle, settle2=settle, read_step=found.read_step_v)
+    caps = {name: capacitors.farads(name) + (found.strays or {}).get(name, 0.0) for name in capacitors.COUNTS}
+    return model.Parameters(caps=caps, a1=a0, a2=a0, gain_slope=slope, gain_tilt=tilt, q2=-found.charge_c,
+                            settle1=settle, settle2=settle, read_step=found.read_step_v, lag1=found.lag1,
+                            lag2=found.lag2)
 
 
 # Figures that the model bench prints for the blocks, and the fields they fill
@@ -213,8 +301,10 @@ PRINTED = {
     "block_crossover_mhz": "crossover_hz", "block_phase_margin_deg": "phase_margin_deg",
     "block_switch_ohm": "switch_ohm", "block_charge_fc": "charge_c", "block_balance_mv_per_mv": "balance",
     "block_read_step_mv": "read_step_v", "block_phase2_ns": "phase_s", "block_cpu_s": "cpu_s",
-    "block_points": "points",
+    "block_points": "points", "block_lag1": "lag1", "block_lag2": "lag2",
+    "block_c1a_stray_ff": None, "block_c1b_stray_ff": None, "block_c2_stray_ff": None,
 }
+STRAYS = {"C1a": "block_c1a_stray_ff", "C1b": "block_c1b_stray_ff", "C2": "block_c2_stray_ff"}
 SCALE = {"crossover_hz": 1e6, "charge_c": 1e-15, "read_step_v": 1e-3, "phase_s": 1e-9}
 
 
@@ -227,4 +317,5 @@ def from_figures(figures):
             zip(LEVELS_V, ("block_ota_gain_low_db", "block_ota_gain_db", "block_ota_gain_high_db"))}
     fields = {field: figures[name] * SCALE.get(field, 1.0) for name, field in PRINTED.items() if field}
     fields["points"] = int(fields["points"])
-    return Blocks(gain=gain, **fields)
+    strays = {capacitor: figures[name] * 1e-15 for capacitor, name in STRAYS.items()}
+    return Blocks(gain=gain, strays=strays, **fields)

@@ -20,6 +20,12 @@ phase 2. A phase settles as exp(-time / tau) from its first value. The
 end of phase 2 here is the instant C1b's plate leaves sn (p2e falls); the
 next stage reads vout when phi2 falls, read_step later, as the damped
 integrator's own switches open.
+
+OTA2 follows the continuous input through Ci a lag behind: vout is the
+island's balance for vin one lag earlier, and the damped summing node
+holds the charge that this leaves, Ci (vin now - vin then) over the
+island. When x leaves the node at the end of phase 1, Cb and Ce carry
+their share of it away to agnd.
 """
 
 from dataclasses import dataclass, field, replace
@@ -50,6 +56,8 @@ class Parameters:
     gain_slope: float = 0.0   # relative fall of A per volt squared of output
     gain_tilt: float = 0.0    # relative fall of A per volt of output
     read_step: float = 0.0    # vout's move from C1b's sampling to the instant the output is read
+    lag1: float = 0.0         # OTA2's lag behind vin through Ci in phase 1, periods
+    lag2: float = 0.0         # the same in phase 2
 
 
 def ideal(caps):
@@ -94,8 +102,9 @@ def _solve_output(charge, load, gain, offset, slope, start, settle, tilt=0.0):
     return output + settle * (start - output)
 
 
-def phase1(state, vin, p):
-    """Start of phase 1: CP's plate q and CA2's plate o2 join sn; Cb and Ce join the damped node."""
+def phase1(state, vin, p, lagged=None):
+    """Start of phase 1: CP's plate q and CA2's plate o2 join sn; Cb and Ce
+    join the damped node. lagged is vin one lag1 earlier (vin without it)."""
     c = p.caps
     ca = c["CA"]
 
@@ -107,27 +116,29 @@ def phase1(state, vin, p):
     v1 = _solve_output(carried, (total, coupling), p.a1, p.x0, p.gain_slope, state.v1, p.settle1, p.gain_tilt)
     sn = _follows(p.a1, v1, p.x0, p.gain_slope, p.gain_tilt)
 
-    # damped: x and Cb, Ce join; Ci follows vin
+    # damped: x and Cb, Ce join; Ci follows vin a lag behind
+    lagged = vin if lagged is None else lagged
     carried_d = c["D"] * (state.snd - state.vout) + c["Ci"] * (state.snd - state.vin) - c["Cb"] * state.ab
-    total_d = c["D"] + c["Ci"] + c["Cb"] + c["Ce"]
-    coupling_d = c["D"] + c["Ce"]
-    vout = _solve_output(carried_d + c["Ci"] * vin, (total_d, coupling_d), p.a2, p.x0d, p.gain_slope,
-                         state.vout, p.settle1, p.gain_tilt)
-    snd = _follows(p.a2, vout, p.x0d, p.gain_slope, p.gain_tilt)
+    load_d = (c["D"] + c["Ci"] + c["Cb"] + c["Ce"], c["D"] + c["Ce"])
+    vout = _solve_output(carried_d + c["Ci"] * lagged, load_d, p.a2, p.x0d, p.gain_slope, state.vout, p.settle1,
+                         p.gain_tilt)
+    snd = _follows(p.a2, vout, p.x0d, p.gain_slope, p.gain_tilt) + c["Ci"] * (vin - lagged) / load_d[0]
     return State(v1=v1, sn=sn, m=0.0, vout=vout, snd=snd, ab=0.0, vin=vin)
 
 
-def phase2(state, vin, p):
+def phase2(state, vin, p, lagged=None):
     """Start of phase 2: the damped output moves with vin through Ci, then
-    C1a and C1b join sn and o1, o2 join as m."""
+    C1a and C1b join sn and o1, o2 join as m. lagged is vin one lag2 earlier."""
     c = p.caps
     ca = c["CA"]
 
-    # damped: x leaves, only D and Ci on its node
+    # damped: x leaves with Cb's and Ce's charge, only D and Ci on its node
+    lagged = vin if lagged is None else lagged
     carried_d = c["D"] * (state.snd - state.vout) + c["Ci"] * (state.snd - state.vin)
-    vout = _solve_output(carried_d + c["Ci"] * vin, (c["D"] + c["Ci"], c["D"]), p.a2, p.x0d, p.gain_slope,
-                         state.vout, p.settle2, p.gain_tilt)
-    snd = _follows(p.a2, vout, p.x0d, p.gain_slope, p.gain_tilt)
+    load_d = (c["D"] + c["Ci"], c["D"])
+    vout = _solve_output(carried_d + c["Ci"] * lagged, load_d, p.a2, p.x0d, p.gain_slope, state.vout, p.settle2,
+                         p.gain_tilt)
+    snd = _follows(p.a2, vout, p.x0d, p.gain_slope, p.gain_tilt) + c["Ci"] * (vin - lagged) / load_d[0]
 
     # o1 (at agnd) and o2 (at sn) join: CA1 (o1 to sn) and CA2 (o2 to agnd)
     # undamped: B plates join at zero charge, q leaves at agnd
@@ -152,14 +163,17 @@ def phase2(state, vin, p):
 # ======================================================================
 # Runs
 # ======================================================================
-def run(p, vin_phase1, vin_phase2, state=None):
+def run(p, vin_phase1, vin_phase2, state=None, lagged=None):
     """vout where it is read at the end of each phase 2, for input samples
-    at the ends of phases 1 and 2, with the final state."""
+    at the ends of phases 1 and 2 (and, as lagged, one lag earlier), with
+    the final state."""
     state = state or State(sn=p.x0, snd=p.x0d)
+    lagged = lagged or (vin_phase1, vin_phase2)
     out = np.empty(len(vin_phase2))
-    for n, (first, second) in enumerate(zip(vin_phase1, vin_phase2)):
-        state = phase1(state, first, p)
-        state = phase2(state, second, p)
+    for n, values in enumerate(zip(vin_phase1, vin_phase2, *lagged)):
+        first, second, first_lagged, second_lagged = values
+        state = phase1(state, first, p, first_lagged)
+        state = phase2(state, second, p, second_lagged)
         out[n] = state.vout + p.read_step
     return out, state
 
@@ -174,24 +188,29 @@ def offset(p, periods=2000):
 def response(p, cycles_per_sample, held=False):
     """Complex gain at phase-2 ends for a continuous tone, from one period's
     linear map, or for an input that steps at each phase-2 end and is held.
-    Offsets, charges and the gain's output dependence are left out."""
-    quiet = replace(p, x0=0.0, x0d=0.0, q1=0.0, q2=0.0, gain_slope=0.0, gain_tilt=0.0)
+    Offsets, charges, the gain's output dependence and the settling of
+    each phase's step are left out; OTA2's lag is kept."""
+    # The step's single-pole remainder is left out: it moves the notch down
+    # where the transistors' notch moves up with slower OTAs (Product model, section 3).
+    quiet = replace(p, x0=0.0, x0d=0.0, q1=0.0, q2=0.0, gain_slope=0.0, gain_tilt=0.0, settle1=0.0, settle2=0.0)
     names = ("v1", "sn", "m", "vout", "snd", "ab", "vin")
 
-    def period(vector, first, second):
+    def period(vector, inputs=(0.0, 0.0, 0.0, 0.0)):
+        first, second, first_lagged, second_lagged = inputs
         state = State(**dict(zip(names, vector)))
-        state = phase2(phase1(state, first, quiet), second, quiet)
+        state = phase2(phase1(state, first, quiet, first_lagged), second, quiet, second_lagged)
         return np.array([getattr(state, name) for name in names])
 
     size = len(names)
     base = np.zeros(size)
-    matrix = np.column_stack([period(np.eye(size)[i], 0.0, 0.0) for i in range(size)])
-    from_first = period(base, 1.0, 0.0)
-    from_second = period(base, 0.0, 1.0)
+    matrix = np.column_stack([period(np.eye(size)[i]) for i in range(size)])
+    # input at each phase's end, and one lag earlier as OTA2 follows it
+    from_inputs = [period(base, np.eye(4)[i]) for i in range(4)]
     result = []
     for f in np.atleast_1d(cycles_per_sample):
         z = np.exp(2j * np.pi * f)
-        drive = from_first * (1 if held else 1 / np.sqrt(z)) + from_second
+        delays = (0, 0, 0, 0) if held else (0.5, 0, 0.5 + p.lag1, p.lag2)
+        drive = sum(column * z ** -delay for column, delay in zip(from_inputs, delays))
         state = np.linalg.solve(z * np.eye(size) - matrix, z * drive)
         result.append(state[names.index("vout")])
     result = np.array(result)
@@ -209,8 +228,10 @@ def thd(p, amplitude, cycles_per_sample, periods=8192, record=2048, harmonics=5)
     let the poles' ringing die, and the last record samples are fitted
     with the tone and its harmonics beside a constant."""
     n = np.arange(periods)
+
+    def tone(delay):
+        return amplitude * np.cos(2 * np.pi * cycles_per_sample * (n - delay))
+
     # the input is sampled at the end of phase 1, half a period before phase 2 ends
-    first = amplitude * np.cos(2 * np.pi * cycles_per_sample * (n - 0.5))
-    second = amplitude * np.cos(2 * np.pi * cycles_per_sample * n)
-    out, _ = run(p, first, second)
+    out, _ = run(p, tone(0.5), tone(0.0), lagged=(tone(0.5 + p.lag1), tone(p.lag2)))
     return measure.thd_db(out[-record:], cycles_per_sample, harmonics)

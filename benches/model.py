@@ -64,6 +64,8 @@ def model_figures():
     return found, {
         "model_offset_mv": model.offset(p) * 1e3,
         "notch_error_pct": (model.notch(p) * NOTCH_RATIO - 1) * 100,
+        # the part of it that OTA2's lag behind vin through Ci moves
+        "notch_lag_shift_pct": (model.notch(p) / model.notch(replace(p, lag1=0.0, lag2=0.0)) - 1) * 100,
         "thd_db": model.thd(p, THD_AMPLITUDE, 1 / THD_RATIO),
         # an estimate from the kit's mismatch coefficients (bakquad/spread.py)
         "model_sigma_mv": sigma * 1e3, "model_sigma_ota_mv": from_ota * 1e3,
@@ -79,6 +81,8 @@ def model_figures():
         "block_switch_ohm": found.switch_ohm,
         "block_phase2_ns": found.phase_s * 1e9,
         "block_settle": p.settle2,
+        "block_lag1": found.lag1, "block_lag2": found.lag2,
+        **{name: found.strays[capacitor] * 1e15 for capacitor, name in blocks.STRAYS.items()},
         "block_cpu_s": found.cpu_s,
         "block_points": found.points,
         "blocks_shared": int(shared),
@@ -103,7 +107,7 @@ sources = {"source_ohm": float(os.environ.get("SIGNOFF_SOURCE_OHM", "1000")),
 
 found, figures, block_cpu_s = model_figures()
 save = ("vout", "phi2", "agnd", "xdut." + bench.BIAS_NODE, "xdut.p2e", "xdut.xdamp.p2d", "xdut.p2")
-run = deck.Transient(speed, SETTLE + 2 * WINDOW, save=save, **sources)
+run = deck.Transient(speed, SETTLE + 2 * WINDOW, save=save, xtrtol=deck.OFFSET_XTRTOL, **sources)
 held, preset_s = deck.balanced_start(run, vdd, figures["model_offset_mv"] * 1e-3, folder)
 run = replace(run, held=held)
 (t, (vout, phi2, agnd, vnr, p2e, p2d, p2, _)), seconds, points = deck.run(run, folder, "offset")

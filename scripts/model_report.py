@@ -27,11 +27,15 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_speed_(?P<speed>\d+)(?:\.0)?$")
 SHOWN = [("model_offset_mv", "Output offset", "mV"), ("model_sigma_mv", "Offset sigma, mismatch estimate", "mV"),
          ("notch_error_pct", "Notch error against fclk/75.3", "%"),
+         ("notch_lag_shift_pct", "Notch moved by OTA2's lag", "%"),
          ("thd_db", "THD, 300 mVpp at fclk/106", "dB"), ("block_charge_fc", "Charge returned to sn a period", "fC"),
          ("block_read_step_mv", "Output read step", "mV"), ("block_balance_mv_per_mv", "Offset per OTA1 offset", "mV/mV"),
          ("block_ota_gain_db", "OTA gain at agnd", "dB"), ("block_crossover_mhz", "OTA loop crossover", "MHz"),
          ("block_phase_margin_deg", "OTA loop phase margin", "deg"),
          ("block_switch_ohm", "C1 input switch", "ohm"), ("block_settle", "Settling left of a phase", ""),
+         ("block_lag1", "OTA2's lag behind Ci's input, phase 1", "periods"),
+         ("block_lag2", "OTA2's lag behind Ci's input, phase 2", "periods"),
+         ("block_c1a_stray_ff", "Coupling added to C1a", "fF"), ("block_c2_stray_ff", "Coupling added to C2", "fF"),
          ("block_cpu_s", "Block benches' CPU time", "s")]
 
 

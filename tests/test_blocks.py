@@ -84,10 +84,28 @@ def test_blocks_read_back_from_printed_figures():
                "block_ota_gain_high_db": 20 * np.log10(1.7e4), "block_crossover_mhz": 11.0,
                "block_phase_margin_deg": 66.0, "block_switch_ohm": 2.8e3, "block_charge_fc": -0.21,
                "block_balance_mv_per_mv": -0.01, "block_read_step_mv": -0.39, "block_phase2_ns": 95.8,
-               "block_cpu_s": 22.0, "block_points": 7000.0}
+               "block_cpu_s": 22.0, "block_points": 7000.0, "block_lag1": 0.0, "block_lag2": 0.0,
+               "block_c1a_stray_ff": 0.0, "block_c1b_stray_ff": 0.0, "block_c2_stray_ff": 0.0}
     back = blocks.from_figures(printed)
     p, q = blocks.parameters(back), blocks.parameters(found)
     for name in ("a1", "gain_slope", "gain_tilt", "q2", "settle2", "read_step"):
         assert getattr(p, name) == pytest.approx(getattr(q, name), rel=1e-9)
     with pytest.raises(KeyError):
         blocks.from_figures({k: v for k, v in printed.items() if k != "block_charge_fc"})
+
+
+def test_couplings_of_the_drawn_integrator_join_their_capacitors(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt damped vin out\nCw0 a1 b 9e-15\n.ends\n"
+                       ".subckt integrator vin vfb out agnd\nCw1 a1 b 1.4e-15\nCw2 B A2 0.9e-15\n"
+                       "Cw3 out sn 24.9e-15\nCw4 b out 0.2e-15\nCw5 a1 a2 27e-15\nX1 b a1 cap_cmim l=5.77u w=5.77u\n"
+                       ".ends integrator\n")
+    strays = blocks.couplings(netlist)
+    assert strays == pytest.approx({"C1a": 1.4e-15, "C1b": 0.9e-15, "C2": 25.1e-15}, rel=1e-12)
+    found = blocks.Blocks(gain={-0.2: 1e4, 0.0: 1e4, 0.2: 1e4}, crossover_hz=10e6, phase_margin_deg=60,
+                          switch_ohm=3e3, charge_c=0.0, balance=0.0, read_step_v=0.0, phase_s=95e-9, cpu_s=1.0,
+                          points=1, lag1=0.05, lag2=0.04, strays=strays)
+    p = blocks.parameters(found)
+    assert p.caps["C1a"] == pytest.approx(capacitors.farads("C1a") + 1.4e-15, rel=1e-12)
+    assert p.caps["D"] == pytest.approx(capacitors.farads("D"), rel=1e-12)
+    assert (p.lag1, p.lag2) == (0.05, 0.04)

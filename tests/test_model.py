@@ -78,10 +78,42 @@ def test_otas_offsets_and_finite_gain():
     # OTA2's offset shifts v1 only; finite gain leaves no offset by itself
     assert abs(model.offset(model.Parameters(x0d=5e-3))) < 1e-9
     assert abs(model.offset(model.Parameters(a1=3000, a2=3000))) < 1e-9
-    # finite gain moves the notch by a few hundredths of a percent, settling by more
+    # finite gain moves the notch by a few hundredths of a percent; the
+    # single-pole settling of the steps is left out of the response
     base = model.notch(model.Parameters())
     assert abs(model.notch(model.Parameters(a1=3000, a2=3000)) / base - 1) < 2e-3
-    assert abs(model.notch(model.Parameters(settle1=0.01, settle2=0.01)) / base - 1) > 2e-3
+    assert model.notch(model.Parameters(settle1=0.01, settle2=0.01)) == pytest.approx(base, rel=1e-12)
+
+
+# ----------------------------------------------------------------------
+# OTA2's lag behind the continuous input
+# ----------------------------------------------------------------------
+def test_lag_charge_carried_off_by_cb_and_ce():
+    # vin steps by 1 V one lag before the end of phase 1: vout lags it by
+    # Ci / (D + Ce), the node holds Ci / total, and when x leaves, Cb and
+    # Ce take their share away, which phase 2 leaves on vout.
+    c = {name: capacitors.farads(name) for name in capacitors.COUNTS}
+    p = model.Parameters()
+    start = model.State()
+    lagged = model.phase2(model.phase1(start, 1.0, p, lagged=0.0), 1.0, p)
+    plain = model.phase2(model.phase1(start, 1.0, p), 1.0, p)
+    total = c["D"] + c["Ci"] + c["Cb"] + c["Ce"]
+    expected = c["Ci"] * (c["D"] / (c["D"] + c["Ce"]) - (c["D"] + c["Ci"]) / total) / c["D"]
+    assert lagged.vout - plain.vout == pytest.approx(expected, rel=1e-9)
+    # with Cb and Ce off the node the lag is only a delay, and nothing is lost
+    bare = model.Parameters(caps=dict(c, Cb=0.0, Ce=0.0))
+    assert model.phase2(model.phase1(start, 1.0, bare, lagged=0.0), 1.0, bare).vout == \
+        pytest.approx(model.phase2(model.phase1(start, 1.0, bare), 1.0, bare).vout, abs=1e-15)
+
+
+def test_lag_raises_the_continuous_notch():
+    base = model.notch(model.Parameters())
+    lagged = model.notch(model.Parameters(lag1=0.05, lag2=0.05))
+    # about (Cb + Ce) / total of Ci's charge per period of lag, half of it in frequency
+    assert 0.001 < lagged / base - 1 < 0.003
+    f = np.array([0.003, 1 / 90, 0.02])
+    held = model.Parameters(lag1=0.05, lag2=0.05)
+    assert np.allclose(model.response(held, f, held=True), biquad.response(f), atol=1e-12)
 
 
 # ----------------------------------------------------------------------

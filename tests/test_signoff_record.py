@@ -52,7 +52,8 @@ VALUES = [
 BLOCK_FIGURES = {"block_ota_gain_low_db": 71.7, "block_ota_gain_db": 75.4, "block_ota_gain_high_db": 75.2,
                  "block_crossover_mhz": 5.47, "block_phase_margin_deg": 59.1, "block_switch_ohm": 2900.3,
                  "block_charge_fc": -0.362, "block_balance_mv_per_mv": 0.107, "block_read_step_mv": -1.02,
-                 "block_phase2_ns": 388.9, "block_cpu_s": 24.5, "block_points": 9800.0}
+                 "block_phase2_ns": 388.9, "block_cpu_s": 24.5, "block_points": 9800.0, "block_lag1": 0.024,
+                 "block_lag2": 0.023, "block_c1a_stray_ff": 1.41, "block_c1b_stray_ff": 0.89, "block_c2_stray_ff": 25.1}
 MODEL_LOG = ("deck: no operating point in offset; seeded from a power-up of 830 nodes\n"
              "transistor_offset_mv = -2.8813\n"
              "window_change_mv = 0.0279822\n"
