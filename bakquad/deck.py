@@ -32,9 +32,13 @@ class RunError(RuntimeError):
 # ngspice cuts its truncation-error factor trtol from 7 to 1 for the whole
 # deck when it holds XSPICE devices, here only the clock controller's
 # event-driven gates. Runs whose figures come from fits over many samples
-# may keep the default of 7 (xtrtol); the offset run may not, since its
-# samples then scatter by 1 to 2 uV (design notes 2.16).
+# may keep the default of 7 (xtrtol); the offset run takes 2, since at 7
+# its samples scatter by 1 to 2 uV (design notes 2.16), and at 2 and a
+# reltol of 2e-4 it reads within 7 uV of trtol 1 and a reltol of 1e-4
+# (design notes 2.18).
 XTRTOL = 7
+OFFSET_XTRTOL = 2
+RELTOL = 2e-4
 
 
 def filter_clock(speed):
@@ -75,7 +79,7 @@ class Transient:
     tone: str | tuple = ""
     save: tuple = ("vout", "phi2", "vin")
     reset_ns: float = 300.0
-    reltol: float = 1e-4
+    reltol: float = RELTOL
     nodeset: dict = None
     preset: dict = None      # node: volts in place of agnd (PRESET names, and vout)
     held: tuple = None       # (v1 - sn of OTA1, vout - sn of OTA2, o1 and o2 less agnd), volts
