@@ -30,7 +30,7 @@ build/clkctl/clkctl_cosim.sp: build/clkctl/clkctl_synth.v scripts/cosim_clkctl.p
 
 clkctl: build/clkctl/clkctl.sp build/clkctl/clkctl_cosim.sp
 
-build/benches/stability/integrator_phase1.sp: scripts/stability_deck.py circuits/integrator.sp circuits/damped.sp \
+build/benches/stability/integrator_phase1.sp: scripts/stability_deck.py circuits/integrator.sp circuits/damped.sp bakquad/capacitors.py \
                                               circuits/damped_wires.sp
 	$(PYTHON) scripts/stability_deck.py build/benches/stability
 

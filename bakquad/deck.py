@@ -336,37 +336,44 @@ def period_map():
 def balanced_start(base, vdd, output, folder):
     """Preset for the whole-filter run base. A short run of the same deck from
     the charge balance with no OTA offset reads C2's and D's states at the
-    phase-2 instants of its first clock periods (at speed 1, two periods
-    after the change to full bias, which steps both). Where they settle
-    follows from the design's period map, and the preset is moved by what
-    brings the first period there. Returns the held states and the short
-    run's CPU seconds."""
+    phase-2 instants of its clock periods. At speed 0 it runs two periods;
+    at speed 1 it runs on past the change to the fast clock to the offset
+    run's second sample, since the change to full bias and the fast clock
+    step both states. Where they settle follows from the last two instants
+    and the design's period map, and the preset is moved by what brings the
+    last instant there, taken back through the map to the start. Returns
+    the held states and the short run's CPU seconds."""
     speed = base.speed
     guess = balance_states(0.0, 0.0, output)
-    periods = 3 if int(speed) else 2
-    stop = (1.04e-6 + (periods - 0.4) * 4 / MASTER_HZ)
-    # The probe only places the start, so it may take the fits' trtol, and
-    # it ends before the fast clock starts, so it takes the slow-mode step
-    # ceiling at both speeds.
+    if int(speed):
+        stop = mid_phase(speed, 1, 2) + 0.5 / MASTER_HZ
+    else:
+        stop = 1.04e-6 + 1.6 * 4 / MASTER_HZ
+    # The probe only places the start, so it may take the fits' trtol and
+    # the slow-mode step ceiling at both speeds.
     probe = replace(base, cycles=1, save=PRESET_SAVE, held=guess, stop_s=stop, xtrtol=XTRTOL,
                     ceiling_s=step_ceiling(0))
     (t, (v1, vout, sn1, sn2, agnd, phi2, full, _)), seconds, _ = run(probe, folder, "preset")
     falls = measure.crossings(t, phi2, vdd / 2, falling=True)
-    if falls.size != periods:
-        raise RunError(f"{falls.size} phi2 falls in the preset run, {periods} expected")
+    if falls.size < 2:
+        raise RunError(f"{falls.size} phi2 falls in the preset run, 2 or more expected")
+    # the last two falls one filter period apart: at speed 1 the fast clock runs
+    if abs(np.diff(falls[-2:])[0] * filter_clock(speed) - 1) > 0.05:
+        raise RunError("the preset run's last periods are not at the filter clock: the controller's start has moved")
 
     at = falls - PRESET_LEAD
     c2 = measure.sample(t, v1, at) - measure.sample(t, sn1, at)
     d = measure.sample(t, vout, at) - measure.sample(t, sn2, at)
-    offset1 = measure.sample(t, sn1, at[:1])[0] - measure.sample(t, agnd, at[:1])[0]
+    offset1 = measure.sample(t, sn1, at[-1:])[0] - measure.sample(t, agnd, at[-1:])[0]
     bias = measure.sample(t, full, at) > vdd / 2
     # full bias comes on between the first and second instants at speed 1
-    if bias[0] or bool(bias[-1]) != bool(int(speed)):
+    if bias[0] or bool(bias[-1]) != bool(int(speed)) or (int(speed) and not bias[1:].all()):
         raise RunError("full bias does not change where expected: the controller's start has moved")
 
     a = period_map()
     states = np.column_stack([c2, d])
     step = states[-1] - a @ states[-2]
     settled = np.linalg.solve(np.eye(2) - a, step)
-    start = np.array(guess[:2]) + np.linalg.solve(a, settled - states[1])
+    last = falls.size - 1
+    start = np.array(guess[:2]) + np.linalg.solve(np.linalg.matrix_power(a, last), settled - states[last])
     return (float(start[0]), float(start[1]), offset1 / 2), seconds

@@ -66,7 +66,7 @@ wrdata wave.txt v(v1) v(phi2){saves}
 """
 
 
-BRANCH = "* phase-2 branch of the damped integrator (Cb, 8 units) as the load on v1\n" \
+BRANCH = "* phase-2 branch of the damped integrator (Cb) as the load on v1\n" \
          "xsload v1 ld p2 p2b vdd 0 tgate w=4u l=0.5u\n"
 
 # The damped integrator as in the filter: v1 on its Cb branch, its output

@@ -9,7 +9,11 @@ holds the phases static in phase 1, phase 2 and the gap."""
 
 import argparse
 import re
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from bakquad.capacitors import COUNTS  # noqa: E402
 
 STATES = {  # p1 p1e p2 p2e
     "phase1": (1, 1, 0, 0),
@@ -63,9 +67,10 @@ rdc y s 1meg
 # capacitor leaves the operating point without a solution.
 LOADS = {
     # phase-2 sampling branch of the damped integrator on v1
-    "integrator": {"phase2": "xcload y agnd cap_cmim w=5.77u l=5.77u m=8\n"},
+    "integrator": {"phase2": f"xcload y agnd cap_cmim w=5.77u l=5.77u m={COUNTS['Cb']}\n"},
     # next stage, and the C1b branch in phase 2, on vout
-    "damped": {"all": "xcnext y 0 cap_cmim w=25.8u l=25.8u\n", "phase2": "xcload y agnd cap_cmim w=5.77u l=5.77u m=2\n"},
+    "damped": {"all": "xcnext y 0 cap_cmim w=25.8u l=25.8u\n",
+               "phase2": f"xcload y agnd cap_cmim w=5.77u l=5.77u m={COUNTS['C1b']}\n"},
 }
 
 

@@ -24,7 +24,7 @@ def test_integrator_counts():
 
 
 def test_damped_counts():
-    assert unit_counts("circuits/damped.sp") == {"d": 83, "ci": 59, "cb": 8, "ce": 2}
+    assert unit_counts("circuits/damped.sp") == {"d": 166, "ci": 117, "cb": 16, "ce": 4}
 
 
 def test_no_multiplier_on_units():

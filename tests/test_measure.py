@@ -5,7 +5,11 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from bakquad import biquad, measure
+from bakquad import biquad, capacitors, measure
+
+# The damped integrator's units of the first plan (D 83, Ci 59, Cb 8, Ce 2),
+# for which the known answers of the notch tests were worked out.
+FIRST_PLAN = dict(capacitors.COUNTS, D=83, Ci=59, Cb=8, Ce=2)
 
 
 # crossings and sampling
@@ -186,7 +190,7 @@ def simulate_half_sample(vin, vin_half, caps, uneven=0.0):
 
 
 def test_half_sample_fit_finds_the_continuous_notch():
-    from bakquad.capacitors import COUNTS
+    COUNTS = FIRST_PLAN
     n = np.arange(300)
     # one step lands in phase 2 of sample 40, the other in phase 1 of sample 150
     u = np.where(n >= 40, 0.01, 0.0) + np.where(n >= 150, 0.01, 0.0)
@@ -269,7 +273,7 @@ def test_notch_depth_of_a_tone_beside_the_notch():
     a slow drift and a second harmonic. The shape of the response is the
     design's, whose notch differs from the floored one, and the tone
     corrects it."""
-    from bakquad.capacitors import COUNTS
+    COUNTS = FIRST_PLAN
     # Ci made smaller brings the floored notch back to 0.3 % from the design's
     uneven, caps = 0.2, dict(COUNTS, Ci=54)
 
@@ -290,10 +294,11 @@ def test_notch_depth_of_a_tone_beside_the_notch():
     u, uh = 0.1 * np.sin(2 * np.pi * tone * n), 0.1 * np.sin(2 * np.pi * tone * (n - 0.5))
     y = simulate_half_sample(u, uh, caps, uneven) + 0.35 + 2e-5 * n / 400 + 1e-5 * np.cos(4 * np.pi * tone * n)
 
-    pole = np.roots(biquad.coefficients()[1])
+    pole = np.roots(biquad.coefficients(COUNTS)[1])
     pole = pole[np.argmax(pole.imag)]
     response = measure.tone_phasor(y, tone, pole, harmonics=2, drift=True) / measure.tone_phasor(u, tone)
-    floor, notch = measure.corrected_notch(biquad.continuous_response, response, tone)
+    design = lambda f: biquad.continuous_response(f, COUNTS)  # noqa: E731
+    floor, notch = measure.corrected_notch(design, response, tone)
     assert 20 * np.log10(1 / floor) == pytest.approx(expected, abs=0.5)
     assert notch / deepest == pytest.approx(1.0, abs=5e-4)
     assert 20 * np.log10(1 / abs(response)) < expected - 5
@@ -415,7 +420,7 @@ def test_notch_bench_estimate_on_a_moved_notch(base, uneven):
     below it: one run of the two tones with its ringing, drift and 1 uV of
     noise."""
     from bakquad import notch
-    from bakquad.capacitors import COUNTS
+    COUNTS = FIRST_PLAN
     caps = dict(COUNTS, **base)
     expected, deepest, pole = floored_notch(caps, uneven)
     assert 45 < expected < 52 and -0.4 < (deepest * 75.3 - 1) * 100 < -0.3
@@ -433,7 +438,7 @@ def test_notch_bench_estimate_on_a_moved_notch(base, uneven):
 
 def test_notch_bench_estimate_refuses_a_garbled_run():
     from bakquad import notch
-    from bakquad.capacitors import COUNTS
+    COUNTS = FIRST_PLAN
     y, u = flanking_record(dict(COUNTS, D=82.2, Ci=53.384), 0.2)
     with pytest.raises(measure.MeasureError):
         notch.estimate(y[:80], u[:80])
@@ -448,7 +453,7 @@ def test_notch_bench_estimate_refuses_a_garbled_run():
                                        "filter's, which overstates the floor of a moved notch")
 def test_single_tone_correction_on_a_moved_notch():
     from bakquad import notch
-    from bakquad.capacitors import COUNTS
+    COUNTS = FIRST_PLAN
     caps = dict(COUNTS, D=82.2, Ci=53.384)
     expected, deepest, _ = floored_notch(caps, 0.2)
     y, u = flanking_record(caps, 0.2)
