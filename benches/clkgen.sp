@@ -219,6 +219,7 @@ if misses = 0
   echo "edge_ns = $&edge_ns"
   echo "idd_ua = $&idd_ua"
 end
+rusage time
 .endc
 
 .end

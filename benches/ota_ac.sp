@@ -129,5 +129,6 @@ foreach level -0.2 0 0.2
   let gain_db = real(ol_gain)
   echo "gain_db = $&gain_db"
 end
+rusage time
 .endc
 .end

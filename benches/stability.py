@@ -12,6 +12,7 @@ DECKS = Path("build/benches/stability")
 LOOPS = ["integrator_phase1", "integrator_phase2", "integrator_gap", "damped_phase1", "damped_phase2", "damped_gap"]
 
 speed, _, folder = bench.environment()
+start = deck.child_cpu()
 margins = []
 for name in LOOPS:
     work = folder / name
@@ -24,4 +25,4 @@ for name in LOOPS:
     bench.report(**{f"{name}_loop_1k_db": gain_1k, f"{name}_crossover_mhz": crossing / 1e6, f"{name}_offset_mv": offset * 1e3,
                     f"{name}_op_fallback": float("Transient op" in log)})
     bench.report(pm_deg=margin)
-bench.report(pm_worst_deg=measure.worst(margins))
+bench.report(pm_worst_deg=measure.worst(margins), cpu_s=deck.child_cpu() - start)

@@ -86,5 +86,6 @@ end
 
 echo "t_start_us = $worst"
 echo "ibias_ua = $&ibend"
+rusage time
 .endc
 .end

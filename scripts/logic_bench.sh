@@ -57,3 +57,8 @@ fi
 
 echo "failures = $((bench_failures + reset_failures))"
 echo "unknown_outputs = $unknown"
+
+# CPU seconds of the compiles and runs (user and system of the children)
+# Read in this shell, since a command substitution would count its own.
+times >"$work/times.txt"
+echo "cpu_s = $(tail -n 1 "$work/times.txt" | awk '{split($1, u, "m"); split($2, s, "m"); printf "%.3f", u[1] * 60 + u[2] + s[1] * 60 + s[2]}')"
