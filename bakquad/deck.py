@@ -350,9 +350,11 @@ def balanced_start(base, vdd, output, folder):
     else:
         stop = 1.04e-6 + 1.6 * 4 / MASTER_HZ
     # The probe only places the start, so it may take the fits' trtol and
-    # the slow-mode step ceiling at both speeds.
-    probe = replace(base, cycles=1, save=PRESET_SAVE, held=guess, stop_s=stop, xtrtol=XTRTOL,
-                    ceiling_s=step_ceiling(0))
+    # the slow-mode step ceiling at both speeds. It runs with vin at agnd,
+    # since a tone that starts within it would be taken for the loop's
+    # own settling.
+    probe = replace(base, cycles=1, vin=f"dc {AGND}", tone="", save=PRESET_SAVE, held=guess, stop_s=stop,
+                    xtrtol=XTRTOL, ceiling_s=step_ceiling(0))
     (t, (v1, vout, sn1, sn2, agnd, phi2, full, _)), seconds, _ = run(probe, folder, "preset")
     falls = measure.crossings(t, phi2, vdd / 2, falling=True)
     if falls.size < 2:

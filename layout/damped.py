@@ -36,11 +36,11 @@ GATES = [
 # Plate-B release delay: name, type, w, l, output, input. Sources and
 # bodies are on the supply of their type.
 DELAY = [
-    ("xd2n",  "n", 0.3, 1.2,  "p2dn", "p2e"),
-    ("xd2an", "n", 0.5, 0.13, "p2d",  "p2dn"),
+    ("xd2n",  "n", 1.8, 0.3,  "p2dn", "p2e"),
+    ("xd2an", "n", 1.0, 0.13, "p2d",  "p2dn"),
     ("xd2bn", "n", 0.5, 0.13, "p2db", "p2d"),
-    ("xd2p",  "p", 0.7, 1.2,  "p2dn", "p2e"),
-    ("xd2ap", "p", 1.2, 0.13, "p2d",  "p2dn"),
+    ("xd2p",  "p", 4.2, 0.3,  "p2dn", "p2e"),
+    ("xd2ap", "p", 2.4, 0.13, "p2d",  "p2dn"),
     ("xd2bp", "p", 1.2, 0.13, "p2db", "p2d"),
 ]
 
