@@ -17,7 +17,7 @@ script: the kit's PCells, the rows and their channels, the spine field,
 OTA1's rows and the capacitor array with its ring of dummies. OTA2 is
 therefore drawn exactly as OTA1, with its input pair and mirror
 interdigitated between dummies (integrator note, section 5.1), and its
-non-inverting input on agnd. The cell is 172.3 by 217.7 um (37,501 um²).
+non-inverting input on agnd. The cell is 217.9 by 217.7 um (47,428 um²).
 
 The rows are given in the following table, from the bottom.
 
@@ -38,46 +38,46 @@ switches of x and of Ce's A plate run on them.
 =================
 
 D, Ci, Cb and Ce are made of the 5.77 um cap_cmim unit at 7.6 um pitch,
-in one array of 24 rows by 7 columns inside a ring of dummy units. The
+in one array of 24 rows by 13 columns inside a ring of dummy units. The
 unit counts are read from ``bakquad/capacitors.py``, so a change of a
 count is a redraw. The map is given below (printed by
 ``layout/damped.py --map``): D is D, i is Ci, b is Cb, e is Ce and a dot
 is a dummy. ::
 
-    .........
-    .DiD.Di..
-    .DiD.DiD.
-    .iiD.DiD.
-    .DiD.Dii.
-    .DiD.DiD.
-    .DiD.DiD.
-    .iiD.DiD.
-    .DiDbDii.
-    .DiDbDiD.
-    .DiDeDiD.
-    .iiDbDiD.
-    .DiDbDii.
-    .DiDbDiD.
-    .iiDbDiD.
-    .DiDeDiD.
-    .DiDbDiD.
-    .DiDbDii.
-    .iiD.DiD.
-    .DiD.DiD.
-    .DiD.DiD.
-    .DiD.Dii.
-    .iiD.DiD.
-    .DiD.DiD.
-    .DiD.Di..
-    .........
+    ...............
+    ..DiDiD.DiDiD..
+    .iDiDiD.DiDiDD.
+    .DDiDiDbDiDiDi.
+    .iDiDiDbDiDiDD.
+    .DDiDiDeDiDiDi.
+    .iDiDiDbDiDiDD.
+    .DDiDiDbDiDiDi.
+    .iDiDiDbDiDiDD.
+    .DDiDiDbDiDiDi.
+    .iDiDiDeDiDiDD.
+    .DDiDiDbDiDiDi.
+    .DDiDiDbDiDiDD.
+    .iDiDiDbDiDiDi.
+    .DDiDiDbDiDiDD.
+    .iDiDiDeDiDiDi.
+    .DDiDiDbDiDiDD.
+    .iDiDiDbDiDiDi.
+    .DDiDiDbDiDiDD.
+    .iDiDiDbDiDiDi.
+    .DDiDiDeDiDiDD.
+    .iDiDiDbDiDiDi.
+    .DDiDiDbDiDiDD.
+    .iDiDiD.DiDiD..
+    ..DiDiD.DiDiD..
+    ...............
 
-Cb and Ce share the top plate x and fill the centre column, Ce in its
-middle. D and Ci, whose top plates are both sn, take the columns on each
+Cb and Ce share the top plate x and fill the centre column, Ce's four
+units spread along it. D and Ci, whose top plates are both sn, take the columns on each
 side in turn, and the outer column of each half holds both. The right
 half mirrors the left and every column is centred between its spare
 dummies, so each capacitor has its centroid at the centre of the array.
-D and Ci have odd counts, whose extra unit is on the left, so their
-centroids lie within 0.05 pitch of the centre. Spare places take
+D has an even count and Ci an odd one, whose extra unit is on the left,
+so their centroids lie within 0.05 pitch of the centre. Spare places take
 the top-plate net of their column, with both plates on it.
 
 Every column has one top-plate net, joined on TopMetal2 and led out at
@@ -88,16 +88,16 @@ Metal2 tracks to the left edge.
 3 Results
 =========
 
-The figures below are from ``signoff run signoff/damped.toml -j 2`` on
-the extracted layout (capacitance only). The whole run took 36 s of wall
-time and 65 CPU-s.
+The figures below are from ``signoff run signoff/damped.toml -j 1`` on
+the extracted layout (capacitance only), with the units of design notes
+1.13 and the release delay of design notes 1.15.
 
 ====================================  =================
 Check                                 Result
 ====================================  =================
 DRC, kit deck                         0 errors
 LVS, Magic and netgen                 match
-Wiring capacitance, extracted         1,968 fF
+Wiring capacitance, extracted         2,432 fF
 Planted fault (xrae on p2e)           caught by LVS
 ====================================  =================
 
@@ -110,26 +110,28 @@ output.
 ==========  ========  ========
 Corner      Speed 0   Speed 1
 ==========  ========  ========
-tt          64.3 deg  71.3 deg
-slow_cold   66.4 deg  72.8 deg
-fast_hot    61.9 deg  69.9 deg
+tt          61.4 deg  71.2 deg
+slow_cold   63.3 deg  72.7 deg
+fast_hot    59.2 deg  69.6 deg
 ==========  ========  ========
 
-On the schematic at tt and speed 1 the same loops read 75.4 to 76.0
-degrees, 4 degrees above the extracted ones.
+With the first plan's units (D 83, Ci 59, Cb 8, Ce 2) the extracted
+loops read 61.9 to 72.8 degrees, and on the schematic at tt and speed 1
+75.4 to 76.0 degrees.
 
-Magic adds about 0.55 fF a unit between the two plates of each unit, so
-sn to out holds 48 fF and sn to vin 36 fF, which scale with D and Ci. The
-centre column, whose spare dummies are on x, lies between two D
-columns, and x couples 42 fF to out. That coupling reaches sn in phase 1
-only and is 1 % of D. Every clock phase couples less than
-0.3 fF to sn.
+Magic adds about 0.6 fF a unit between the two plates of each unit, so
+sn to out holds 102 fF and sn to vin 72 fF, which scale with D and Ci.
+The centre column of Cb and Ce lies between two D columns, and x couples
+30 fF to out. That coupling reaches sn in phase 1 only and is 0.4 % of D.
+Every clock phase couples less than 0.3 fF to sn. The drawn lines of the
+release delay carry 18 fF (p2dn) and 14 fF (p2d), for which its first two
+stages are sized (design notes 1.15).
 
-The merged extraction (``build/extracted/damped_merged.spice``) holds 59
-transistors for Magic's 209, 235 cap_cmim devices (of which 82 are
-dummies with both plates on one net), the rppd and 402 wiring
-capacitors. The switches on the clock phases and on p2d and p2db are kept
-finger by finger.
+The merged extraction (``build/extracted/damped_merged.spice``) holds 57
+transistors for Magic's 201, the 304 cap_cmim devices that are not
+shorted dummies (95 dummy devices with every terminal on one net are
+dropped), the rppd and 406 wiring capacitors. The switches on the clock
+phases and on p2d and p2db are kept finger by finger.
 
 .. figure:: damped_layout.png
 

@@ -482,6 +482,161 @@ slow_cold the OTA keeps 84.2 dB at agnd - 0.21 V and 80.8 dB at
 agnd - 0.25 V (the ota_ac deck of the clean-clone CI run of 9949082 run
 by hand with those levels, speed 1).
 
+1.13 Notch centred by the damped integrator's units
+---------------------------------------------------
+
+The model put the continuous-input notch 0.65 to 0.90 % below fclk/75.3
+(section 1.5), while the notch bench read -0.21 to -0.49 % (record of the
+clean-clone CI run of 0e21d1a, integrator extracted, the rest schematic).
+Three causes were found, and the model (doc/model.rst) now holds them:
+
+1. OTA2 follows the unswitched Ci input 0.024 to 0.060 periods behind
+   (9.5 ns at tt, speed 1), measured by a new block bench that ramps vin
+   and reads the damped summing node. The charge Ci (vin - vin one lag
+   earlier) left on the summing node is carried to agnd by Cb and Ce when
+   x leaves it, in phase with the Ci path, so it acts as a smaller Ci and
+   raises the notch by 0.08 to 0.20 %.
+2. The drawn integrator's couplings add 1.41 fF to C1a (a1 to b) and
+   25.1 fF to C2 (out to sn), which raise the notch by 0.06 %.
+3. The model's single-pole settling counted undelivered step charge as
+   lost and moved its notch down by up to 0.25 % at speed 1. The term is
+   left out of the response and the notch and kept for offset and THD.
+
+Ruled out on the model, each with the notch's move: x leaving 1 % of a
+period early or late (0.012 %), C1a sampling 1 % of a period late (under
+0.001 %), a pure delay of the Ci path of 0.05 periods (0.001 %), OTA gain
+of 83 dB (0.011 %), summing-node and x strays (under 0.001 %), the 1 kohm
+and 100 ohm sources (none, a common node), and the unit's perimeter term
+(none, one unit everywhere). With the same block benches (mismatch off,
+``model_blocks`` at every corner and speed) the model less the notch bench
+was -0.055, -0.173, -0.018, -0.013, -0.007 and -0.031 % (tt, slow_cold and
+fast_hot at speed 1, then at speed 0). The 0.173 % at slow_cold, speed 1
+is 33 times the settling fraction, as the smaller gaps at speed 1 are,
+which points at a step remainder of the opposite sign (an overshoot) that
+the model does not hold. A block that measures each integrator's signed
+step remainder was not built.
+
+With D 83, Cb 8 and Ce 2 one unit of Ci moves the notch by 0.86 %, too
+coarse to land on fclk/75.3, so the search (on the model with the lags
+above) scaled the damped integrator's whole set, keeping C1a, C1b, C2, CP
+and CA. Its table is given below (notch in % at tt, slow_cold and fast_hot
+at speed 1, then at speed 0; v1's peak at 300 mVpp).
+
+==================  ==========  =====  ===========================================  ======  ========  =====
+D, Ci, Cb, Ce       Poles       Q      Model notch (%)                              Mean    v1 peak   Units
+==================  ==========  =====  ===========================================  ======  ========  =====
+83, 59, 8, 2        fclk/89.89  2.936  -0.42 -0.38 -0.46 -0.49 -0.46 -0.52          -0.455  0.145 V   590
+83, 58, 8, 2        fclk/89.89  2.936  +0.43 +0.47 +0.39 +0.37 +0.40 +0.34          +0.401  0.148 V   589
+125, 88, 12, 3      fclk/90.06  2.942  -0.14 -0.10 -0.18 -0.20 -0.17 -0.24          -0.170  0.147 V   666
+166, 117, 16, 4     fclk/89.89  2.936  +0.00 +0.04 -0.04 -0.06 -0.03 -0.10          -0.030  0.146 V   741
+167, 117, 16, 4     fclk/90.15  2.944  +0.01 +0.05 -0.03 -0.06 -0.03 -0.09          -0.026  0.148 V   742
+==================  ==========  =====  ===========================================  ======  ========  =====
+
+D 166, Ci 117, Cb 16 and Ce 4 keep the poles and the Q exactly and put
+the notch within 0.1 % of fclk/75.3 on the model, for 151 more units
+(about 26 % more capacitor area) and twice the load on OTA2, whose
+extracted phase margin fell from 61.9 to 59.2 degrees at fast_hot, speed
+0. The switches of the damped integrator keep their sizes: Cb's 800 fF
+settles through xsab's 1.7 kohm in 1.4 ns. On transistors with the
+schematic damped integrator (two notch runs at tt) the notch read -0.042 %
+(speed 0) and +0.071 % (speed 1), where the model gave -0.061 and +0.002 %.
+The drawn figures are in section 1.15.
+
+1.14 Damped integrator and bias drawn
+-------------------------------------
+
+The damped integrator (``layout/damped.py``, doc/damped_layout.rst) and
+the bias (``layout/bias.py``) are drawn from the integrator script's kit
+cells, rows and array code, each with its own configuration
+(``signoff/damped.toml``, ``signoff/bias.toml``), both ending SIGNOFF PASS.
+
+1. The first floorplan of the damped integrator hung the array from the
+   top of the cell and left the lower right empty (47,428 um² with the
+   first plan's units). 24 rows gave 37,501 um²; with the doubled units of
+   section 1.13 the cell is 217.9 by 217.7 um (47,428 um²).
+2. The array's centre column holds Cb and Ce on x between D columns, so x
+   couples 30 fF to out (42 fF with the first plan's units). Every clock
+   phase couples less than 0.3 fF to the damped summing node.
+3. Without its start-up device the extracted bias still starts on leakage
+   at tt (1.58 and 0.92 us) and at fast_hot (0.40 and 0.15 us), and stays
+   at zero current only at slow_cold, so the planted fault no_startup is
+   caught at slow_cold alone (``signoff sim signoff/bias.toml startup
+   --corner slow_cold`` on a patched copy: t_start_us 1e6 at both speeds).
+4. The kit's PCell library writes and deletes one fixed file in the
+   temporary folder, so each PCell step now runs in a folder of its own.
+   A kit cell requested under its own PCell's name ("rppd") makes the
+   PCell step fail, so the bias's bar is written as "rbar". ``Stack.spines``
+   failed on a cell with no clocks and now draws no shield spine there.
+5. The merged extractions drop every device whose terminals all lie on
+   one net (dummy transistors, unit capacitors and resistor strips): 120,
+   95 and 10 of them in the integrator, the damped integrator and the
+   bias. They carry no current or charge, and each unit capacitor brought
+   a node of its own.
+
+1.15 Plate-B release delay on the drawn lines
+---------------------------------------------
+
+With the damped integrator drawn and extracted, the notch bench found no
+notch inside its search band at five of six corners. Read with a wider
+band, the notch lay 2.6 % (tt, speed 0) and 2.4 % (tt, speed 1) below
+fclk/75.3 and the fitted pole 2.65 % below the design's. Runs on copies
+at tt, speed 0 narrowed it down: OTA2 as its schematic (-2.62 %), the
+switches as their schematic (-2.92 %) and the bias as its schematic
+(-2.62 %) left it, while the extraction without its wiring capacitors put
+the notch at -0.05 % and without its capacitors to vss and vdd at +0.44 %.
+The cause was the release delay: its first stage (0.3/0.7 um at 1.2 um)
+was sized for 2 fF of wire, and the drawn p2dn line carries 18 fF, so p2d
+fell 4.0 to 5.1 ns after p2e, 3.0 to 4.1 ns after p2, while phase 1 starts
+2 ns after p2. xrx then still held x on agnd when xsx joined it to sn, and
+each period part of D's charge went to agnd, which moved both the poles
+and the notch. A first stage of 0.6/1.4 um at 0.3 um left p2d 0.83 to
+1.30 ns after p2e (margin to p2 +0.15 to -0.29 ns). The stage is now
+1.8/4.2 um at 0.3 um, and the second 1.0/2.4 um, for p2d's 14 fF line and
+the release gates: p2d falls 0.36 to 0.56 ns after p2e and 0.45 to
+0.62 ns before p2 (``signoff sim signoff/bakquad.toml model --samples 0
+--at speed=1``, every corner), as the schematic's 0.45 and 0.52 ns at tt.
+The model bench printed these figures but no row judged them, so the
+release_margin row now asks 0.2 ns at every corner, speed and sample.
+
+On the drawn core with the delay mended, the notch bench (``signoff sim
+signoff/bakquad.toml notch --corner tt,slow_cold,fast_hot --at
+speed=0,1``, integrator, damped integrator and bias extracted, mismatch
+off) and the model bench (``model --samples 0``, same netlist) gave the
+notch errors in the following table, in % against fclk/75.3.
+
+===============  ============  ============  ============  ============
+Corner, speed    Notch bench   Depth         Model         Model less
+                                                           bench
+===============  ============  ============  ============  ============
+tt, 1            -0.018        47.0 dB       +0.003        +0.021
+tt, 0            -0.147        56.6 dB       -0.060        +0.087
+slow_cold, 1     +0.176        56.7 dB       +0.044        -0.132
+slow_cold, 0     -0.118        55.0 dB       -0.029        +0.089
+fast_hot, 1      -0.141        51.2 dB       -0.036        +0.105
+fast_hot, 0      -0.195        60.1 dB       -0.094        +0.101
+===============  ============  ============  ============  ============
+
+The model agrees with the transistors within 0.15 % at every corner and
+speed, and the notch lies within 0.2 % of fclk/75.3. The notch runs took
+306 to 358 CPU-s each.
+
+1.16 Preset probe into the fast clock
+-------------------------------------
+
+With the damped integrator and the bias extracted (first plan's units,
+before the fix of section 1.15), the offset run's two windows differed by
+0.051 and 0.060 mV at tt and fast_hot, speed 1, against 0.05 mV, with
+either step tolerance (section 2.18). The preset's probe read the states
+in slow mode only, and the change to full bias and the fast clock then
+left the loop ringing by about 1.4 mV. At speed 1 the probe now runs on to
+the offset run's second sample, reads where the states settle from the
+last two instants, and takes the correction back to the start through the
+design's period map. At speed 1 the ring fell to 0.05 to 0.20 mV and the
+windows agree within 0.029 mV at every corner (mismatch off); the probe
+costs about 14 CPU-s more. The notch bench's probe had also run with the
+tone, which starts within it, and took the tone's start for the loop's
+settling. The probe now runs with vin at agnd.
+
 2 Benches and simulation
 ========================
 
@@ -1055,6 +1210,50 @@ each. At 1.10 times this machine's time, as the last landing ran, this
 run would take about 35 minutes on the landing machine; the
 specification's 30-minute aim is not met and stays in
 ``signoff/pending`` (ci-time).
+
+2.18 Simulation cost on the drawn core
+--------------------------------------
+
+CI spent 208 to 233 CPU-minutes before the damped integrator and the bias
+were drawn, against 180, so the whole-filter runs were made cheaper before
+the extracted blocks were added. In the offset run of tt, speed 1
+(mismatch off) 23,000 points were accepted and 8,500 rejected, at 4.2
+iterations a point, and 46 % of the points lay before the first window
+(the slow-mode start and the change to the fast clock). A run with
+mismatch took the same iterations and about 20 % more CPU a point.
+
+The step tolerances were loosened where the figures allow it. On the
+deck of tt with the integrator extracted (mismatch off, each deck run
+again by hand) the offset run's iterations and figures were as given in
+the following table.
+
+=====================  ===========  ===========  ===================  ===================
+Setting                Iterations,  Iterations,  Offset, speed 1      Offset, speed 0
+                       speed 1      speed 0      (mV)                 (mV)
+=====================  ===========  ===========  ===================  ===================
+reltol 1e-4, trtol 1   96,704       63,214       +0.3459              +0.1807
+reltol 1e-4, trtol 2   81,569       53,437       +0.3421              +0.1814
+reltol 1e-4, trtol 3   73,154       47,805       +0.3436              +0.1874
+reltol 2e-4, trtol 1   80,943                    +0.3446
+reltol 2e-4, trtol 2   67,673       44,715       +0.3447              +0.1813
+=====================  ===========  ===========  ===================  ===================
+
+Every whole-filter run now takes reltol 2e-4, and the offset run trtol 2
+(``deck.RELTOL``, ``deck.OFFSET_XTRTOL``), which cuts its iterations by
+30 %. On the drawn core (first plan's units, every corner and speed,
+mismatch off) the offsets moved by 4 uV or less against reltol 1e-4 and
+trtol 1, well inside the 0.05 mV to which the short run reads the
+400-period run. The notch run keeps trtol 7 and takes reltol 2e-4: at tt,
+speed 1 it took 19 % fewer iterations, and the notch moved from -0.3298 to
+-0.3260 % (0.004 % against the 0.02 % asked), the depth from 48.5 to
+47.4 dB and the tones by 0.12 dB or less.
+
+The merged extractions drop their shorted dummies (section 1.14), and
+every bench prints its CPU seconds: the command benches from their
+children, the plain decks through ngspice's own count of its analyses
+(``scripts/deck_cpu.py``, which leaves out parsing and the kit's model
+loading), and CI prints the sum of each bench over its runs
+(``scripts/bench_cpu.py``).
 
 3 Logic
 =======

@@ -314,9 +314,13 @@ or not yet measured at every corner, as listed in ``signoff/pending``.
    * - M4
      - The model's notch lies 0.3 to 0.75 % below the transistors'.
      - moderate
-     - Not changed here. The cause is to be found with the drawn damped
-       integrator, whose unit counts are set from the model.
-     - model_notch_frequency and notch_frequency rows.
+     - The model holds OTA2's lag behind Ci and the drawn couplings, and
+       no longer counts settling in the notch; the damped integrator's
+       units are doubled to put the notch on fclk/75.3 (design notes 1.13,
+       1.15).
+     - model_notch_frequency and notch_frequency rows; model less notch
+       bench within 0.15 % at every corner and speed on the drawn core
+       (design notes 1.15).
    * - M5
      - ``make typical SPEED=fast`` judged supply_current_slow at speed 1
        and ended with exit 2.
