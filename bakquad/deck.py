@@ -57,6 +57,7 @@ FIRST_SLOW_CYCLE = 0
 # Step ceiling of the whole-filter runs: 2 ns in fast mode (section 2.3 of
 # the design notes), the same fraction of a filter period in slow mode.
 FAST_CEILING_S = 2e-9
+TIE_ROFF_SOFT = 1e12
 
 
 def step_ceiling(speed):
@@ -88,6 +89,7 @@ class Transient:
     stop_s: float = None     # in place of the middle of the last phase 2
     xtrtol: int = None       # trtol beside the XSPICE devices; None leaves ngspice's 1
     ceiling_s: float = None  # step ceiling; None takes step_ceiling(speed)
+    tie_roff: float = 1e18   # off resistance of the operating-point ties
 
     @property
     def stop(self):
@@ -161,7 +163,7 @@ class Transient:
                 f"vtie1  tie1   xdut.xint.sn  {c2:.6g}",
                 "stie2  vout   tie2   tie 0 tie",
                 f"vtie2  tie2   xdut.xdamp.sn {d:.6g}",
-                ".model tie sw vt=0.5 vh=0.1 ron=1 roff=1e18",
+                f".model tie sw vt=0.5 vh=0.1 ron=1 roff={self.tie_roff:g}",
                 "",
             ]
             preset = {"xdut.xint.o1": AGND + plates, "xdut.xint.o2": AGND + plates}
@@ -261,6 +263,16 @@ def run(transient, folder, name="run"):
         log = ngspice(transient.text(*files), work)
     except RunError:
         failed = (work / "ngspice.log").read_text()
+        # Some mismatch samples stall as the operating-point ties open,
+        # where their off resistance jumps by 18 decades. Such a run is run
+        # again with ties of 1e12 ohm off, which leak 0.005 fC or less over
+        # a run.
+        stall = re.search(r"(?i)timestep too small; time = ([0-9.eE+-]+)", failed)
+        if stall and float(stall[1]) < 1e-9 and transient.held and transient.tie_roff > TIE_ROFF_SOFT:
+            print(f"deck: timestep too small as the ties open in {work}; run again with ties of "
+                  f"{TIE_ROFF_SOFT:g} ohm off", file=sys.stderr)
+            columns, _, points = run(replace(transient, tie_roff=TIE_ROFF_SOFT), folder, name)
+            return columns, child_cpu() - start, points
         # A slow-mode run whose longer step ceiling stalls on an edge is
         # run again with the fast-mode ceiling.
         if re.search(r"(?i)timestep too small", failed) and not re.search(r"(?i)transient op failed", failed) \

@@ -118,6 +118,34 @@ def test_slow_run_that_stalls_is_run_again_with_the_fast_ceiling(tmp_path, monke
     assert len(decks) == 1
 
 
+def test_run_that_stalls_as_the_ties_open_is_run_again_with_softer_ties(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    models = []
+
+    def fake(argv, cwd, **kwargs):
+        text = (Path(cwd) / "deck.sp").read_text()
+        models.append(re.search(r"(?m)^\.model tie .*$", text)[0].split()[-1])
+        if len(models) == 1:
+            log = "doAnalyses: TRAN:  Timestep too small; time = 6.11e-13, timestep = 2.5e-21: trouble with node tie1\n"
+        else:
+            log = "Transient timepoints = 3\n"
+            (Path(cwd) / "wave.txt").write_text("".join(f"{k}e-9 0.35 {k}e-9 1.2 {k}e-9 0.35 {k}e-9 1e-4\n"
+                                                        for k in range(3)))
+        return type("Done", (), {"returncode": 0, "stdout": log, "stderr": ""})()
+
+    monkeypatch.setattr(deck.subprocess, "run", fake)
+    (t, _), _, points = deck.run(deck.Transient(1, 3, held=(0.0, 0.0, 0.0)), tmp_path, "ties")
+    assert models == ["roff=1e+18", "roff=1e+12"]
+    assert points == 3 and t.size == 3
+
+    # a stall later in the run, or in a run without ties, is not retried this way
+    models.clear()
+    with pytest.raises(deck.RunError, match="ngspice failed"):
+        deck.run(deck.Transient(1, 3, held=(0.0, 0.0, 0.0), tie_roff=1e12), tmp_path, "soft")
+    assert len(models) == 1
+
+
 RAW = """Title: power-up
 Plotname: Transient Analysis
 Flags: real

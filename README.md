@@ -121,9 +121,15 @@ wide-metal spacing rules on the drawn integrator. The crossings of the
 corners were run once (`make crossings`) and are given in
 `doc/crossings.rst`, before the clock generator's change. The whole CI run took 31 min 25 s and 233 CPU-minutes on 8 cores (exit 0), against the specification's 30-minute aim: the whole filter's sign-off 1,871 s, of which the model bench's 36 runs took 152 to 315 CPU-s each (7,983 in all) and the notch bench's 6 runs 659 to 684 CPU-s each (design notes 2.16 and 2.17 give what changed their cost).
 
-The drawn integrator is shown below (`make layout-plot`).
+The drawn blocks are shown below (`make layout-plot`): the
+offset-compensated integrator, the damped integrator (doc/damped_layout.rst)
+and the bias.
 
 ![Drawn offset-compensated integrator](doc/integrator_layout.png)
+
+![Drawn damped integrator](doc/damped_layout.png)
+
+![Drawn bias generator](doc/bias_layout.png)
 
 ## Use
 
@@ -162,10 +168,12 @@ and speed, given in doc/noise.rst), `make headroom` (full-scale tones at
 slow_cold and fast_hot, outside CI), `make crossings` (each block's shortest bench at the corner crossings,
 outside CI), `make flow` (the clock controller placed and routed, with its
 slack at the slow and fast corners, `doc/clkctl.rst`), `make rules` (the project's own LU.b and wide-metal spacing
-check of the drawn integrator), `make signoff` and `make layout`, which
+check of the three drawn blocks), `make signoff` and `make layout`, which
 draws the integrator and runs `signoff run signoff/integrator.toml` on it
-(DRC, LVS, extraction and the extracted stability bench). After both
-sign-off runs, `make record` writes `doc/datasheet/signoff_record.json`
+(DRC, LVS, extraction and the extracted stability bench), and the damped
+integrator and the bias, each with its own configuration
+(`signoff/damped.toml`, `signoff/bias.toml`). After the sign-off runs,
+`make record` writes `doc/datasheet/signoff_record.json`
 and its plots from `build/signoff`. The drawing needs gdstk and matplotlib,
 and the plots need matplotlib.
 
@@ -194,7 +202,7 @@ and writes the figures that it moves to `build/fault-model/comparison.md`.
 | bakquad | transfer function, charge balance and measurement code |
 | scripts | synthesis, place and route, netlist conversion and generated decks |
 | flow | ORFS configuration and constraints of the clock controller |
-| layout | drawing of the integrator from the kit's PCells, and its picture |
+| layout | drawings of the integrator, the damped integrator and the bias from the kit's PCells, and their pictures |
 | tables | device and switch tables |
 | signoff | sign-off configuration, locked limits and open items |
 | doc | datasheet with its sign-off record and plots, product model, design notes, review table, integrator note, clock controller layout, noise estimate, device tables, rule check, crossings |
