@@ -741,3 +741,46 @@ slow_cold   0       -0.069        132.5         +0.064        283 s
 fast_hot    1       +0.067        133.5         +0.041        216 s
 fast_hot    0       +0.105        133.8         -0.007        272 s
 ==========  ======  ============  ============  ============  ==========
+
+7.7 With the damped integrator drawn
+------------------------------------
+
+The decomposition was run again with the damped integrator and the bias
+drawn and extracted, the damped integrator's units doubled (design notes
+1.13) and its release delay sized for the drawn lines (design notes
+1.15), with the same command and settings as section 7.6. The terms are
+given in the following table in mV at the output, with the whole
+filter's mean with the mismatch off (``model --samples 0``, same
+netlist).
+
+========================  =======  =======  ==============  ==============  =============  =============
+Term                      tt, 1    tt, 0    slow_cold, 1    slow_cold, 0    fast_hot, 1    fast_hot, 0
+========================  =======  =======  ==============  ==============  =============  =============
+OTA1 offset (at input)    -0.742   +0.687   -0.627          +0.248          -1.249         +1.655
+Charge on sn, alone       +0.66    +0.55    +0.68           +0.65           +0.49          -0.24
+Damped, paths apart       -0.00    -0.00    -0.01           -0.00           +0.00          -0.00
+Clock load                +0.07    +0.08    +0.06           +0.07           +0.06          +0.07
+agnd gates                -0.17    -0.17    -0.04           -0.05           -0.33          -0.35
+Cb branch on v1           +0.07    +0.06    +0.02           +0.04           +0.06          +0.06
+1 kohm input source       -0.01    -0.03    -0.08           -0.08           +0.07          +0.07
+Read step, phi2's fall    +0.00    +0.00    -0.00           -0.00           +0.00          +0.00
+Sum                       +0.62    +0.49    +0.64           +0.63           +0.35          -0.39
+Whole filter, mean        +0.68    +0.52    +0.84           +0.66           +0.26          -0.19
+Whole filter less sum     +0.06    +0.04    +0.21           +0.03           -0.09          +0.20
+CPU, decomposition (s)    276      342      276             340             287            347
+========================  =======  =======  ==============  ==============  =============  =============
+
+Two terms moved by more than 0.3 mV from section 7.6. The agnd gates
+term fell from -0.42 to -0.99 mV to -0.04 to -0.35 mV (by 0.38 to
+0.64 mV), and the input source's term from +0.17 to +0.45 mV to -0.08 to
++0.07 mV (by 0.25 to 0.38 mV). Both come by the nodes that the plates
+share with the damped integrator: the charge that the switches on vin and
+agnd release at the edges of phase 2 kicks those nodes through their
+sources, and the undamped integrator's plates sample the kick. Ci, which
+loads vin, and Cb, Ce and D, which load agnd's switches, are now twice as
+large, so the same switch charge kicks both nodes by about half, and the
+drawn wiring adds its own charge (the clock load and Cb branch terms,
++0.02 to +0.08 mV each, where the schematic's were 0.01 mV or less). The
+runs did not separate the doubled units from the drawing. The whole
+filter's mean is +0.26 to +0.84 mV and -0.19 mV at fast_hot, speed 0,
+within the ±1 mV target of the offset closure at every corner and speed.
