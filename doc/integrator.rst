@@ -773,14 +773,12 @@ CPU, decomposition (s)    276      342      276             340             287 
 Two terms moved by more than 0.3 mV from section 7.6. The agnd gates
 term fell from -0.42 to -0.99 mV to -0.04 to -0.35 mV (by 0.38 to
 0.64 mV), and the input source's term from +0.17 to +0.45 mV to -0.08 to
-+0.07 mV (by 0.25 to 0.38 mV). Both come by the nodes that the plates
-share with the damped integrator: the charge that the switches on vin and
-agnd release at the edges of phase 2 kicks those nodes through their
-sources, and the undamped integrator's plates sample the kick. Ci, which
-loads vin, and Cb, Ce and D, which load agnd's switches, are now twice as
-large, so the same switch charge kicks both nodes by about half, and the
-drawn wiring adds its own charge (the clock load and Cb branch terms,
-+0.02 to +0.08 mV each, where the schematic's were 0.01 mV or less). The
-runs did not separate the doubled units from the drawing. The whole
++0.07 mV (by 0.25 to 0.38 mV). The source's term follows vin's load: the
+charge that C1a's switch releases on vin at p2's fall kicks vin through
+the 1 kohm source, and Ci, which loads vin, is now twice as large. The
+agnd gates' term fell with the drawing and the doubled units together.
+The runs did not separate the two, and the term was not traced further.
+The drawn wiring adds the clock load and Cb branch terms (+0.02 to
++0.08 mV each, 0.01 mV or less on the schematic). The whole
 filter's mean is +0.26 to +0.84 mV and -0.19 mV at fast_hot, speed 0,
 within the ±1 mV target of the offset closure at every corner and speed.
