@@ -10,6 +10,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from integrator import CELLS, METAL, SPINE, VIA, VIA_SIDE, Drawing, Stack, boxes, kit_cells, mos, tap_for  # noqa: E402
+from integrator import write_cell  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -131,12 +132,7 @@ def main():
         ys = [y for n, y, _ in stack.tracks if n == net]
         d.label(3, xs[net], min(ys), net)
 
-    library = gdstk.Library("bakquad", unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(args.out))
-    (x_low, y_low), (x_high, y_high) = top.bounding_box()
-    print(f"bias.gds: {x_high - x_low:.1f} x {y_high - y_low:.1f} um")
+    write_cell(top, args.out)
 
 
 if __name__ == "__main__":

@@ -13,7 +13,8 @@ sys.path[:0] = [str(ROOT), str(ROOT / "layout")]
 import integrator as shared                  # noqa: E402
 from bakquad.capacitors import COUNTS        # noqa: E402
 from scripts.cap_units import CELLS as UNITS  # noqa: E402
-from integrator import BUS, BUS_W, EXIT, METAL, PLATE, ROW_W, SPINE, UNIT, VIA, VIA_SIDE  # noqa: E402
+from integrator import EXIT, PLATE, SPINE, UNIT  # noqa: E402
+from integrator import spines_and_labels, write_cell  # noqa: E402
 
 # ----------------------------------------------------------------------
 # Device table, from circuits/damped.sp
@@ -189,40 +190,9 @@ def main():
         raise SystemExit("damped: a plate leaves the array at its top edge")
 
     # bottom edge bus and row tracks to the spines
-    lines = []                                   # (net, y, right end, width)
-    ends = [(net, x, y) for net, side, x, y in points if side < 0]
-    bus_nets = shared.ordered(sorted({net for net, *_ in ends}), CLOCKS)
-    edge = min(y for _, _, y in ends)
-    bus_y = {net: edge - (1.6 + i * BUS) for i, net in enumerate(bus_nets)}
-    for net, x, y in ends:
-        d.box(METAL[3], x - 0.2, y, x + 0.2, bus_y[net] - 0.2)
-        d.square(VIA[3], x, bus_y[net], VIA_SIDE[3])
-    # an agnd line with no plate of its own still shields sn from the rest
-    for net in bus_nets:
-        right = max((x for n, x, _ in ends if n == net), default=max(x for _, x, _ in ends)) + 0.3
-        lines.append((net, bus_y[net], right, BUS_W))
-    lines += [(net, y, x, ROW_W) for net, side, x, y in points if side == 0]
-
-    # ports with nothing inside get a stub of spine for their label
-    reached = [(net, y) for net, y, _, _ in lines]
-    inside = {net for net, *_ in stack.tracks} | {net for net, _ in reached}
-    reached += [(net, 1.0) for net in PORTS if net not in inside]
-    xs = stack.spines(spine_x0, reached)
-    for net, y, right, width in lines:
-        d.box(METAL[4], xs[net] - 0.25, y - width / 2, right, y + width / 2)
-        d.square(VIA[3], xs[net], y, VIA_SIDE[3])
-
-    # port labels on the spines
-    for net in PORTS:
-        ys = [y for n, y in reached if n == net] + [y for n, y, _ in stack.tracks if n == net]
-        d.label(3, xs[net], min(ys), net)
-
-    library = gdstk.Library("bakquad", unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(args.out))
-    (x_low, y_low), (x_high, y_high) = top.bounding_box()
-    print(f"damped.gds: {x_high - x_low:.1f} x {y_high - y_low:.1f} um")
+    lines = shared.bottom_bus(d, points, CLOCKS)
+    spines_and_labels(d, stack, spine_x0, lines, PORTS)
+    write_cell(top, args.out)
 
 
 if __name__ == "__main__":

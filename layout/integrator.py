@@ -758,6 +758,52 @@ def draw_ota(d, stack, ports=OTA_PORTS):
     d.stack(ox + side - 2.5, base - drop, 1, 5)
 
 
+def bottom_bus(d, points, clocks=CLOCKS):
+    """Metal4 bus lines below the array for the plates that leave it at its
+    bottom edge, in the order that keeps the summing-node family apart,
+    and the row tracks; returns the lines (net, y, right end, width) to be
+    led to the spines. A shield line with no plate of its own still runs
+    the array's width."""
+    lines = []
+    ends = [(net, x, y) for net, side, x, y in points if side < 0]
+    bus_nets = ordered(sorted({net for net, *_ in ends}), clocks)
+    edge = min(y for _, _, y in ends)
+    bus_y = {net: edge - (1.6 + i * BUS) for i, net in enumerate(bus_nets)}
+    for net, x, y in ends:
+        d.box(METAL[3], x - 0.2, y, x + 0.2, bus_y[net] - 0.2)
+        d.square(VIA[3], x, bus_y[net], VIA_SIDE[3])
+    for net in bus_nets:
+        right = max((x for n, x, _ in ends if n == net), default=max(x for _, x, _ in ends)) + 0.3
+        lines.append((net, bus_y[net], right, BUS_W))
+    return lines + [(net, y, x, ROW_W) for net, side, x, y in points if side == 0]
+
+
+def spines_and_labels(d, stack, spine_x0, lines, ports):
+    """Spine field right of the rows, the lines (net, y, right end, width)
+    led to it on Metal4, and each port's label on its spine. Ports with
+    nothing inside get a stub of spine for their label."""
+    reached = [(net, y) for net, y, _, _ in lines]
+    inside = {net for net, *_ in stack.tracks} | {net for net, _ in reached}
+    reached += [(net, 1.0) for net in ports if net not in inside]
+    xs = stack.spines(spine_x0, reached)
+    for net, y, right, width in lines:
+        d.box(METAL[4], xs[net] - 0.25, y - width / 2, right, y + width / 2)
+        d.square(VIA[3], xs[net], y, VIA_SIDE[3])
+    for net in ports:
+        ys = [y for n, y in reached if n == net] + [y for n, y, _ in stack.tracks if n == net]
+        d.label(3, xs[net], min(ys), net)
+
+
+def write_cell(top, out):
+    """Write the cell and its kit cells to one GDS and print its size."""
+    library = gdstk.Library("bakquad", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+    (x_low, y_low), (x_high, y_high) = top.bounding_box()
+    print(f"{out.name}: {x_high - x_low:.1f} x {y_high - y_low:.1f} um")
+
+
 # ----------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------
@@ -819,39 +865,9 @@ def main():
         d.box(METAL[4], min(xs) - 0.3, line_y[net] - BUS_W / 2, max(xs) + 0.3, line_y[net] + BUS_W / 2)
 
     # bottom edge bus and row tracks to the spines
-    lines = []                                   # (net, y, right end, width)
-    ends = [(net, x, y) for net, side, x, y in points if side < 0]
-    bus_nets = ordered(sorted({net for net, *_ in ends}))
-    edge = min(y for _, _, y in ends)
-    bus_y = {net: edge - (1.6 + i * BUS) for i, net in enumerate(bus_nets)}
-    for net, x, y in ends:
-        d.box(METAL[3], x - 0.2, y, x + 0.2, bus_y[net] - 0.2)
-        d.square(VIA[3], x, bus_y[net], VIA_SIDE[3])
-    for net in bus_nets:
-        right = max(x for n, x, _ in ends if n == net) + 0.3
-        lines.append((net, bus_y[net], right, BUS_W))
-    lines += [(net, y, x, ROW_W) for net, side, x, y in points if side == 0]
-
-    # ports with nothing inside get a stub of spine for their label
-    reached = [(net, y) for net, y, _, _ in lines]
-    inside = {net for net, *_ in stack.tracks} | {net for net, _ in reached}
-    reached += [(net, 1.0) for net in PORTS if net not in inside]
-    xs = stack.spines(spine_x0, reached)
-    for net, y, right, width in lines:
-        d.box(METAL[4], xs[net] - 0.25, y - width / 2, right, y + width / 2)
-        d.square(VIA[3], xs[net], y, VIA_SIDE[3])
-
-    # port labels on the spines
-    for net in PORTS:
-        ys = [y for n, y in reached if n == net] + [y for n, y, _ in stack.tracks if n == net]
-        d.label(3, xs[net], min(ys), net)
-
-    library = gdstk.Library("bakquad", unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(args.out))
-    (x_low, y_low), (x_high, y_high) = top.bounding_box()
-    print(f"integrator.gds: {x_high - x_low:.1f} x {y_high - y_low:.1f} um")
+    lines = bottom_bus(d, points)
+    spines_and_labels(d, stack, spine_x0, lines, PORTS)
+    write_cell(top, args.out)
 
 
 if __name__ == "__main__":

@@ -92,16 +92,18 @@ def test_cosim_that_did_not_load_fails(tmp_path, monkeypatch):
         deck.ngspice("* deck\n.end\n", tmp_path)
 
 
-def test_slow_run_that_stalls_is_run_again_with_the_fast_ceiling(tmp_path, monkeypatch):
+def stalling_ngspice(monkeypatch, stall, line):
+    """A stand-in for ngspice whose first run stalls with the log stall and
+    whose later runs write three points; it records the deck's line that
+    matches the pattern line."""
     monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
-    decks = []
+    seen = []
 
     def fake(argv, cwd, **kwargs):
-        text = (Path(cwd) / "deck.sp").read_text()
-        decks.append(re.search(r"(?m)^\.tran .*$", text)[0])
-        if len(decks) == 1:
-            log = "doAnalyses: TRAN:  Timestep too small; time = 1.2e-06, timestep = 1.25e-16: trouble with node clk\n"
+        seen.append(re.search(line, (Path(cwd) / "deck.sp").read_text())[0].split()[-1])
+        if len(seen) == 1:
+            log = stall
         else:
             log = "Transient timepoints = 3\n"
             (Path(cwd) / "wave.txt").write_text("".join(f"{k}e-9 0.35 {k}e-9 1.2 {k}e-9 0.35 {k}e-9 1e-4\n"
@@ -109,8 +111,14 @@ def test_slow_run_that_stalls_is_run_again_with_the_fast_ceiling(tmp_path, monke
         return type("Done", (), {"returncode": 0, "stdout": log, "stderr": ""})()
 
     monkeypatch.setattr(deck.subprocess, "run", fake)
+    return seen
+
+
+def test_slow_run_that_stalls_is_run_again_with_the_fast_ceiling(tmp_path, monkeypatch):
+    decks = stalling_ngspice(monkeypatch, "doAnalyses: TRAN:  Timestep too small; time = 1.2e-06, "
+                                          "timestep = 1.25e-16: trouble with node clk\n", r"(?m)^\.tran .*$")
     (t, _), _, points = deck.run(deck.Transient(0, 3), tmp_path, "stall")
-    assert [line.split()[-1] for line in decks] == ["8e-09", "2e-09"]
+    assert decks == ["8e-09", "2e-09"]
     assert points == 3 and t.size == 3
     decks.clear()
     with pytest.raises(deck.RunError, match="ngspice failed"):
@@ -119,27 +127,13 @@ def test_slow_run_that_stalls_is_run_again_with_the_fast_ceiling(tmp_path, monke
 
 
 def test_run_that_stalls_as_the_ties_open_is_run_again_with_softer_ties(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
-    models = []
-
-    def fake(argv, cwd, **kwargs):
-        text = (Path(cwd) / "deck.sp").read_text()
-        models.append(re.search(r"(?m)^\.model tie .*$", text)[0].split()[-1])
-        if len(models) == 1:
-            log = "doAnalyses: TRAN:  Timestep too small; time = 6.11e-13, timestep = 2.5e-21: trouble with node tie1\n"
-        else:
-            log = "Transient timepoints = 3\n"
-            (Path(cwd) / "wave.txt").write_text("".join(f"{k}e-9 0.35 {k}e-9 1.2 {k}e-9 0.35 {k}e-9 1e-4\n"
-                                                        for k in range(3)))
-        return type("Done", (), {"returncode": 0, "stdout": log, "stderr": ""})()
-
-    monkeypatch.setattr(deck.subprocess, "run", fake)
+    models = stalling_ngspice(monkeypatch, "doAnalyses: TRAN:  Timestep too small; time = 6.11e-13, "
+                                           "timestep = 2.5e-21: trouble with node tie1\n", r"(?m)^\.model tie .*$")
     (t, _), _, points = deck.run(deck.Transient(1, 3, held=(0.0, 0.0, 0.0)), tmp_path, "ties")
     assert models == ["roff=1e+18", "roff=1e+12"]
     assert points == 3 and t.size == 3
 
-    # a stall later in the run, or in a run without ties, is not retried this way
+    # a run that already has the softer ties is not run again
     models.clear()
     with pytest.raises(deck.RunError, match="ngspice failed"):
         deck.run(deck.Transient(1, 3, held=(0.0, 0.0, 0.0), tie_roff=1e12), tmp_path, "soft")
