@@ -92,20 +92,25 @@ def read_deck_log(path, names):
     return figures, []
 
 
-def integrator_netlist(folder):
-    """extracted or schematic, as the run's cells.spice lists the integrator, else None."""
+DRAWN = ("integrator", "damped", "bias")
+
+
+def cell_netlist(folder, cell):
+    """extracted or schematic, as the run's cells.spice lists the cell, else None."""
     path = Path(folder) / "cells.spice"
     if not path.is_file():
         return None
     found = None
     for line in path.read_text().splitlines():
-        if not line.startswith("*"):
-            break
-        if line.startswith("* integrator, extracted"):
+        if line.startswith(f"* {cell}, extracted"):
             return "extracted"
-        if line.strip() == "* integrator":
+        if line.strip() == f"* {cell}":
             found = "schematic"
     return found
+
+
+def integrator_netlist(folder):
+    return cell_netlist(folder, "integrator")
 
 
 def read_bench_run(folder, bench):
@@ -126,7 +131,8 @@ def read_bench_run(folder, bench):
         entry["speed"] = int(match["speed"])
     if match["sample"] is not None:
         entry["sample"] = int(match["sample"])
-    entry["integrator"] = integrator_netlist(folder)
+    for cell in DRAWN:
+        entry[cell] = cell_netlist(folder, cell)
 
     picked = {}
     for name, kind in wanted.items():

@@ -1255,6 +1255,42 @@ children, the plain decks through ngspice's own count of its analyses
 loading), and CI prints the sum of each bench over its runs
 (``scripts/bench_cpu.py``).
 
+The first clean-clone CI run on the drawn core (commit 6dd6cb2) ended with
+exit 1: at slow_cold, speed 0, sample 3 the preset's probe stopped with
+"timestep too small" 0.61 ps into the run, as the operating-point ties
+opened and their off resistance jumped by 18 decades. A run that stalls
+there is now run again with ties of 1e12 ohm off (``deck.run``, with a
+test), which leak 0.005 fC or less over a run; that deck then ran through.
+The second run (commit 5821e3c, git clone beside a copy of the shared
+documents, empty HOME, ``bash .ci/run``) ended with exit 0 in 16 min 42 s
+and 113.4 CPU-minutes (112.2 user, 1.2 system), against 208 to 233
+CPU-minutes before: SIGNOFF OPEN for the whole filter (24 of 25 rows,
+integrator_balance open; faults 3 of 3) in 990 s, and SIGNOFF PASS for the
+integrator, the damped integrator and the bias in 36 to 47 s each beside
+it. The slow_cold, speed 0, sample 3 run took the softer ties. The CPU
+seconds that each bench printed are given in the following table.
+
+=============================  ====  =========  ==============
+Bench                          Runs  CPU-s      One run (s)
+=============================  ====  =========  ==============
+model                          36    3,648      52 to 186
+notch                          6     1,974      303 to 352
+balance                        6     312        45 to 57
+clkgen                         3     117        38 to 40
+supply                         2     54         21 to 33
+flow                           1     49         49
+stability                      6     40         3 to 10
+noise                          6     25         4 to 5
+startup                        6     14         2 to 2
+ota_ac, logic                  6, 1  2, 0.4
+integrator, stability          6     64         4 to 22
+damped, stability              6     45         4 to 12
+bias, startup                  6     79         13 to 13
+=============================  ====  =========  ==============
+
+The plain decks' figures are ngspice's count of their analyses, without
+parsing and model loading.
+
 3 Logic
 =======
 

@@ -110,9 +110,24 @@ def groups(entries):
     return out
 
 
+DRAWN_NAMES = (("integrator", "integrator"), ("damped", "damped integrator"), ("bias", "bias"))
+
+
 def integrator_words(entries):
-    netlists = sorted({entry.get("integrator") or "unknown" for entry in entries})
-    return "integrator " + " and ".join(netlists)
+    """How the drawn blocks were simulated in these runs, for example
+    'integrator, damped integrator and bias extracted'."""
+    parts = []
+    for cell, name in DRAWN_NAMES:
+        kinds = sorted({entry.get(cell) for entry in entries if entry.get(cell)})
+        if kinds:
+            parts.append((name, " and ".join(kinds)))
+    if not parts:
+        return "integrator unknown"
+    if len({kind for _, kind in parts}) == 1:
+        names = [name for name, _ in parts]
+        listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+        return f"{listed} {parts[0][1]}"
+    return ", ".join(f"{name} {kind}" for name, kind in parts)
 
 
 def row_source(entry, configuration):
@@ -150,7 +165,7 @@ def front(record):
         f"full sign-off run of {bakquad['date'][:10]} at commit {commit}, and from the product",
         "model (bakquad/model.py); scripts/datasheet_plots.py draws its plots from the same",
         "record. Do not edit it: regenerate it. Each figure names its source: the model,",
-        "the schematic, or the drawn integrator extracted.", ""])
+        "the schematic, or the drawn blocks extracted.", ""])
 
 
 def function_section():
@@ -239,7 +254,7 @@ def magnitude_section(record):
         heading(5, "Magnitude response"),
         "The curves are the model's response at tt to a continuous tone read at the falling",
         "edge of phi2, with the block-bench parameters of the sign-off run; the points are",
-        "the whole filter on transistors (integrator extracted) at tt: the tone of the notch",
+        f"the whole filter on transistors ({integrator_words(configuration['runs'].get('notch', []))}) at tt: the tone of the notch",
         "bench and the notch found from it.", "",
         ".. image:: datasheet/magnitude.png", f"   :alt: magnitude response at tt, run of {configuration['date'][:10]}", ""])
 
@@ -350,7 +365,9 @@ def integrator_section(record):
         heading(9, "Drawn integrator"),
         "The undamped integrator is drawn and extracted; the whole-filter figures above use its",
         "extraction. Its own sign-off run (integrator configuration, run of "
-        f"{configuration['date'][:10]}) ended {configuration['verdict']}. The drawing:", "",
+        f"{configuration['date'][:10]}) ended {configuration['verdict']}. The damped integrator and the",
+        "bias are drawn as well and each signed off in a configuration of its own",
+        "(doc/damped_layout.rst). The drawing of the integrator:", "",
         ".. image:: integrator_layout.png", "   :alt: drawn integrator", ""])
 
 

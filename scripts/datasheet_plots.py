@@ -46,12 +46,16 @@ def corners(entries):
 
 
 def source(entries):
-    netlists = {entry["integrator"] for entry in entries}
-    if netlists == {"extracted"}:
-        return "transistors, integrator extracted"
-    if netlists == {"schematic"}:
-        return "transistors, integrator schematic"
-    return "transistors"
+    """transistors, with the drawn blocks' netlists where every run agrees on them."""
+    names = {"integrator": "integrator", "damped": "damped integrator", "bias": "bias"}
+    parts = []
+    for cell, name in names.items():
+        netlists = {entry.get(cell) for entry in entries}
+        if len(netlists) == 1 and None not in netlists:
+            parts.append(f"{name} {netlists.pop()}")
+    if len(parts) == len(names) and all(part.endswith(" extracted") for part in parts):
+        return "transistors, drawn blocks extracted"
+    return ", ".join(["transistors"] + parts)
 
 
 def save(figure, path):

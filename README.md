@@ -42,17 +42,20 @@ The top cell (`circuits/bakquad.sp`) has the ports in the following table.
 ## Results
 
 The figures below were printed by the clean-clone CI run of 2026-12-25 on
-commit 0e21d1a (`.ci/run`, `signoff run signoff/bakquad.toml` and
-`signoff run signoff/integrator.toml`), with the offset-compensated
-integrator drawn and extracted (Magic's netlist with the fingers of each
-transistor merged) and every other block as its schematic: the source
-column says "extracted" where the integrator's extraction is in the run.
-The clock controller runs as its synthesised netlist of kit cells in a
-gate-level co-simulation. The whole-filter configuration ended SIGNOFF
-OPEN. Rows not met stand with their reasons in `signoff/pending`. The
-datasheet (`doc/datasheet.rst`, `make datasheet`) gives every row from the
-same run, with the model's curves and the offset at other source
-impedances.
+commit 5821e3c (`.ci/run`, with `signoff run` on `signoff/bakquad.toml`,
+`signoff/integrator.toml`, `signoff/damped.toml` and `signoff/bias.toml`).
+The offset-compensated integrator, the damped integrator and the bias are
+drawn and extracted (Magic's netlists with the fingers of each transistor
+merged and the shorted dummies dropped), and the clock generator stays
+its schematic: the source column says "extracted" where the three drawn
+blocks' extractions are in the run. The clock controller runs as its
+synthesised netlist of kit cells in a gate-level co-simulation. The
+whole-filter configuration ended SIGNOFF OPEN, with integrator_balance its
+one open row, and the three drawn blocks' configurations SIGNOFF PASS.
+Rows not met stand with their reasons in `signoff/pending`. The datasheet
+(`doc/datasheet.rst`, `make datasheet`) gives every row of the whole
+filter and the integrator from the same run, with the model's curves and
+the offset at other source impedances.
 
 The filter function and the output offset at each corner and speed are
 given in the following table (speed 1 is 5.12 MHz, speed 0 is 1.28 MHz).
@@ -66,32 +69,34 @@ falls, the largest over the samples.
 
 | Corner, speed | Depth | Flank tones, low and high | Notch error | Offset mean, sigma | Offset, \|mean\| + 3 sigma | Read step, largest | Source | Bench |
 |---------------|-------|---------------------------|-------------|--------------------|----------------------------|--------------------|--------|-------|
-| tt, 1 | 47.7 dB | 36.5, 36.1 dB | -0.37 % | +0.30, 0.18 mV | 0.83 mV | +0.4 uV | extracted | notch, model |
-| tt, 0 | 56.8 dB | 39.1, 34.5 dB | -0.47 % | +0.10, 0.19 mV | 0.67 mV | +0.3 uV | extracted | notch, model |
-| slow_cold, 1 | 51.8 dB | 33.8, 39.5 dB | -0.21 % | +0.71, 0.37 mV | 1.83 mV | -1.0 uV | extracted | notch, model |
-| slow_cold, 0 | 53.2 dB | 38.1, 34.6 dB | -0.45 % | +0.38, 0.06 mV | 0.55 mV | -0.4 uV | extracted | notch, model |
-| fast_hot, 1 | 51.3 dB | 38.2, 34.9 dB | -0.44 % | -0.32, 0.33 mV | 1.30 mV | +1.9 uV | extracted | notch, model |
-| fast_hot, 0 | 58.5 dB | 39.4, 34.1 dB | -0.49 % | -0.71, 0.39 mV | 1.87 mV | +1.6 uV | extracted | notch, model |
+| tt, 1 | 47.0 dB | 31.3, 44.5 dB | -0.02 % | +0.75, 0.22 mV | 1.39 mV | +0.4 uV | extracted | notch, model |
+| tt, 0 | 56.6 dB | 32.9, 41.6 dB | -0.15 % | +0.60, 0.18 mV | 1.13 mV | +0.3 uV | extracted | notch, model |
+| slow_cold, 1 | 56.7 dB | 29.4, 50.7 dB | +0.18 % | +0.85, 0.31 mV | 1.79 mV | -0.7 uV | extracted | notch, model |
+| slow_cold, 0 | 55.0 dB | 32.6, 42.5 dB | -0.12 % | +0.67, 0.16 mV | 1.14 mV | -0.4 uV | extracted | notch, model |
+| fast_hot, 1 | 51.2 dB | 32.9, 41.5 dB | -0.14 % | +0.39, 0.22 mV | 1.07 mV | +1.6 uV | extracted | notch, model |
+| fast_hot, 0 | 60.1 dB | 33.6, 40.1 dB | -0.19 % | -0.04, 0.23 mV | 0.72 mV | +1.5 uV | extracted | notch, model |
 | Limit | 35 dB or more | | ±1.5 % (tt) | | 3 mV | ±0.1 mV (own row) | | |
 
 The product model's figures in the same run are given in the following
 table. They are from the model (`bakquad/model.py`, doc/model.rst) with its
 parameters from block benches that the model bench runs at each corner with
-the kit's mismatch off (the integrator extracted), beside the transistors'
-mean over the six samples.
+the kit's mismatch off (the three drawn blocks extracted), beside the
+transistors' mean over the six samples.
 
 | Corner, speed | Model offset | Model less transistors, mean | Notch error, model | THD, 300 mVpp, model | Offset sigma, mismatch estimate |
 |---------------|--------------|------------------------------|--------------------|----------------------|---------------------------------|
-| tt, 1 | +0.24 mV | -0.06 mV | -0.73 % | -89.0 dB | 0.56 mV |
-| tt, 0 | +0.12 mV | +0.02 mV | -0.65 % | -96.6 dB | 0.56 mV |
-| slow_cold, 1 | +0.52 mV | -0.19 mV | -0.90 % | -92.8 dB | 0.54 mV |
-| slow_cold, 0 | +0.36 mV | -0.02 mV | -0.65 % | -97.8 dB | 0.53 mV |
-| fast_hot, 1 | -0.22 mV | +0.09 mV | -0.68 % | -77.6 dB | 0.60 mV |
-| fast_hot, 0 | -0.63 mV | +0.08 mV | -0.66 % | -81.1 dB | 0.60 mV |
+| tt, 1 | +0.58 mV | -0.17 mV | +0.00 % | -88.9 dB | 0.56 mV |
+| tt, 0 | +0.49 mV | -0.11 mV | -0.06 % | -96.5 dB | 0.56 mV |
+| slow_cold, 1 | +0.77 mV | -0.08 mV | +0.04 % | -92.7 dB | 0.54 mV |
+| slow_cold, 0 | +0.62 mV | -0.05 mV | -0.03 % | -97.7 dB | 0.53 mV |
+| fast_hot, 1 | +0.14 mV | -0.25 mV | -0.04 % | -77.5 dB | 0.60 mV |
+| fast_hot, 0 | -0.21 mV | -0.17 mV | -0.09 % | -81.1 dB | 0.60 mV |
 | Limit | | ±0.5 mV | ±1.5 % | -55 dB (stretch row) | |
 
-The sigma estimate (`bakquad/spread.py`) reads about twice the
-transistors' sigma; doc/model.rst, section 4, gives what it leaves out.
+The model's notch lies within 0.15 % of the notch bench's at every corner
+and speed (design notes 1.13 and 1.15). The sigma estimate
+(`bakquad/spread.py`) reads about twice the transistors' sigma;
+doc/model.rst, section 4, gives what it leaves out.
 
 The stability, start-up and block figures are given in the following
 table, each as its worst over the corners and both speeds unless a corner
@@ -99,27 +104,37 @@ is named.
 
 | Figure | Value | Limit | Source | Bench |
 |--------|-------|-------|--------|-------|
-| Phase margin, six held loops of both OTAs | 63.4 deg (fast_hot, speed 0) | 55 deg | schematic | stability |
+| Phase margin, six held loops of both OTAs | 63.2 deg (fast_hot, speed 0) | 55 deg | schematic | stability |
 | Phase margin of OTA1, drawn integrator | 58.8 deg (fast_hot, speed 0) | 55 deg | extracted | stability (integrator configuration) |
+| Phase margin of OTA2, drawn damped integrator | 59.2 deg (fast_hot, speed 0) | 55 deg | extracted | stability (damped configuration) |
 | OTA open-loop gain over agnd ± 0.2 V | 70.8 dB (fast_hot, speed 1) | 70 dB (own row) | schematic | ota_ac |
-| Bias start-up after the worst ramp | 0.94 us (slow_cold, speed 0) | 2 us | schematic | startup |
-| Supply current, tt, speed 1 | 0.429 mA | 0.7 mA | extracted | supply |
+| Bias start-up after the worst ramp | 0.97 us (slow_cold, speed 0) | 2 us | extracted | startup (whole filter's and bias configurations) |
+| Supply current, tt, speed 1 | 0.431 mA | 0.7 mA | extracted | supply |
 | Supply current, tt, speed 0 | 0.123 mA | 0.2 mA | extracted | supply |
 | Clock non-overlap, least of the three gaps | 1.93 ns | 1 ns (own rows) | schematic | clkgen |
-| Lead of phi2 over p2e at their fall | 0.18 ns (fast_hot) | 0 ns (own row) | schematic | clkgen |
-| Output offset per volt of OTA1 offset, integrator alone, CA 133 units | -0.243 to +0.105 mV/mV | ±0.05 mV/mV (own row) | extracted | balance |
-| Charge left on sn a period, integrator alone | -0.007 to +0.084 fC | ±0.1 fC (own row) | extracted | balance |
+| Lead of phi2 over p2e at their fall, clock generator alone | 0.18 ns (fast_hot) | 0 ns (own row) | schematic | clkgen |
+| Plate-B releases (p2d) ahead of p2 | 0.40 ns (slow_cold, speed 1) | 0.2 ns (own row) | extracted | model |
+| Output offset per volt of OTA1 offset, integrator alone, CA 133 units | -0.262 to +0.105 mV/mV | ±0.05 mV/mV (own row) | extracted | balance |
+| Charge left on sn a period, integrator alone | -0.007 to +0.085 fC | ±0.1 fC (own row) | extracted | balance |
 | Integrator DRC, LVS, area | 0 errors, match, 58,523 um² | | drawn | integrator configuration |
-| Full-scale headroom, 300 mVpp at fclk/91 and fclk/106, slow_cold and fast_hot, both outputs | 7.5 mV inside agnd ± 0.2 V (fast_hot, speed 0, vout at fclk/106); OTA gain at the peaks 71.7 dB or more | agnd ± 0.2 V, 70 dB | extracted | headroom (`make headroom`, design notes 1.12) |
-| Passband output noise, an estimate (stretch row) | 918 to 1218 uV rms | 200 uV rms | schematic OTAs, extracted strays | noise (`make noise`, doc/noise.rst) |
+| Damped integrator DRC, LVS, area | 0 errors, match, 47,428 um² | | drawn | damped configuration |
+| Bias DRC, LVS, area | 0 errors, match, 2,907 um² | | drawn | bias configuration |
+| Full-scale headroom, 300 mVpp at fclk/91 and fclk/106, slow_cold and fast_hot, both outputs | 7.5 mV inside agnd ± 0.2 V (fast_hot, speed 0, vout at fclk/106); OTA gain at the peaks 71.7 dB or more | agnd ± 0.2 V, 70 dB | extracted integrator, schematic damped integrator of the first plan's units | headroom (`make headroom`, design notes 1.12; not run again here) |
+| Passband output noise, an estimate (stretch row) | 918 to 1219 uV rms | 200 uV rms | schematic OTAs, extracted strays | noise (`make noise`, doc/noise.rst) |
 | Clock controller bench and reset test | 0 failures, 0 unknown outputs | 0 | RTL | logic |
 | Clock controller setup and hold slack, slow and fast Liberty, 5 % derate | 96.39 ns and 0.108 ns | 0 ns | routed block | flow (`make flow`, doc/clkctl.rst) |
 | Clock controller routing violations | 0 | 0 | routed block | flow |
 
 The rule script (`make rules`) finds no violation of LU.b and the
-wide-metal spacing rules on the drawn integrator. The crossings of the
+wide-metal spacing rules on the three drawn blocks. The crossings of the
 corners were run once (`make crossings`) and are given in
-`doc/crossings.rst`, before the clock generator's change. The whole CI run took 31 min 25 s and 233 CPU-minutes on 8 cores (exit 0), against the specification's 30-minute aim: the whole filter's sign-off 1,871 s, of which the model bench's 36 runs took 152 to 315 CPU-s each (7,983 in all) and the notch bench's 6 runs 659 to 684 CPU-s each (design notes 2.16 and 2.17 give what changed their cost).
+`doc/crossings.rst`, before the clock generator's change and before the
+damped integrator and the bias were drawn. The whole CI run took 16 min
+42 s (by the clock) and 113.4 CPU-minutes (112.2 user, 1.2 system) on 8 cores, exit
+0: the whole filter's sign-off 990 s, of which the model bench's 36 runs
+took 52 to 186 CPU-s each (3,648 in all) and the notch bench's 6 runs 303
+to 352 CPU-s each (1,974 in all); design notes 2.18 gives what changed
+their cost.
 
 The drawn blocks are shown below (`make layout-plot`): the
 offset-compensated integrator, the damped integrator (doc/damped_layout.rst)
