@@ -265,8 +265,8 @@ def run(transient, folder, name="run"):
         failed = (work / "ngspice.log").read_text()
         # Some mismatch samples stall as the operating-point ties open,
         # where their off resistance jumps by 18 decades. Such a run is run
-        # again with ties of 1e12 ohm off, which leak 0.005 fC or less over
-        # a run.
+        # again with ties of 1e12 ohm off, which with the states' swing of
+        # 0.1 V or less leak under 0.01 fC over the longest run.
         stall = re.search(r"(?i)timestep too small; time = ([0-9.eE+-]+)", failed)
         if stall and float(stall[1]) < 1e-9 and transient.held and transient.tie_roff > TIE_ROFF_SOFT:
             print(f"deck: timestep too small as the ties open in {work}; run again with ties of "

@@ -1260,7 +1260,8 @@ exit 1: at slow_cold, speed 0, sample 3 the preset's probe stopped with
 "timestep too small" 0.61 ps into the run, as the operating-point ties
 opened and their off resistance jumped by 18 decades. A run that stalls
 there is now run again with ties of 1e12 ohm off (``deck.run``, with a
-test), which leak 0.005 fC or less over a run; that deck then ran through.
+test), which with the states' swing of 0.1 V or less leak under 0.01 fC
+over the longest run (an estimate); that deck then ran through.
 The second run (commit 5821e3c, git clone beside a copy of the shared
 documents, empty HOME, ``bash .ci/run``) ended with exit 0 in 16 min 42 s
 and 113.4 CPU-minutes (112.2 user, 1.2 system), against 208 to 233
