@@ -92,7 +92,8 @@ def read_deck_log(path, names):
     return figures, []
 
 
-DRAWN = ("integrator", "damped", "bias")
+# drawn cells whose netlist each run records, with their names in the docs
+DRAWN = {"integrator": "integrator", "damped": "damped integrator", "bias": "bias"}
 
 
 def cell_netlist(folder, cell):
@@ -107,10 +108,6 @@ def cell_netlist(folder, cell):
         if line.strip() == f"* {cell}":
             found = "schematic"
     return found
-
-
-def integrator_netlist(folder):
-    return cell_netlist(folder, "integrator")
 
 
 def read_bench_run(folder, bench):
@@ -375,7 +372,7 @@ def source_runs(folders):
                 raise RecordError(f"{run}/command.log: no single line 'transistor_offset_mv = number'")
             runs.append({"folder": str(run), "corner": match["corner"], "speed": int(float(match["speed"])),
                          "source_ohm": float(match["source"] or 1000), "agnd_ohm": float(match["agnd"] or 100),
-                         "integrator": integrator_netlist(run),
+                         **{cell: cell_netlist(run, cell) for cell in DRAWN},
                          "transistor_offset_mv": figures["transistor_offset_mv"][0]})
     return runs
 

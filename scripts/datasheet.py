@@ -18,7 +18,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from bakquad import biquad, deck  # noqa: E402
-from bakquad.record import RecordError, bench_runs  # noqa: E402
+from bakquad.record import DRAWN, RecordError, bench_runs  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = {"bakquad": ROOT / "signoff" / "bakquad.limits.toml", "integrator": ROOT / "signoff" / "integrator.limits.toml"}
@@ -110,14 +110,11 @@ def groups(entries):
     return out
 
 
-DRAWN_NAMES = (("integrator", "integrator"), ("damped", "damped integrator"), ("bias", "bias"))
-
-
 def integrator_words(entries):
     """How the drawn blocks were simulated in these runs, for example
     'integrator, damped integrator and bias extracted'."""
     parts = []
-    for cell, name in DRAWN_NAMES:
+    for cell, name in DRAWN.items():
         kinds = sorted({entry.get(cell) for entry in entries if entry.get(cell)})
         if kinds:
             parts.append((name, " and ".join(kinds)))

@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from bakquad import biquad, blocks, deck, model, notch  # noqa: E402
-from bakquad.record import RecordError, bench_runs  # noqa: E402
+from bakquad.record import DRAWN, RecordError, bench_runs  # noqa: E402
 
 SPEEDS = {0: ("1.28 MHz (speed 0)", "#3070b0"), 1: ("5.12 MHz (speed 1)", "#d07020")}
 LIMIT_COLOUR = "#c02020"
@@ -47,13 +47,12 @@ def corners(entries):
 
 def source(entries):
     """transistors, with the drawn blocks' netlists where every run agrees on them."""
-    names = {"integrator": "integrator", "damped": "damped integrator", "bias": "bias"}
     parts = []
-    for cell, name in names.items():
+    for cell, name in DRAWN.items():
         netlists = {entry.get(cell) for entry in entries}
         if len(netlists) == 1 and None not in netlists:
             parts.append(f"{name} {netlists.pop()}")
-    if len(parts) == len(names) and all(part.endswith(" extracted") for part in parts):
+    if len(parts) == len(DRAWN) and all(part.endswith(" extracted") for part in parts):
         return "transistors, drawn blocks extracted"
     return ", ".join(["transistors"] + parts)
 
