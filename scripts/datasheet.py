@@ -43,6 +43,17 @@ SOURCES = {
 }
 MODEL_FIGURES = ("offset_error_mv", "notch_error_pct", "thd_db", "model_offset_mv")
 
+# The whole-filter runs co-simulate the clock controller at gate level
+CONTROLLER = ("the clock controller as a gate-level co-simulation, so the kicks of its kit cells on full and "
+              "fullb at each master clock edge are left out")
+OFFSET_SOURCES = {
+    "model.transistor_offset_mv": f"with {CONTROLLER}",
+    "model.offset_error_mv": f"against the whole filter with {CONTROLLER}",
+}
+
+# The start-up deck ramps the supply in 1 us to 1 ms, and the locked words would cover any ramp
+ABOUT = {"bias_startup": "Bias start-up time after supply ramps of 1 us to 1 ms"}
+
 
 class DatasheetError(Exception):
     pass
@@ -129,13 +140,15 @@ def integrator_words(entries):
 
 def row_source(entry, configuration):
     bench, _, figure = entry["figure"].partition(".")
+    found = configuration["runs"].get(bench, [])
     if figure in MODEL_FIGURES:
-        found = configuration["runs"].get(bench, [])
-        return f"model, block benches with the {integrator_words(found)}" if found else "model"
-    words = SOURCES.get(bench, bench)
-    found = configuration["runs"].get(bench)
-    if found and any(run.get("integrator") for run in found):
-        words += f", {integrator_words(found)}"
+        words = f"model, block benches with the {integrator_words(found)}" if found else "model"
+    else:
+        words = SOURCES.get(bench, bench)
+        if any(run.get("integrator") for run in found):
+            words += f", {integrator_words(found)}"
+    if entry["figure"] in OFFSET_SOURCES:
+        words += f", {OFFSET_SOURCES[entry['figure']]}"
     return words
 
 
@@ -221,7 +234,7 @@ def results_section(record):
                              {"pass": "met", "fail": "unmet"}.get(row["status"], row["status"])))
                 continue
             worst = (f"{number(row['worst'])} {row.get('unit', '')}".strip() if "worst" in row else "no value")
-            about = entry.get("about", row["name"])
+            about = ABOUT.get(row["name"], entry.get("about", row["name"]))
             if row["status"] == "stretch":
                 low, high = (row.get("limit") or {}).get("min"), (row.get("limit") or {}).get("max")
                 met = "worst" in row and (low is None or row["worst"] >= low) and (high is None or row["worst"] <= high)
@@ -275,10 +288,12 @@ def offset_section(record):
         heading(6, "Output offset"),
         "The following table gives the untrimmed output offset of the whole filter on transistors",
         f"({integrator_words(bench_runs(configuration, 'model'))}) over the mismatch samples, and the model's",
-        "mean offset from block benches at the same corner with the kit's mismatch off, in mV. The",
-        "model gives the systematic mean, the same for every sample; its agreement is the mean of",
-        "model less transistors over the samples. The last column estimates the spread from the kit's",
-        "mismatch coefficients (OTA1's input pair through the balance gain, and the threshold and",
+        "mean offset from block benches at the same corner with the kit's mismatch off, in mV. In the",
+        "whole-filter runs of this section's two tables, the clock controller runs as a gate-level",
+        "co-simulation, so the kicks of its kit cells on full and fullb at each master clock edge are",
+        "left out. The model gives the systematic mean, the same for every sample; its agreement is the",
+        "mean of model less transistors over the samples. The last column estimates the spread from the",
+        "kit's mismatch coefficients (OTA1's input pair through the balance gain, and the threshold and",
         "length spread of the switches on the summing node); it leaves out the clock generator's",
         "mismatch. The read step is vout at phi2's fall less vout 1 ns before p2e falls, the largest",
         "over the samples in uV, and the ring is the largest departure of a phase-2 sample in the",

@@ -65,7 +65,9 @@ two tones' differences from the design (design notes, section 2.13); the
 flank tones are what each tone itself reads. The depth beyond 45 dB is
 uncertain by several dB. The offset is |mean| + 3 sigma over six mismatch
 samples, and the read step is vout at phi2's fall less vout 1 ns before p2e
-falls, the largest over the samples.
+falls, the largest over the samples. The clock controller runs as a gate-level
+co-simulation in these runs, so the kicks of its kit cells on full and fullb
+at each master clock edge are left out of the offset.
 
 | Corner, speed | Depth | Flank tones, low and high | Notch error | Offset mean, sigma | Offset, \|mean\| + 3 sigma | Read step, largest | Source | Bench |
 |---------------|-------|---------------------------|-------------|--------------------|----------------------------|--------------------|--------|-------|
@@ -108,7 +110,7 @@ is named.
 | Phase margin of OTA1, drawn integrator | 58.8 deg (fast_hot, speed 0) | 55 deg | extracted | stability (integrator configuration) |
 | Phase margin of OTA2, drawn damped integrator | 59.2 deg (fast_hot, speed 0) | 55 deg | extracted | stability (damped configuration) |
 | OTA open-loop gain over agnd ± 0.2 V | 70.8 dB (fast_hot, speed 1) | 70 dB (own row) | schematic | ota_ac |
-| Bias start-up after the worst ramp | 0.97 us (slow_cold, speed 0) | 2 us | extracted | startup (whole filter's and bias configurations) |
+| Bias start-up after supply ramps of 1 us to 1 ms | 0.97 us (slow_cold, speed 0) | 2 us | extracted | startup (whole filter's and bias configurations) |
 | Supply current, tt, speed 1 | 0.431 mA | 0.7 mA | extracted | supply |
 | Supply current, tt, speed 0 | 0.123 mA | 0.2 mA | extracted | supply |
 | Clock non-overlap, least of the three gaps | 1.93 ns | 1 ns (own rows) | schematic | clkgen |
