@@ -637,6 +637,21 @@ costs about 14 CPU-s more. The notch bench's probe had also run with the
 tone, which starts within it, and took the tone's start for the loop's
 settling. The probe now runs with vin at agnd.
 
+1.17 Miller plate's TopVia2 half outside its strap
+--------------------------------------------------
+
+In OTA1 of the integrator, and so also in OTA2 of the damped integrator,
+the TopMetal2 strap of the Miller capacitor's plate ended at the centre of
+the plate's TopVia2, so 0.405 um² of the via lay outside TopMetal2 (TV2.d).
+The kit's deck measures the enclosure between the via's and the metal's
+edges and found nothing (``run_drc.py --table=topvia2`` on the drawn
+integrator). The strap now runs 1 um on past the via's centre, and the rule
+script checks that every via of the kit's enclosure rules lies wholly
+inside its metal (doc/rules.rst). ``make rules`` finds no violation on the
+three drawn blocks. In each block's extraction the coupling of out to the
+OTA's nz fell by 0.06 fF of 11.1 fF, and two other capacitors moved by
+0.0001 fF or less.
+
 2 Benches and simulation
 ========================
 

@@ -749,7 +749,10 @@ def draw_ota(d, stack, ports=OTA_PORTS):
     side = MILLER[1]
     # the plate is only 0.18 um inside this MIM, so its stack sits lower
     drop = EXIT + 0.6
-    miller.extra += [(METAL[7], 2.0, -drop - 1.0, 4.0, side / 2), (METAL[5], side - 3.0, -drop - 0.31, side - 2.0, 0.0)]
+    # the TopMetal2 strap runs on past the plate's TopVia2 by half a pad,
+    # so that the whole via lies inside it with 0.55 um to spare (TV2.d)
+    miller.extra += [(METAL[7], 2.0, -drop - 1.0, 4.0, side / 2 + PAD_SIDE[7] / 2),
+                     (METAL[5], side - 3.0, -drop - 0.31, side - 2.0, 0.0)]
     miller.terminals += [(3.0, -drop, -1, ota_net(MILLER[2], ports)), (side - 2.5, -drop, -1, ota_net(MILLER[3], ports))]
     placed, base = stack.row([miller])
     ox = placed[0][1]

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# rules.py   LU.b and wide-metal spacing on a drawn GDS
+# rules.py   LU.b, wide-metal spacing and whole vias on a drawn GDS
 # ----------------------------------------------------------------------
-"""Measures two of the kit's rules on a drawn cell, beside the kit's own
+"""Measures some of the kit's rules on a drawn cell, beside the kit's own
 DRC deck: the 20 um reach of every N+ area outside NWell to a substrate
-tie (LU.b), and the space beside wide lines on Metal1 to Metal5 and
-TopMetal2. Layer numbers are read from the kit's layer table."""
+tie (LU.b), the space beside wide lines on Metal1 to Metal5 and
+TopMetal2, and that each via of a metal-enclosure rule lies wholly
+inside its metal. Layer numbers are read from the kit's layer table."""
 
 import argparse
 import math
@@ -51,10 +52,34 @@ WIDE_SPACE_RULES = [
     WideSpace("TM2.bR", "TopMetal2", 5.0,  50.0, 5.00),
 ]
 
+
+@dataclass(frozen=True)
+class WholeVia:
+    name: str
+    via: str
+    metal: str        # the whole via must lie inside it
+
+
+# The kit's metal-enclosure rules of the vias. The kit's deck measures each
+# as an enclosure of the via's edges by the metal's, so a via that stands
+# partly outside the metal is not flagged there; this part is checked here.
+WHOLE_VIA_RULES = [
+    WholeVia("V1.c",  "Via1",    "Metal1"),
+    WholeVia("V2.c",  "Via2",    "Metal2"),
+    WholeVia("V3.c",  "Via3",    "Metal3"),
+    WholeVia("V4.c",  "Via4",    "Metal4"),
+    WholeVia("TV1.c", "TopVia1", "Metal5"),
+    WholeVia("TV1.d", "TopVia1", "TopMetal1"),
+    WholeVia("TV2.c", "TopVia2", "TopMetal1"),
+    WholeVia("TV2.d", "TopVia2", "TopMetal2"),
+]
+
 LAYER_NAMES = ["Activ.drawing", "pSD.drawing", "nSD.block", "NWell.drawing",
                "PWell.block", "Metal1.drawing", "Metal2.drawing",
                "Metal3.drawing", "Metal4.drawing", "Metal5.drawing",
-               "TopMetal2.drawing"]
+               "TopMetal1.drawing", "TopMetal2.drawing", "Via1.drawing",
+               "Via2.drawing", "Via3.drawing", "Via4.drawing",
+               "TopVia1.drawing", "TopVia2.drawing"]
 
 SHOWN_PLACES = 10
 
@@ -205,6 +230,25 @@ def check_wide_space(layout, cell, layers, rule):
 
 
 # ----------------------------------------------------------------------
+# Whole vias
+# ----------------------------------------------------------------------
+def check_whole_via(layout, cell, layers, rule):
+    vias = flat_region(layout, cell, layers[f"{rule.via}.drawing"])
+    result = {"name": rule.name, "places": []}
+    if vias.is_empty():
+        result["nothing"] = f"no {rule.via} drawn"
+        return result
+
+    metal = flat_region(layout, cell, layers[f"{rule.metal}.drawing"])
+    outside = (vias - metal).merged()
+    result["summary"] = f"{rule.via} wholly inside {rule.metal}, {vias.count()} vias"
+    for piece in outside.each():
+        result["places"].append(f"{piece.area() * layout.dbu ** 2:.3f} um2 outside {rule.metal} at "
+                                + describe_box(layout, piece.bbox()))
+    return result
+
+
+# ----------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------
 def run(gds, top):
@@ -213,6 +257,7 @@ def run(gds, top):
 
     results = [check_latchup(layout, cell, layers)]
     results += [check_wide_space(layout, cell, layers, rule) for rule in WIDE_SPACE_RULES]
+    results += [check_whole_via(layout, cell, layers, rule) for rule in WHOLE_VIA_RULES]
     return results
 
 

@@ -22,7 +22,12 @@ METAL2    = (10, 0)
 METAL3    = (30, 0)
 METAL4    = (50, 0)
 METAL5    = (67, 0)
+TOPMETAL1 = (126, 0)
 TOPMETAL2 = (134, 0)
+VIA1      = (19, 0)
+VIA4      = (66, 0)
+TOPVIA1   = (125, 0)
+TOPVIA2   = (133, 0)
 
 
 def write_gds(path, shapes, top="dut"):
@@ -72,7 +77,12 @@ def test_layer_numbers_from_the_kit():
     assert layers["Metal1.drawing"] == METAL1
     assert layers["Metal2.drawing"] == METAL2
     assert layers["Metal5.drawing"] == METAL5
+    assert layers["TopMetal1.drawing"] == TOPMETAL1
     assert layers["TopMetal2.drawing"] == TOPMETAL2
+    assert layers["Via1.drawing"] == VIA1
+    assert layers["Via4.drawing"] == VIA4
+    assert layers["TopVia1.drawing"] == TOPVIA1
+    assert layers["TopVia2.drawing"] == TOPVIA2
 
 
 def test_garbled_layer_table_fails(tmp_path):
@@ -218,6 +228,41 @@ def test_notch_of_one_polygon_is_caught(tmp_path):
     shapes = [(METAL2, (0, 0, 1.0, 5.0)), (METAL2, (0, 5.0, 1.43, 5.3)), (METAL2, (1.23, 1.0, 1.43, 5.3))]
     code, output = run_script(write_gds(tmp_path / "m.gds", shapes))
     assert violations(output, "M2.e") >= 1
+
+
+# ----------------------------------------------------------------------
+# Whole vias
+# ----------------------------------------------------------------------
+def square(layer, x, y, side):
+    return (layer, (x - side / 2, y - side / 2, x + side / 2, y + side / 2))
+
+
+@pytest.mark.parametrize("strap_top, expected", [(0.0, 1), (1.0, 0)], ids=["ends-at-centre", "runs-on"])
+def test_topvia2_at_the_end_of_its_strap(tmp_path, strap_top, expected):
+    # a TopVia2 on a TopMetal1 pad, at the end of a 2 um TopMetal2 strap
+    shapes = [square(TOPMETAL1, 0, 0, 1.9), square(TOPVIA2, 0, 0, 0.9),
+              (TOPMETAL2, (-1.0, -5.0, 1.0, strap_top))]
+    code, output = run_script(write_gds(tmp_path / "v.gds", shapes))
+    assert violations(output, "TV2.d") == expected
+    assert violations(output, "TV2.c") == 0
+    assert code == (1 if expected else 0)
+    if expected:
+        assert "0.405 um2 outside TopMetal2" in output
+
+
+def test_via1_corner_outside_metal1(tmp_path):
+    shapes = [(METAL1, (0, 0, 0.4, 0.4)), (METAL2, (0, 0, 0.5, 0.5)), (VIA1, (0.25, 0.25, 0.44, 0.44))]
+    code, output = run_script(write_gds(tmp_path / "v.gds", shapes))
+    assert violations(output, "V1.c") == 1
+    assert code == 1
+
+
+def test_topvia1_with_no_topmetal1(tmp_path):
+    shapes = [square(METAL5, 0, 0, 0.62), square(TOPVIA1, 0, 0, 0.42)]
+    code, output = run_script(write_gds(tmp_path / "v.gds", shapes))
+    assert violations(output, "TV1.c") == 0
+    assert violations(output, "TV1.d") == 1
+    assert violations(output, "TV2.d") is None
 
 
 # ----------------------------------------------------------------------

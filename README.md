@@ -127,8 +127,8 @@ is named.
 | Clock controller setup and hold slack, slow and fast Liberty, 5 % derate | 96.39 ns and 0.108 ns | 0 ns | routed block | flow (`make flow`, doc/clkctl.rst) |
 | Clock controller routing violations | 0 | 0 | routed block | flow |
 
-The rule script (`make rules`) finds no violation of LU.b and the
-wide-metal spacing rules on the three drawn blocks. The crossings of the
+The rule script (`make rules`) finds no violation of LU.b, the
+wide-metal spacing rules or the whole-via rules on the three drawn blocks. The crossings of the
 corners were run once (`make crossings`) and are given in
 `doc/crossings.rst`, before the clock generator's change and before the
 damped integrator and the bias were drawn. The whole CI run took 16 min
@@ -184,8 +184,8 @@ that the notch bench reports, at tt), `make noise` (the passband output noise es
 and speed, given in doc/noise.rst), `make headroom` (full-scale tones at
 slow_cold and fast_hot, outside CI), `make crossings` (each block's shortest bench at the corner crossings,
 outside CI), `make flow` (the clock controller placed and routed, with its
-slack at the slow and fast corners, `doc/clkctl.rst`), `make rules` (the project's own LU.b and wide-metal spacing
-check of the three drawn blocks), `make signoff` and `make layout`, which
+slack at the slow and fast corners, `doc/clkctl.rst`), `make rules` (the project's own LU.b, wide-metal spacing and
+whole-via check of the three drawn blocks), `make signoff` and `make layout`, which
 draws the integrator and runs `signoff run signoff/integrator.toml` on it
 (DRC, LVS, extraction and the extracted stability bench), and the damped
 integrator and the bias, each with its own configuration
